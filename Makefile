@@ -1,0 +1,65 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/luar_quad.toml
+CELLS := lq_pair lq_tails lq_couple lq_bank lq_trim lq_bias lq_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists deps test qvco trim coupling_off clean
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem exits 0 without writing anything where HOME has no .xschem folder
+$(HOME)/.xschem:
+	mkdir -p $@
+
+build/xschem/%.spice: xschem/%.sch | $(HOME)/.xschem
+	mkdir -p build/xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	test -s $@
+
+# DEVICE STRESS CARDS
+# The benches instantiate the macro with exactly this line.
+DUT := xdut vdd 0 en iref tune b2 b1 b0 t3 t2 t1 t0 out_ip out_in out_qp out_qn luar_quad
+STRESS := build/stress/luar_quad.save build/stress/luar_quad.ctl
+$(STRESS) &: $(NETLISTS) spice/luar_quad.spice spice/lq_inductor.spice luar_quad/netlist.py
+	$(PYTHON) -m luar_quad.netlist "$(DUT)" spice/luar_quad.spice spice/lq_inductor.spice $(NETLISTS) \
+		--saves build/stress/luar_quad.save --control build/stress/luar_quad.ctl
+
+all: netlists $(STRESS)
+
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -c 'import pytest, numpy, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy matplotlib
+
+# MAIN JOB AND TESTS
+qvco: all
+	signoff sim $(CONFIG) qvco --corner tt
+
+# STORED TRIM CODES
+# The search runs inside the trimmed bench, so it sees the netlist, stimulus and seeds of the check.
+trim: all
+	rm -rf build/trim
+	signoff sim $(CONFIG) trimmed -D trimmed_mode=search -j 10 --out build/trim/signoff
+	$(PYTHON) -m luar_quad.run merge --seeds 10
+
+# RECORDED RUN WITH THE COUPLING BIAS OFF
+# A copy of the macro with bias_c tied to vss, run at tt from the qvco deck with seed 1.
+OFF := build/coupling_off
+coupling_off: all
+	rm -rf $(OFF) && mkdir -p $(OFF)/spice $(OFF)/benches $(OFF)/build
+	sed 's/^xcouple cs_i cs_q bias_c /xcouple cs_i cs_q vss /' spice/luar_quad.spice > $(OFF)/spice/luar_quad.spice
+	cp spice/lq_inductor.spice $(OFF)/spice/
+	ln -s $(CURDIR)/build/xschem $(CURDIR)/build/stress $(OFF)/build/
+	sed '1a .option seed=1\n.temp 27' benches/qvco.sp > $(OFF)/benches/qvco.sp
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > $(OFF)/benches/.spiceinit
+	cd $(OFF)/benches && SPICE_USERINIT_DIR=$$PWD ngspice -b qvco.sp > qvco.log 2>&1
+	$(PYTHON) -m luar_quad.measure trace $(OFF)/benches/qvco.dat --enable-ns 5.05
+
+test: deps all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

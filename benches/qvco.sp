@@ -1,0 +1,99 @@
+* LUAR-QUAD quadrature start-up at mid codes, 250 ns from the enable edge
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/lq_inductor.spice
+.include ../spice/luar_quad.spice
+.include ../build/xschem/lq_pair.spice
+.include ../build/xschem/lq_tails.spice
+.include ../build/xschem/lq_couple.spice
+.include ../build/xschem/lq_bank.spice
+.include ../build/xschem/lq_trim.spice
+.include ../build/xschem/lq_bias.spice
+.include ../build/xschem/lq_buffer.spice
+.include ../build/stress/luar_quad.save
+
+.param vdd=1.8
+.param t_en=5n
+.param t_stop=255n
+.csparam t_stop={t_stop}
+
+* SUPPLY AND REFERENCE
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 0.1
+vref_sup ref_src 0 {vdd}
+iref ref_src iref 100u
+rref ref_src iref 1meg
+
+* ENABLE, TUNE AND CODES
+.param band_code=4 trim_code=8
+.param tune_a=0.9 tune_b=0.9 tune_c=0.9 t_b=1u t_c=1u
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
+ren en_src en 1k
+vtune tune_src 0 pwl(0 {tune_a} {t_b} {tune_a} {t_b+100p} {tune_b} {t_c} {tune_b} {t_c+100p} {tune_c})
+rtune tune_src tune 1k
+vb2 b2_src 0 {vdd*(floor(band_code/4) - 2*floor(band_code/8))}
+vb1 b1_src 0 {vdd*(floor(band_code/2) - 2*floor(band_code/4))}
+vb0 b0_src 0 {vdd*(band_code - 2*floor(band_code/2))}
+vt3 t3_src 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+vt2 t2_src 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+vt1 t1_src 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+vt0 t0_src 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+rb2 b2_src b2 1k
+rb1 b1_src b1 1k
+rb0 b0_src b0 1k
+rt3 t3_src t3 1k
+rt2 t2_src t2 1k
+rt1 t1_src t1 1k
+rt0 t0_src t0 1k
+
+xdut vdd 0 en iref tune b2 b1 b0 t3 t2 t1 t0 out_ip out_in out_qp out_qn luar_quad
+
+* MIXER GATE LOADS
+xload_ip out_ip 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
+xload_in out_in 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
+xload_qp out_qp 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
+xload_qn out_qn 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
+
+* MEASURED VECTORS
+.save i(vsup) i(vref_sup) v(vdd_src) v(en) inoise_spectrum onoise_spectrum
+
+* START-UP NOISE
+* Devices are silent in transient, so seeded current noise at the tank nodes
+* stands for their thermal noise, for 20 ns after the enable edge. Its level
+* vamp is set in the control block from a .noise run of the idle tank.
+iprobe xdut.tank_ip xdut.tank_in dc 0 ac 1
+vamp amp 0 dc 0
+vn_ip rnd_ip 0 dc 0 trrandom(1 5p 0 1 0)
+vn_in rnd_in 0 dc 0 trrandom(1 5p 0 1 0)
+vn_qp rnd_qp 0 dc 0 trrandom(1 5p 0 1 0)
+vn_qn rnd_qn 0 dc 0 trrandom(1 5p 0 1 0)
+bn_ip xdut.tank_ip 0 i=v(amp)*v(rnd_ip)*(time > {t_en} && time < {t_en+20n} ? 1 : 0)
+bn_in xdut.tank_in 0 i=v(amp)*v(rnd_in)*(time > {t_en} && time < {t_en+20n} ? 1 : 0)
+bn_qp xdut.tank_qp 0 i=v(amp)*v(rnd_qp)*(time > {t_en} && time < {t_en+20n} ? 1 : 0)
+bn_qn xdut.tank_qn 0 i=v(amp)*v(rnd_qn)*(time > {t_en} && time < {t_en+20n} ? 1 : 0)
+
+.control
+* tank current noise: input-referred density across the idle tank, per node
+* sqrt(2) times that, spread over the 5 ps steps of the random sources
+noise v(xdut.tank_ip,xdut.tank_in) iprobe lin 1 2.44g 2.44g
+setplot noise1
+let density = inoise_spectrum
+let sigma = sqrt(2) * density / sqrt(2 * 5e-12)
+let density_pa = density * 1e12
+echo "noise_density_pa = $&density_pa"
+alter vamp dc = $&sigma
+setplot const
+
+tran 2p $&t_stop 0 4p
+let tank_ip = v(xdut.tank_ip)
+let tank_in = v(xdut.tank_in)
+let tank_qp = v(xdut.tank_qp)
+let tank_qn = v(xdut.tank_qn)
+let i_vdd = -i(vsup)
+let i_ref = -i(vref_sup)
+let v_vdd = v(vdd_src)
+set wr_singlescale
+set wr_vecnames
+wrdata qvco.dat tank_ip tank_in tank_qp tank_qn out_ip out_in out_qp out_qn i_vdd i_ref v_vdd
+.include ../build/stress/luar_quad.ctl
+.endc
+.end

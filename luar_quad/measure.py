@@ -1,0 +1,473 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+class SettlingError(MeasureError):
+    """The run oscillates, but a settling condition does not hold to the end."""
+
+
+# WAVEFORM FILES
+
+class Waveforms:
+    """Columns of one transient run, looked up by name without regard to case."""
+
+    def __init__(self, path, names, data):
+        self.path = str(path)
+        self.names = [name.lower() for name in names]
+        self.data = data
+        self.time = data[:, 0]
+
+    def __getitem__(self, name):
+        index = self._index(name)
+        if index is None:
+            raise MeasureError(f"{self.path}: no column '{name}' (columns: {' '.join(self.names)})")
+        return self.data[:, index]
+
+    def differential(self, plus, minus):
+        return self[plus] - self[minus]
+
+    def _index(self, name):
+        for candidate in (name.lower(), f"v({name.lower()})", f"i({name.lower()})"):
+            if candidate in self.names:
+                return self.names.index(candidate)
+        return None
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise MeasureError(f"{path}: file is empty")
+    names = numbered[0][1]
+    if names[0].lower() != "time":
+        raise MeasureError(f"{path}: header does not start with 'time' (found: {' '.join(names)})")
+    lowered = [name.lower() for name in names]
+    for name in names:
+        if lowered.count(name.lower()) > 1:
+            raise MeasureError(f"{path}: column '{name}' appears twice (write the file with set wr_singlescale)")
+
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} values, header has {len(names)} columns")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} holds a value that is not a number") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+
+    data = np.array(rows, dtype=float)
+    finite = np.all(np.isfinite(data), axis=1)
+    if not finite.all():
+        number = numbered[1 + int(np.argmin(finite))][0]
+        raise MeasureError(f"{path}: line {number} holds a value that is not a finite number")
+    steps = np.diff(data[:, 0])
+    if (steps < 0).any():
+        row = int(np.argmax(steps < 0)) + 1
+        raise MeasureError(f"{path}: time goes back at line {numbered[1 + row][0]} "
+                           f"({data[row - 1, 0]:.6e} then {data[row, 0]:.6e})")
+
+    # ngspice writes a breakpoint twice; the later row is the one after the step
+    keep = np.append(steps > 0, True)
+    return Waveforms(path, names, data[keep])
+
+
+# CROSSINGS AND CYCLES
+
+def _window(time, start, stop):
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if stop <= start:
+        raise MeasureError(f"empty window from {start * 1e9:.3f} ns to {stop * 1e9:.3f} ns")
+    return start, stop
+
+
+def crossings(time, signal, edge="rising", start=None, stop=None):
+    """Zero crossings of signal, linearly interpolated between samples, in seconds."""
+    if edge not in ("rising", "falling"):
+        raise ValueError(f"edge must be 'rising' or 'falling', not {edge!r}")
+    start, stop = _window(time, start, stop)
+    before, after = signal[:-1], signal[1:]
+    if edge == "rising":
+        found = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        found = np.nonzero((before >= 0) & (after < 0))[0]
+    fraction = -before[found] / (after[found] - before[found])
+    times = time[found] + fraction * (time[found + 1] - time[found])
+    return times[(times >= start) & (times <= stop)]
+
+
+def frequency(time, signal, start=None, stop=None):
+    """Frequency in Hz from the mean period of rising crossings in the window."""
+    edges = crossings(time, signal, "rising", start, stop)
+    if len(edges) < 2:
+        raise MeasureError("no oscillation: fewer than two rising crossings in the frequency window")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def cycle_swings(time, signal, start=None, stop=None, reference=None):
+    """Peak-to-peak value of signal in each cycle, cycles running between rising
+    crossings of reference (signal itself by default). Returns cycle starts and swings."""
+    edges = crossings(time, signal if reference is None else reference, "rising", start, stop)
+    first = np.searchsorted(time, edges, side="left")
+    last = np.searchsorted(time, edges, side="right")
+    swings = np.empty(max(len(edges) - 1, 0))
+    for cycle in range(len(swings)):
+        segment = signal[first[cycle]:last[cycle + 1]]
+        swings[cycle] = segment.max() - segment.min() if len(segment) else 0.0
+    return edges[:-1], swings
+
+
+def swing(time, signal, start=None, stop=None, reference=None):
+    """Mean over the window's cycles of the per-cycle peak-to-peak value, in V."""
+    _, swings = cycle_swings(time, signal, start, stop, reference)
+    if len(swings) == 0:
+        raise MeasureError("no oscillation: no full cycle in the swing window")
+    return float(swings.mean())
+
+
+def amplitude(time, signal, start=None, stop=None, reference=None):
+    return swing(time, signal, start, stop, reference) / 2
+
+
+def amplitude_imbalance_db(time, signal_i, signal_q, start=None, stop=None):
+    ratio = amplitude(time, signal_i, start, stop) / amplitude(time, signal_q, start, stop)
+    return abs(20 * math.log10(ratio))
+
+
+def buffer_swing(time, outputs, start=None, stop=None):
+    """Smallest swing of the buffer outputs. outputs maps a name to (signal, reference),
+    the reference being the differential output that sets the cycles. Returns (vpp, name)."""
+    swings = {name: swing(time, signal, start, stop, reference) for name, (signal, reference) in outputs.items()}
+    name = min(swings, key=swings.get)
+    return swings[name], name
+
+
+# QUADRATURE
+
+def quadrature_error(phi_deg):
+    """Signed error e and sequence s for the phase phi (deg) by which I leads Q."""
+    phi = np.asarray(phi_deg, dtype=float)
+    phi = phi - 360.0 * np.ceil((phi - 180.0) / 360.0)
+    sequence = np.where(phi > 0, 1, -1)
+    return phi - 90.0 * sequence, sequence
+
+
+def phase_errors(time, signal_i, signal_q, start=None, stop=None):
+    """Per I cycle: crossing time, e (deg) and sequence, from rising crossings of I and Q."""
+    edges_i = crossings(time, signal_i, "rising", start, stop)
+    edges_q = crossings(time, signal_q, "rising", start, stop)
+    if len(edges_i) < 2 or len(edges_q) == 0:
+        return np.empty(0), np.empty(0), np.empty(0, dtype=int)
+
+    starts = edges_i[:-1]
+    periods = np.diff(edges_i)
+    after = np.searchsorted(edges_q, starts)
+    later = edges_q[np.minimum(after, len(edges_q) - 1)]
+    earlier = edges_q[np.maximum(after - 1, 0)]
+    nearest = np.where(np.abs(later - starts) < np.abs(earlier - starts), later, earlier)
+
+    # Cycles where Q has no edge within a period of I are dropped, not wrapped.
+    valid = np.abs(nearest - starts) <= periods
+    phi = 360.0 * (nearest[valid] - starts[valid]) / periods[valid]
+    error, sequence = quadrature_error(phi)
+    return starts[valid], error, sequence
+
+
+def settled_error(time, signal_i, signal_q, cycles=20, start=None, stop=None):
+    """Signed mean e (deg) and sequence over the last cycles of the window."""
+    _, error, sequence = phase_errors(time, signal_i, signal_q, start, stop)
+    if len(error) < cycles:
+        raise MeasureError(f"no oscillation: {len(error)} cycles with a phase, {cycles} needed")
+    error, sequence = error[-cycles:], sequence[-cycles:]
+    if np.any(sequence != sequence[0]):
+        raise MeasureError(f"sequence changes within the last {cycles} cycles")
+    return float(error.mean()), int(sequence[0])
+
+
+def quadrature(time, signal_i, signal_q, cycles=20, start=None, stop=None):
+    """phase_error_deg and sequence over the last cycles of the window."""
+    error, sequence = settled_error(time, signal_i, signal_q, cycles, start, stop)
+    return abs(error), sequence
+
+
+# START-UP AND SETTLING
+
+def _seconds(ns):
+    return None if ns is None else ns * 1e-9
+
+
+def startup_ns(time, tank_i, tank_q, signal_i, signal_q, enable_ns, stop_ns=None,
+               final_ns=20.0, floor_v=0.05, fraction=0.9, limit_deg=5.0):
+    """Time after enable from which both tank swings hold fraction of their final
+    value and |e| between signal_i and signal_q holds within limit_deg."""
+    enable = enable_ns * 1e-9
+    stop = time[-1] if stop_ns is None else stop_ns * 1e-9
+    final_start = stop - final_ns * 1e-9
+    if final_start <= enable:
+        raise MeasureError(f"too short for start-up: {(stop - enable) * 1e9:.1f} ns after enable, "
+                           f"more than the {final_ns:g} ns of final swing needed")
+
+    tanks = {}
+    for name, tank in (("I tank", tank_i), ("Q tank", tank_q)):
+        starts, swings = cycle_swings(time, tank, enable, stop)
+        final = swings[starts >= final_start]
+        if len(final) == 0 or final.mean() < floor_v:
+            reached = final.mean() if len(final) else 0.0
+            raise MeasureError(f"no oscillation: {name} swings {reached * 1e3:.1f} mVpp over the last "
+                               f"{final_ns:g} ns, floor is {floor_v * 1e3:.0f} mVpp")
+        tanks[name] = starts, swings, fraction * final.mean()
+
+    settled = []
+    for name, (starts, swings, target) in tanks.items():
+        low = np.nonzero(swings < target)[0]
+        settled.append(_holds_from(starts, low, f"{name} swing ({swings[-1]:.3f} Vpp in the last cycle, "
+                                                f"{target:.3f} Vpp needed)"))
+
+    times, error, _ = phase_errors(time, signal_i, signal_q, enable, stop)
+    if len(error) == 0:
+        raise MeasureError("no oscillation: no phase found between I and Q")
+    outside = np.nonzero(np.abs(error) > limit_deg)[0]
+    settled.append(_holds_from(times, outside, f"phase error ({error[-1]:.2f} deg in the last cycle, "
+                                               f"{limit_deg:g} deg allowed)"))
+
+    return (max(settled) - enable) * 1e9
+
+
+def phase_settling_ns(time, signal_i, signal_q, start_ns, stop_ns=None, cycles=20, limit_deg=5.0):
+    """Time after start_ns from which e holds within limit_deg of its own mean over the last cycles."""
+    times, error, _ = phase_errors(time, signal_i, signal_q, start_ns * 1e-9, _seconds(stop_ns))
+    if len(error) < cycles:
+        raise MeasureError(f"no oscillation: {len(error)} cycles with a phase, {cycles} needed")
+    final = error[-cycles:].mean()
+    outside = np.nonzero(np.abs(error - final) > limit_deg)[0]
+    settled = _holds_from(times, outside, f"phase error ({error[-1]:.2f} deg in the last cycle, "
+                                          f"within {limit_deg:g} deg of {final:.2f} deg needed)")
+    return (settled - start_ns * 1e-9) * 1e9
+
+
+def _holds_from(starts, failing, what):
+    if len(failing) == 0:
+        return starts[0]
+    if failing[-1] + 1 >= len(starts):
+        raise SettlingError(f"{what} never settles")
+    return starts[failing[-1] + 1]
+
+
+def pullin_ns(time, signal_i, signal_q, enable_ns, stop_ns=None, cycles=20, lowest_deg=1.0, highest_deg=30.0):
+    """Pull-in time constant in ns from a log-linear fit of |e - e_final| against time."""
+    times, error, _ = phase_errors(time, signal_i, signal_q, enable_ns * 1e-9, _seconds(stop_ns))
+    if len(error) < cycles:
+        raise MeasureError(f"pull-in time constant: {len(error)} cycles with a phase, {cycles} needed")
+    distance = np.abs(error - error[-cycles:].mean())
+
+    # Start after the last cycle far from quadrature, so the phase drift during growth is left out.
+    far = np.nonzero(distance > highest_deg)[0]
+    first = far[-1] + 1 if len(far) else 0
+    chosen = np.arange(first, len(distance))
+    chosen = chosen[distance[chosen] >= lowest_deg]
+    if len(chosen) < 3:
+        raise MeasureError(f"pull-in time constant: {len(chosen)} cycles with |e - e_final| between "
+                           f"{lowest_deg:g} and {highest_deg:g} deg, 3 needed")
+
+    slope = np.polyfit(times[chosen], np.log(distance[chosen]), 1)[0]
+    if not slope < 0:
+        raise MeasureError("pull-in time constant: |e - e_final| does not decay")
+    return -1e9 / slope
+
+
+def settling(time, tank_i, tank_q, signal_i, signal_q, start_ns, stop_ns=None, cycles=20, final_ns=20.0):
+    """Start-up time (None where start-up is not met), the reason it is not met, and the
+    settling time that the window check uses: start-up, or else the phase settling time."""
+    try:
+        startup = startup_ns(time, tank_i, tank_q, signal_i, signal_q, start_ns, stop_ns, final_ns)
+    except SettlingError as problem:
+        return None, str(problem), phase_settling_ns(time, signal_i, signal_q, start_ns, stop_ns, cycles)
+    return startup, None, startup
+
+
+def check_window(window_ns, settled_ns, pullin, settled_by="startup", origin="enable"):
+    """Fail a window that starts before settling + 5 T (all in ns after origin)."""
+    earliest = settled_ns + 5 * pullin
+    if window_ns < earliest:
+        raise MeasureError(f"measuring window starts too early: {window_ns:.2f} ns after {origin}, "
+                           f"before {settled_by} + 5 T = {settled_ns:.2f} + 5 x {pullin:.2f} = {earliest:.2f} ns")
+
+
+# SUPPLY
+
+def power_mw(time, v_vdd, i_vdd, i_ref, start=None, stop=None):
+    """Time average of v_vdd * (i_vdd + i_ref) in mW. Currents are positive when drawn."""
+    start, stop = _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    power = np.interp(grid, time, v_vdd * (i_vdd + i_ref))
+    mean = np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid)) / (stop - start)
+
+    # A negative result means a current was saved with the ngspice branch sign.
+    if mean < 0:
+        raise MeasureError(f"power is negative ({mean * 1e3:.3f} mW), check the sign of i_vdd and i_ref")
+    return mean * 1e3
+
+
+# STEPPED TUNE
+
+@dataclass
+class Segment:
+    start_ns: float     # enable edge or tune step
+    stop_ns: float      # next step or run end
+    error_deg: float    # signed mean e over the last cycles
+    sequence: int
+    imbalance_db: float
+    pullin_ns: float
+    settled_ns: float   # after start_ns
+
+
+def segments(path, enable_ns, boundaries_ns, cycles=20, final_ns=20.0):
+    """e, sequence and tank amplitude imbalance over the last cycles of each stretch of
+    a run whose tune steps at boundaries_ns, each window checked against its own settling."""
+    waves = read_wrdata(path)
+    time = waves.time
+    tank_i = waves.differential("tank_ip", "tank_in")
+    tank_q = waves.differential("tank_qp", "tank_qn")
+    out_i = waves.differential("out_ip", "out_in")
+    out_q = waves.differential("out_qp", "out_qn")
+
+    end_ns = time[-1] * 1e9
+    edges = [enable_ns, *boundaries_ns, end_ns]
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise MeasureError(f"{path}: tune steps at {', '.join(f'{step:g}' for step in boundaries_ns)} ns do not "
+                           f"rise between the enable edge at {enable_ns:g} ns and the run end at {end_ns:.2f} ns")
+
+    found = []
+    for number, start_ns in enumerate(edges[:-1], 1):
+        stop_ns = edges[number] if number < len(edges) - 1 else None
+        try:
+            startup, _, settled = settling(time, tank_i, tank_q, out_i, out_q, start_ns, stop_ns, cycles, final_ns)
+
+            # A step too small to fit borrows the start-up time constant.
+            try:
+                pullin = pullin_ns(time, out_i, out_q, start_ns, stop_ns, cycles)
+            except MeasureError:
+                if not found:
+                    raise
+                pullin = found[0].pullin_ns
+
+            error, sequence = settled_error(time, out_i, out_q, cycles, start_ns * 1e-9, _seconds(stop_ns))
+            times, _, _ = phase_errors(time, out_i, out_q, start_ns * 1e-9, _seconds(stop_ns))
+            window = times[-cycles]
+            settled_by = "phase settling" if startup is None else "startup"
+            origin = "enable" if number == 1 else "the tune step"
+            check_window(window * 1e9 - start_ns, settled, pullin, settled_by, origin)
+            imbalance = amplitude_imbalance_db(time, tank_i, tank_q, window, _seconds(stop_ns))
+        except MeasureError as problem:
+            raise MeasureError(f"{path}: segment {number} ({start_ns:.2f} to {edges[number]:.2f} ns): "
+                               f"{problem}") from None
+        found.append(Segment(start_ns, float(edges[number]), error, sequence, imbalance, float(pullin), float(settled)))
+    return found
+
+
+# COMMAND LINE
+
+def measure_qvco(path, enable_ns, cycles=20, final_ns=20.0):
+    """Figures of the qvco bench as (name, value) pairs, and why startup_ns is missing if it is."""
+    waves = read_wrdata(path)
+    time = waves.time
+    tank_i = waves.differential("tank_ip", "tank_in")
+    tank_q = waves.differential("tank_qp", "tank_qn")
+    out_i = waves.differential("out_ip", "out_in")
+    out_q = waves.differential("out_qp", "out_qn")
+    enable = enable_ns * 1e-9
+    final_start = time[-1] - final_ns * 1e-9
+
+    startup, problem, settled = settling(time, tank_i, tank_q, out_i, out_q, enable_ns,
+                                         cycles=cycles, final_ns=final_ns)
+    pullin = pullin_ns(time, out_i, out_q, enable_ns, cycles=cycles)
+    phase_error, sequence = quadrature(time, out_i, out_q, cycles, start=enable)
+    times, _, _ = phase_errors(time, out_i, out_q, start=enable)
+    window = min(times[-cycles], final_start)
+    check_window((window - enable) * 1e9, settled, pullin, "phase settling" if startup is None else "startup")
+
+    outputs = {name: (waves[name], out_i if name.startswith("out_i") else out_q)
+               for name in ("out_ip", "out_in", "out_qp", "out_qn")}
+    figures = [("phase_error_deg", phase_error), ("sequence", sequence)]
+    if startup is not None:
+        figures.append(("startup_ns", startup))
+    figures += [
+        ("frequency_ghz", frequency(time, tank_i, final_start) * 1e-9),
+        ("swing_i_v", swing(time, tank_i, final_start)),
+        ("swing_q_v", swing(time, tank_q, final_start)),
+        ("buffer_swing_vpp", buffer_swing(time, outputs, final_start)[0]),
+        ("power_mw", power_mw(time, waves["v_vdd"], waves["i_vdd"], waves["i_ref"], final_start)),
+        ("pullin_ns", pullin),
+    ]
+    return figures, problem
+
+
+def trace(path, enable_ns, step_ns=10.0):
+    """(time in ns, phase by which I leads Q in degrees) of the last cycle before each step."""
+    waves = read_wrdata(path)
+    time = waves.time
+    times, error, sequence = phase_errors(time, waves.differential("out_ip", "out_in"),
+                                          waves.differential("out_qp", "out_qn"), start=enable_ns * 1e-9)
+    if len(times) == 0:
+        raise MeasureError(f"{path}: no oscillation: no phase found between I and Q")
+    phase = error + 90 * sequence
+    marks = np.arange(enable_ns + step_ns, time[-1] * 1e9 + 1e-9, step_ns)
+    found = []
+    for mark in marks:
+        before = np.nonzero(times <= mark * 1e-9)[0]
+        if len(before):
+            found.append((float(mark), float(phase[before[-1]])))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m luar_quad.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    qvco = commands.add_parser("qvco", help="figures of a qvco run")
+    qvco.add_argument("file", help="wrdata file of the run")
+    qvco.add_argument("--enable-ns", type=float, required=True, help="time of the enable edge")
+    phases = commands.add_parser("trace", help="phase between I and Q every 10 ns of a run")
+    phases.add_argument("file", help="wrdata file of the run")
+    phases.add_argument("--enable-ns", type=float, required=True, help="time of the enable edge")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "trace":
+            for mark, phase in trace(args.file, args.enable_ns):
+                print(f"{mark:6.1f} ns  {phase:8.2f} deg")
+            return 0
+        figures, problem = measure_qvco(args.file, args.enable_ns)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+    # The run still counts, so the startup row fails for want of its figure.
+    if problem is not None:
+        print(f"startup_ns not printed: {problem}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

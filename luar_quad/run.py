@@ -1,0 +1,236 @@
+"""Command benches of the macro: band pick, trimmed quadrature and the phase-noise estimate."""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import band, measure, table, trim
+from .bench import ROOT, TEMPLATE, BenchError, deck, environment_file, simulate
+
+ENABLE_NS = 5.05          # 50% point of the enable edge in the qvco deck
+TABLE = ROOT / "trim" / "codes.json"
+RESULTS = ROOT / "build" / "trim"
+LEVELS = [ROOT / "spice" / "luar_quad.spice", ROOT / "spice" / "lq_inductor.spice"]
+BOLTZMANN = 1.380649e-23
+COIL_HENRY = 3.0e-9       # across the tank, from lq_inductor
+
+# BAND RUN
+# tune 0.2 V until 115 ns, then 1.6 V; each frequency is taken over the 20 ns before a step or
+# the end. Frequency and swing do not wait for the phase, so these windows are held only to a
+# settled swing.
+BAND_STIMULUS = {"tune_a": 0.2, "tune_b": 1.6, "tune_c": 1.6, "t_b": "115n", "t_c": "1u", "t_stop": "175n"}
+BAND_WINDOWS_NS = ((95.0, 115.0), (155.0, 175.0))
+
+# TRIMMED RUN
+# tune 0.9, 0.2 and 1.6 V in turn, each held long enough for the phase to settle again
+TRIM_STIMULUS = {"tune_a": 0.9, "tune_b": 0.2, "tune_c": 1.6, "t_b": "200n", "t_c": "300n", "t_stop": "400n"}
+TRIM_TUNES = (0.9, 0.2, 1.6)
+TRIM_STEPS_NS = (200.0, 300.0)
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
+
+
+def peak_device(log):
+    values = [float(value) for value in re.findall(r"(?m)^peak_device_v = (\S+)", log)]
+    if not values:
+        raise BenchError("the run printed no peak_device_v")
+    return max(values)
+
+
+def band_run(code, where):
+    """(f_low_ghz, f_high_ghz, smallest buffer swing, peak device voltage) of one band run."""
+    run_folder = where / f"band_{code}"
+    log = simulate(deck({"band_code": code, **BAND_STIMULUS}), run_folder, "band")
+    waves = measure.read_wrdata(run_folder / "qvco.dat")
+    time = waves.time
+    tank = waves.differential("tank_ip", "tank_in")
+    for start, stop in BAND_WINDOWS_NS:
+        for name, signal in (("I", tank), ("Q", waves.differential("tank_qp", "tank_qn"))):
+            _, swings = measure.cycle_swings(time, signal, start * 1e-9, stop * 1e-9)
+            if swings.min() < 0.95 * swings.mean():
+                raise BenchError(f"band code {code}: the {name} tank swing still moves in the window "
+                                 f"from {start:g} to {stop:g} ns")
+    outputs = {name: (waves[name], waves.differential(*(("out_ip", "out_in") if "_i" in name else ("out_qp", "out_qn"))))
+               for name in ("out_ip", "out_in", "out_qp", "out_qn")}
+    frequencies, swings = [], []
+    for start, stop in BAND_WINDOWS_NS:
+        frequencies.append(measure.frequency(time, tank, start * 1e-9, stop * 1e-9) * 1e-9)
+        swings.append(measure.buffer_swing(time, outputs, start * 1e-9, stop * 1e-9)[0])
+    return frequencies[0], frequencies[1], min(swings), peak_device(log)
+
+
+def band_bench(args):
+    where, runs = folder(), {}
+
+    def run(code):
+        runs[code] = band_run(code, where)
+        return runs[code][:2]
+
+    picked = band.pick(run)
+    for code, (f_low, f_high) in picked.windows.items():
+        print(f"window_{code}_low_ghz = {f_low:.6g}")
+        print(f"window_{code}_high_ghz = {f_high:.6g}")
+    if not picked.covers:
+        print(f"band: no code covers 2.38 to 2.50 GHz; code {picked.code} comes closest", file=sys.stderr)
+    print(f"band_code = {picked.code}")
+    print(f"f_low_ghz = {picked.f_low_ghz:.6g}")
+    print(f"f_high_ghz = {picked.f_high_ghz:.6g}")
+    print(f"buffer_swing_vpp = {runs[picked.code][2]:.6g}")
+    print(f"peak_device_v = {runs[picked.code][3]:.6g}")
+
+
+# TRIMMED QUADRATURE
+
+def stimulus_file(where):
+    """The trimmed stimulus as a file of its own, so that the table digest covers it."""
+    path = where / "trimmed_stimulus.txt"
+    path.write_text(json.dumps(TRIM_STIMULUS, sort_keys=True) + "\n")
+    return path
+
+
+def current_digest(where):
+    netlist = environment_file("SIGNOFF_NETLIST")
+    return table.digest([netlist, *LEVELS, TEMPLATE, stimulus_file(where)], decks=[netlist, TEMPLATE])
+
+
+def trimmed_run(band_code, trim_code, where):
+    """Per tune: (signed e, sequence, imbalance dB), and the run's peak device voltage."""
+    run_folder = where / f"trim_{band_code}_{trim_code}"
+    log = simulate(deck({"band_code": band_code, "trim_code": trim_code, **TRIM_STIMULUS}), run_folder, "trimmed")
+    found = measure.segments(run_folder / "qvco.dat", ENABLE_NS, TRIM_STEPS_NS)
+    return dict(zip(TRIM_TUNES, found)), peak_device(log)
+
+
+def trimmed_bench(args):
+    where = folder()
+    seed = os.environ.get("SIGNOFF_SEED") or ""
+    if not seed:
+        raise BenchError("the trimmed bench needs a mismatch seed (SIGNOFF_SEED)")
+    digest = current_digest(where)
+
+    if args.mode == "search":
+        runs = {}
+
+        def band_window(code):
+            runs[code] = band_run(code, where)
+            return runs[code][:2]
+
+        picked = band.pick(band_window)
+
+        def evaluate(code):
+            segments, _ = trimmed_run(picked.code, code, where)
+            return {tune: segment.error_deg for tune, segment in segments.items()}
+
+        found = trim.search(evaluate)
+        entry = {"band": picked.code, "trim": found.code, "worst_deg": found.worst_deg}
+        store = RESULTS / f"seed_{seed}.json"
+        store.parent.mkdir(parents=True, exist_ok=True)
+        store.write_text(json.dumps({"digest": digest, "seed": int(seed), **entry,
+                                     "calls": [[code, errors] for code, errors in found.calls]}) + "\n")
+        print(f"trim_code = {found.code}")
+        print(f"band_code = {picked.code}")
+        print(f"phase_error_deg = {found.worst_deg:.6g}")
+        return
+
+    entry = table.lookup(table.load(TABLE), seed, digest)
+    segments, peak = trimmed_run(entry["band"], entry["trim"], where)
+    sequences = {segment.sequence for segment in segments.values()}
+    if len(sequences) != 1:
+        raise BenchError(f"seed {seed}: the sequence changed between tune steps")
+    for tune, segment in segments.items():
+        print(f"error_{str(tune).replace('.', 'p')}_deg = {segment.error_deg:.6g}")
+    print(f"phase_error_deg = {max(abs(segment.error_deg) for segment in segments.values()):.6g}")
+    print(f"amplitude_imbalance_db = {max(segment.imbalance_db for segment in segments.values()):.6g}")
+    print(f"sequence = {sequences.pop()}")
+    print(f"peak_device_v = {peak:.6g}")
+
+
+def merge_table(args):
+    """Gather the search results of every seed into the committed table."""
+    results = [json.loads(path.read_text()) for path in sorted(Path(args.results).glob("seed_*.json"))]
+    seeds = {result["seed"] for result in results}
+    wanted = set(range(1, args.seeds + 1))
+    if seeds != wanted:
+        raise BenchError(f"trim search results cover seeds {sorted(seeds)}, not 1 to {args.seeds}")
+    digests = {result["digest"] for result in results}
+    if len(digests) != 1:
+        raise BenchError("trim search results were made from different netlists; run make trim again")
+    table.save(args.table, digests.pop(), {result["seed"]: result for result in results})
+
+
+# PHASE NOISE
+
+NOISE_CONTROL = [
+    "noise v(xdut.tank_ip,xdut.tank_in) iprobe lin 1 2.44g 2.44g",
+    "print inoise_spectrum",
+    "alter ven pwl = [ 0 0 1 0 ]",
+    "noise v(xdut.tank_ip,xdut.tank_in) iprobe lin 1 2.44g 2.44g",
+    "print inoise_spectrum",
+]
+
+
+def noise_bench(args):
+    """Leeson's equation with the noise factor from .noise of the core at its balanced bias.
+
+    The small-signal noise at balance stands for the cycle average of a switching core, so the
+    figure is an estimate. F is the enabled core's tank noise current over the idle tank's, whose
+    noise also gives the loaded parallel resistance and Q. Swing and frequency come from a 100 ns run.
+    """
+    where = folder()
+    log = simulate(deck({"t_stop": "105n"}), where / "swing", "noise_swing")
+    waves = measure.read_wrdata(where / "swing" / "qvco.dat")
+    time = waves.time
+    tank = waves.differential("tank_ip", "tank_in")
+    start = time[-1] - 20e-9
+    amplitude = measure.swing(time, tank, start) / 2
+    carrier = measure.frequency(time, tank, start)
+
+    enabled = deck({}, control=[f"alter ven pwl = [ 0 {os.environ.get('SIGNOFF_VDD', '1.8')} 1 {os.environ.get('SIGNOFF_VDD', '1.8')} ]", *NOISE_CONTROL])
+    text = simulate(enabled, where / "noise", "noise")
+    densities = [float(value) for value in re.findall(r"(?m)^inoise_spectrum = (\S+)", text)]
+    if len(densities) != 2 or min(densities) <= 0:
+        raise BenchError(f"the noise run printed {len(densities)} usable densities, not two")
+    core, idle = densities
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    parallel = 4 * BOLTZMANN * kelvin / idle ** 2
+    quality = parallel / (2 * math.pi * carrier * COIL_HENRY)
+    factor = (core / idle) ** 2
+    power = amplitude ** 2 / (2 * parallel)
+    offset = 1e6
+    phase_noise = 10 * math.log10(2 * factor * BOLTZMANN * kelvin / power * (1 + (carrier / (2 * quality * offset)) ** 2))
+    print(f"noise_factor = {factor:.6g}")
+    print(f"loaded_q = {quality:.6g}")
+    print(f"tank_power_mw = {power * 1e3:.6g}")
+    print(f"phase_noise_dbc = {phase_noise:.6g}")
+    print(f"peak_device_v = {peak_device(log):.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m luar_quad.run")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("band", help="pick the band code at this corner")
+    trimmed = commands.add_parser("trimmed", help="quadrature of one mismatch seed at its stored codes")
+    trimmed.add_argument("--mode", choices=("check", "search"), default="check",
+                         help="search finds and stores the codes of this seed instead")
+    commands.add_parser("noise", help="phase noise from .noise and Leeson's equation")
+    merge = commands.add_parser("merge", help="write trim/codes.json from the search results")
+    merge.add_argument("--seeds", type=int, default=10)
+    merge.add_argument("--results", default=RESULTS, help="folder of the seed_N.json search results")
+    merge.add_argument("--table", default=TABLE, help="table to write")
+    args = parser.parse_args(argv)
+    try:
+        {"band": band_bench, "trimmed": trimmed_bench, "noise": noise_bench, "merge": merge_table}[args.command](args)
+    except (BenchError, measure.MeasureError, table.TableError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

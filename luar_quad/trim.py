@@ -1,0 +1,60 @@
+from dataclasses import dataclass, field
+
+TUNES = (0.2, 0.9, 1.6)
+SEARCH_TUNE = 0.9
+
+
+@dataclass
+class TrimResult:
+    code: int
+    worst_deg: float
+    calls: list = field(default_factory=list)   # (code, {tune: e_deg}) in call order
+
+
+def worst(errors):
+    return max(abs(value) for value in errors.values())
+
+
+def _at_tune(errors, tune, code):
+    for key, value in errors.items():
+        if abs(float(key) - tune) < 1e-6:
+            return float(value)
+    raise ValueError(f"trim code {code}: no error at {tune} V tune in {errors}")
+
+
+def search(evaluate, bits=4, start=8):
+    """Trim code by successive approximation on the signed e at 0.9 V tune, then the
+    visited code whose worst |e| over the tunes is smallest. evaluate(code) returns
+    {tune: e_deg}, and a higher code must raise e."""
+    top = (1 << bits) - 1
+    if not 0 <= start <= top:
+        raise ValueError(f"start code {start} is outside 0 to {top}")
+    seen = {}
+    calls = []
+
+    def measure(code):
+        if code not in seen:
+            errors = {tune: _at_tune(evaluate(code), tune, code) for tune in TUNES}
+            seen[code] = errors
+            calls.append((code, errors))
+        return seen[code][SEARCH_TUNE]
+
+    # Successive approximation from the MSB
+    code = start
+    step = start
+    while True:
+        below = measure(code) < 0
+        step //= 2
+        if step == 0:
+            break
+        code = min(code + step, top) if below else max(code - step, 0)
+    if not below and code > 0:
+        code -= 1
+
+    # Neighbours of the final code
+    for neighbour in (code - 1, code, code + 1):
+        if 0 <= neighbour <= top:
+            measure(neighbour)
+
+    best = min(seen, key=lambda visited: (worst(seen[visited]), visited))
+    return TrimResult(best, worst(seen[best]), calls)

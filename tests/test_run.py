@@ -1,0 +1,53 @@
+import json
+
+import pytest
+
+from luar_quad import run, table
+
+
+def _result(folder, seed, digest="abc", trim=9):
+    (folder / f"seed_{seed}.json").write_text(json.dumps(
+        {"digest": digest, "seed": seed, "band": 4, "trim": trim, "worst_deg": 0.1 * seed, "calls": []}))
+
+
+def test_merge_writes_every_seed(tmp_path):
+    for seed in (1, 2, 3):
+        _result(tmp_path, seed, trim=6 + seed)
+    codes = tmp_path / "codes.json"
+    assert run.main(["merge", "--seeds", "3", "--results", str(tmp_path), "--table", str(codes)]) == 0
+    stored = table.load(codes)
+    assert stored["digest"] == "abc"
+    assert table.lookup(stored, 2, "abc") == {"band": 4, "trim": 8, "worst_deg": pytest.approx(0.2)}
+
+
+def test_merge_refuses_a_missing_seed(tmp_path, capsys):
+    for seed in (1, 3):
+        _result(tmp_path, seed)
+    codes = tmp_path / "codes.json"
+    assert run.main(["merge", "--seeds", "3", "--results", str(tmp_path), "--table", str(codes)]) == 1
+    assert "cover seeds [1, 3], not 1 to 3" in capsys.readouterr().err
+    assert not codes.exists()
+
+
+def test_merge_refuses_mixed_netlists(tmp_path, capsys):
+    _result(tmp_path, 1, digest="abc")
+    _result(tmp_path, 2, digest="def")
+    codes = tmp_path / "codes.json"
+    assert run.main(["merge", "--seeds", "2", "--results", str(tmp_path), "--table", str(codes)]) == 1
+    assert "different netlists" in capsys.readouterr().err
+
+
+def test_trimmed_without_signoff_fails(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    assert run.main(["trimmed"]) == 1
+    assert "run this bench through signoff" in capsys.readouterr().err
+
+
+def test_trimmed_needs_a_seed(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert run.main(["trimmed"]) == 1
+    assert "needs a mismatch seed" in capsys.readouterr().err

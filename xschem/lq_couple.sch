@@ -1,0 +1,92 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {COUPLING PAIR} -160 -260 0 0 0.4 0.4 {}
+T {80/0.15: 2 mA each at balance, gm for a pull-in time constant near 14 ns at ss_cold} -20 -120 0 0 0.2 0.2 {}
+T {a differential pair on its own tail, so the coupling current cannot grow with the second-harmonic swing. Each gate follows its own core's cs; the crossed forms settled in phase} -20 -95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=lM1d lab=mid_i}
+C {devices/lab_pin.sym} -20 0 0 0 {name=lM1g lab=gate_i}
+C {devices/lab_pin.sym} 20 30 0 0 {name=lM1s lab=ctail}
+C {devices/lab_pin.sym} 20 0 0 0 {name=lM1b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=lM2d lab=mid_q}
+C {devices/lab_pin.sym} 280 0 0 0 {name=lM2g lab=gate_q}
+C {devices/lab_pin.sym} 320 30 0 0 {name=lM2s lab=ctail}
+C {devices/lab_pin.sym} 320 0 0 0 {name=lM2b lab=vss}
+T {COUPLING TAIL} -160 300 0 0 0.4 0.4 {}
+T {40 fingers of 4/0.25 against the 1-finger reference: 4 mA, 2 mA into each core} -20 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M5 L=0.25 W=160 nf=40 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 370 0 0 {name=lM5d lab=ctail}
+C {devices/lab_pin.sym} -20 400 0 0 {name=lM5g lab=bias_c}
+C {devices/lab_pin.sym} 20 430 0 0 {name=lM5s lab=vss}
+C {devices/lab_pin.sym} 20 400 0 0 {name=lM5b lab=vss}
+T {CASCODES} 560 -260 0 0 0.4 0.4 {}
+T {gate at vdd, body on source in deep n-well, so no terminal pair sees the 2.05 V cs peak} 540 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=lM3d lab=cs_i}
+C {devices/lab_pin.sym} 580 0 0 0 {name=lM3g lab=vdd}
+C {devices/lab_pin.sym} 620 30 0 0 {name=lM3s lab=mid_i}
+C {devices/lab_pin.sym} 620 0 0 0 {name=lM3b lab=mid_i}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=lM4d lab=cs_q}
+C {devices/lab_pin.sym} 880 0 0 0 {name=lM4g lab=vdd}
+C {devices/lab_pin.sym} 920 30 0 0 {name=lM4s lab=mid_q}
+C {devices/lab_pin.sym} 920 0 0 0 {name=lM4b lab=mid_q}
+T {BLOCKING AND GATE BIAS} 1160 -260 0 0 0.4 0.4 {}
+T {0.6 pF blocking caps, four times the gate} 1140 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l9 lab=cs_i}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l10 lab=gate_i}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l11 lab=cs_q}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l12 lab=gate_q}
+T {about 10 kohm from bias_v, which keeps the shared source near 0.55 V above the coupling tail} 1140 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=R1 W=0.35 L=11 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 270 0 0 {name=l13 lab=bias_v}
+C {devices/lab_pin.sym} 1200 330 0 0 {name=l14 lab=gate_i}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l15 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=R2 W=0.35 L=11 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 270 0 0 {name=l16 lab=bias_v}
+C {devices/lab_pin.sym} 1300 330 0 0 {name=l17 lab=gate_q}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=l18 lab=vss}
+T {WIRE LOADS} -160 600 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 700 0 0 {name=Cwi value=4f}
+C {devices/lab_pin.sym} 0 670 0 0 {name=lCwia lab=gate_i}
+C {devices/lab_pin.sym} 0 730 0 0 {name=lCwib lab=vss}
+C {devices/capa.sym} 100 700 0 0 {name=Cwq value=4f}
+C {devices/lab_pin.sym} 100 670 0 0 {name=lCwqa lab=gate_q}
+C {devices/lab_pin.sym} 100 730 0 0 {name=lCwqb lab=vss}
+C {devices/capa.sym} 200 700 0 0 {name=Cwmi value=4f}
+C {devices/lab_pin.sym} 200 670 0 0 {name=lCwmia lab=mid_i}
+C {devices/lab_pin.sym} 200 730 0 0 {name=lCwmib lab=vss}
+C {devices/capa.sym} 300 700 0 0 {name=Cwmq value=4f}
+C {devices/lab_pin.sym} 300 670 0 0 {name=lCwmqa lab=mid_q}
+C {devices/lab_pin.sym} 300 730 0 0 {name=lCwmqb lab=vss}
+C {devices/capa.sym} 400 700 0 0 {name=Cwct value=6f}
+C {devices/lab_pin.sym} 400 670 0 0 {name=lCwcta lab=ctail}
+C {devices/lab_pin.sym} 400 730 0 0 {name=lCwctb lab=vss}
+C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=cs_i}
+C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=cs_q}
+C {devices/iopin.sym} -200 -160 0 0 {name=p3 lab=bias_c}
+C {devices/iopin.sym} -200 -140 0 0 {name=p4 lab=bias_v}
+C {devices/iopin.sym} -200 -120 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -200 -100 0 0 {name=p6 lab=vss}
