@@ -31,10 +31,10 @@ all: netlists $(STRESS)
 
 # PYTHON PACKAGES
 deps:
-	$(PYTHON) -c 'import pytest, numpy, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy matplotlib
+	$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
 
 # MAIN JOB AND TESTS
-qvco: all
+qvco: deps all
 	signoff sim $(CONFIG) qvco --corner tt
 
 # STORED TRIM CODES

@@ -25,10 +25,10 @@ rref ref_src iref 1meg
 
 * ENABLE, TUNE AND CODES
 .param band_code=4 trim_code=8
-.param tune_a=0.9 tune_b=0.9 tune_c=0.9 t_b=1u t_c=1u
+.param tune_a=0.9 tune_b=0.9 tune_c=0.9 t_b=1u t_c=2u t_ramp=100p
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
 ren en_src en 1k
-vtune tune_src 0 pwl(0 {tune_a} {t_b} {tune_a} {t_b+100p} {tune_b} {t_c} {tune_b} {t_c+100p} {tune_c})
+vtune tune_src 0 pwl(0 {tune_a} {t_b} {tune_a} {t_b+t_ramp} {tune_b} {t_c} {tune_b} {t_c+t_ramp} {tune_c})
 rtune tune_src tune 1k
 vb2 b2_src 0 {vdd*(floor(band_code/4) - 2*floor(band_code/8))}
 vb1 b1_src 0 {vdd*(floor(band_code/2) - 2*floor(band_code/4))}

@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by breaking it with worked cases, and a second set
-of cases was found later by reading the plan against the specification. The table keeps each
-failing case in our terms, its severity, what the design does about it, and the test or run
-of this project that covers it. Runs named here are schematic runs unless stated.
+The architecture was reviewed before design work by breaking it with worked cases, and a
+second set of cases was found later by reading it against the specification. The tables keep
+each failing case in our terms, its severity, what the design does about it, and the test or
+run of this project that bears on it. Runs named here are schematic runs unless stated.
 
-Findings on the plan
---------------------
+Findings on the architecture
+----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ Findings on the plan
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by
+     - Test or run
    * - 1
      - With a free sequence, phase minus 90 reads 180 degrees for half the runs, and magnitude
        minus 90 flips the sign of the error between sequences, so a trim search restarting the
@@ -54,8 +54,10 @@ Findings on the plan
    * - 6
      - A 0.6 degree LSB gives only -4.8 to +4.2 degrees of trim range.
      - medium
-     - The trim unit sets an LSB near 0.9 degree, monotonic, from -8 to +7 LSB.
-     - qvco runs at trim codes 4 and 12 while sizing (design failures); trimmed bench
+     - The trim unit was sized for an LSB near 0.9 degree, monotonic, from -8 to +7 LSB. With
+       the final coupling pair it reads 0.64 degree, so the range is short of the target and
+       stays on the open list.
+     - qvco runs at trim codes 4, 12 and (the planted fault) 1; trimmed bench
    * - 7
      - A code stored at 0.9 V tune drifts past 1 degree at the ends of the tune range.
      - high
@@ -92,7 +94,7 @@ Findings on the plan
    * - 13
      - Buffers were under-budgeted.
      - low
-     - Buffers budgeted at 12 mW; they take about 8 mW at tt.
+     - Buffers budgeted at 12 mW; the buffer runs while sizing gave 2.0 mW each at tt.
      - power row at tt
 
 Cases from the second reading
@@ -106,7 +108,7 @@ Cases from the second reading
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by
+     - Test or run
    * - 1
      - Start-up depends on the random starting phase. A start 0.1 degree from in phase needs
        about 132 ns of pull-in at a 15 ns time constant, and one noise seed per corner never
@@ -126,4 +128,25 @@ Cases from the second reading
 Coupling pair off
 -----------------
 
-COUPLING_OFF_RECORD
+``make coupling_off`` runs the qvco deck at tt (seed 1, schematic) on a copy of the macro
+whose coupling tail gate is tied to vss, and prints the phase by which I leads Q every 10 ns.
+Without the coupling pair the cores pull into anti-phase, through the paths between them that
+remain, and never come near quadrature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time in the run (enable edge at 5 ns)
+     - Phase, coupling bias off
+     - Phase, normal qvco run at tt
+   * - 35 ns
+     - -179.4 degrees
+     - 96.7 degrees
+   * - 105 ns
+     - -179.6 degrees
+     - 90.1 degrees
+   * - 245 ns
+     - -179.7 degrees
+     - 90.0 degrees
+
+The normal run is the qvco bench at tt, with a settled error of 0.008 degree.

@@ -73,7 +73,9 @@ Cause: the trim unit was sized for 0.8 fF from a guess of the coupling strength.
 
 Fix: the unit varactor length went from 0.52 um to 0.22 um. At 0.18 um the LSB read
 0.69 degree (code 12 against code 8), and a straight line between the two lengths puts
-0.22 um near 0.9 degree.
+0.22 um near 0.9 degree. The later coupling pair leaves the phase less sensitive to tank mismatch, and
+the LSB now reads 0.64 degree (the reversed-bit fault gives 4.48 degrees for 7 LSB), which
+stays on the open list.
 
 Cross-coupled coupling pair at the corners
 ------------------------------------------

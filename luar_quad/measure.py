@@ -340,15 +340,18 @@ class Segment:
     settled_ns: float   # after start_ns
 
 
+def macro_signals(waves):
+    """Differential I tank, Q tank, I output and Q output of a run of the macro."""
+    return (waves.differential("tank_ip", "tank_in"), waves.differential("tank_qp", "tank_qn"),
+            waves.differential("out_ip", "out_in"), waves.differential("out_qp", "out_qn"))
+
+
 def segments(path, enable_ns, boundaries_ns, cycles=20, final_ns=20.0):
     """e, sequence and tank amplitude imbalance over the last cycles of each stretch of
     a run whose tune steps at boundaries_ns, each window checked against its own settling."""
     waves = read_wrdata(path)
     time = waves.time
-    tank_i = waves.differential("tank_ip", "tank_in")
-    tank_q = waves.differential("tank_qp", "tank_qn")
-    out_i = waves.differential("out_ip", "out_in")
-    out_q = waves.differential("out_qp", "out_qn")
+    tank_i, tank_q, out_i, out_q = macro_signals(waves)
 
     end_ns = time[-1] * 1e9
     edges = [enable_ns, *boundaries_ns, end_ns]
@@ -390,10 +393,7 @@ def measure_qvco(path, enable_ns, cycles=20, final_ns=20.0):
     """Figures of the qvco bench as (name, value) pairs, and why startup_ns is missing if it is."""
     waves = read_wrdata(path)
     time = waves.time
-    tank_i = waves.differential("tank_ip", "tank_in")
-    tank_q = waves.differential("tank_qp", "tank_qn")
-    out_i = waves.differential("out_ip", "out_in")
-    out_q = waves.differential("out_qp", "out_qn")
+    tank_i, tank_q, out_i, out_q = macro_signals(waves)
     enable = enable_ns * 1e-9
     final_start = time[-1] - final_ns * 1e-9
 

@@ -26,10 +26,13 @@ BAND_STIMULUS = {"tune_a": 0.2, "tune_b": 1.6, "tune_c": 1.6, "t_b": "115n", "t_
 BAND_WINDOWS_NS = ((95.0, 115.0), (155.0, 175.0))
 
 # TRIMMED RUN
-# tune 0.9, 0.2 and 1.6 V in turn, each held long enough for the phase to settle again
-TRIM_STIMULUS = {"tune_a": 0.9, "tune_b": 0.2, "tune_c": 1.6, "t_b": "200n", "t_c": "300n", "t_stop": "400n"}
+# tune 0.9, 0.2 and 1.6 V in turn, each ramped over 40 ns and held long enough for the phase to
+# settle again; the approximation steps of the search use the first stretch alone
+TRIM_STIMULUS = {"tune_a": 0.9, "tune_b": 0.2, "tune_c": 1.6, "t_b": "200n", "t_c": "365n", "t_ramp": "40n",
+                 "t_stop": "530n"}
 TRIM_TUNES = (0.9, 0.2, 1.6)
-TRIM_STEPS_NS = (200.0, 300.0)
+TRIM_STEPS_NS = (200.0, 365.0)
+CENTRE_STIMULUS = {"tune_a": 0.9, "tune_b": 0.9, "tune_c": 0.9, "t_stop": "225n"}
 
 
 def folder():
@@ -49,18 +52,18 @@ def band_run(code, where):
     log = simulate(deck({"band_code": code, **BAND_STIMULUS}), run_folder, "band")
     waves = measure.read_wrdata(run_folder / "qvco.dat")
     time = waves.time
-    tank = waves.differential("tank_ip", "tank_in")
+    tank_i, tank_q, out_i, out_q = measure.macro_signals(waves)
     for start, stop in BAND_WINDOWS_NS:
-        for name, signal in (("I", tank), ("Q", waves.differential("tank_qp", "tank_qn"))):
+        for name, signal in (("I", tank_i), ("Q", tank_q)):
             _, swings = measure.cycle_swings(time, signal, start * 1e-9, stop * 1e-9)
             if swings.min() < 0.95 * swings.mean():
                 raise BenchError(f"band code {code}: the {name} tank swing still moves in the window "
                                  f"from {start:g} to {stop:g} ns")
-    outputs = {name: (waves[name], waves.differential(*(("out_ip", "out_in") if "_i" in name else ("out_qp", "out_qn"))))
-               for name in ("out_ip", "out_in", "out_qp", "out_qn")}
+    outputs = {"out_ip": (waves["out_ip"], out_i), "out_in": (waves["out_in"], out_i),
+               "out_qp": (waves["out_qp"], out_q), "out_qn": (waves["out_qn"], out_q)}
     frequencies, swings = [], []
     for start, stop in BAND_WINDOWS_NS:
-        frequencies.append(measure.frequency(time, tank, start * 1e-9, stop * 1e-9) * 1e-9)
+        frequencies.append(measure.frequency(time, tank_i, start * 1e-9, stop * 1e-9) * 1e-9)
         swings.append(measure.buffer_swing(time, outputs, start * 1e-9, stop * 1e-9)[0])
     return frequencies[0], frequencies[1], min(swings), peak_device(log)
 
@@ -90,7 +93,7 @@ def band_bench(args):
 def stimulus_file(where):
     """The trimmed stimulus as a file of its own, so that the table digest covers it."""
     path = where / "trimmed_stimulus.txt"
-    path.write_text(json.dumps(TRIM_STIMULUS, sort_keys=True) + "\n")
+    path.write_text(json.dumps({"check": TRIM_STIMULUS, "search": CENTRE_STIMULUS}, sort_keys=True) + "\n")
     return path
 
 
@@ -127,7 +130,12 @@ def trimmed_bench(args):
             segments, _ = trimmed_run(picked.code, code, where)
             return {tune: segment.error_deg for tune, segment in segments.items()}
 
-        found = trim.search(evaluate)
+        def at_centre(code):
+            run_folder = where / f"centre_{picked.code}_{code}"
+            simulate(deck({"band_code": picked.code, "trim_code": code, **CENTRE_STIMULUS}), run_folder, "centre")
+            return measure.segments(run_folder / "qvco.dat", ENABLE_NS, ())[0].error_deg
+
+        found = trim.search(evaluate, at_centre=at_centre)
         entry = {"band": picked.code, "trim": found.code, "worst_deg": found.worst_deg}
         store = RESULTS / f"seed_{seed}.json"
         store.parent.mkdir(parents=True, exist_ok=True)

@@ -22,22 +22,34 @@ def _at_tune(errors, tune, code):
     raise ValueError(f"trim code {code}: no error at {tune} V tune in {errors}")
 
 
-def search(evaluate, bits=4, start=8):
+def search(evaluate, bits=4, start=8, at_centre=None):
     """Trim code by successive approximation on the signed e at 0.9 V tune, then the
-    visited code whose worst |e| over the tunes is smallest. evaluate(code) returns
-    {tune: e_deg}, and a higher code must raise e."""
+    code around the result whose worst |e| over the tunes is smallest. evaluate(code)
+    returns {tune: e_deg}, and a higher code must raise e. at_centre(code), when given,
+    returns e at 0.9 V from a shorter run for the approximation steps, and only the final
+    code and its neighbours are run at every tune."""
     top = (1 << bits) - 1
     if not 0 <= start <= top:
         raise ValueError(f"start code {start} is outside 0 to {top}")
     seen = {}
+    centre = {}
     calls = []
 
-    def measure(code):
+    def run_in_full(code):
         if code not in seen:
-            errors = {tune: _at_tune(evaluate(code), tune, code) for tune in TUNES}
+            found = evaluate(code)
+            errors = {tune: _at_tune(found, tune, code) for tune in TUNES}
             seen[code] = errors
             calls.append((code, errors))
-        return seen[code][SEARCH_TUNE]
+        return seen[code]
+
+    def measure(code):
+        if at_centre is None:
+            return run_in_full(code)[SEARCH_TUNE]
+        if code not in centre:
+            centre[code] = float(at_centre(code))
+            calls.append((code, {SEARCH_TUNE: centre[code]}))
+        return centre[code]
 
     # Successive approximation from the MSB
     code = start
@@ -54,7 +66,7 @@ def search(evaluate, bits=4, start=8):
     # Neighbours of the final code
     for neighbour in (code - 1, code, code + 1):
         if 0 <= neighbour <= top:
-            measure(neighbour)
+            run_in_full(neighbour)
 
     best = min(seen, key=lambda visited: (worst(seen[visited]), visited))
     return TrimResult(best, worst(seen[best]), calls)

@@ -43,6 +43,7 @@ def test_search_finds_best_code(signals):
     assert codes[0] == 8
     assert len(codes) == len(set(codes)) <= 7
     assert all(set(errors) == set(trim.TUNES) for _, errors in result.calls)
+    assert len(circuit.sequences) == len(codes)
 
 
 @pytest.mark.parametrize("null", [0.3, 2.6, 5.4, 5.6, 7.5, 11.2, 14.8])
@@ -71,3 +72,25 @@ def test_search_out_of_range(signals):
 def test_search_rejects_missing_tune():
     with pytest.raises(ValueError, match="no error at 0.9 V tune"):
         trim.search(lambda code: {0.2: 0.1, 1.6: 0.2})
+
+
+def test_short_runs_for_the_approximation(signals):
+    circuit = Circuit(signals, null=9.6)
+    centre = []
+
+    def at_centre(code):
+        centre.append(code)
+        return circuit.error(code, trim.SEARCH_TUNE)
+
+    result = trim.search(circuit, at_centre=at_centre)
+    assert result.code == circuit.best() == 10
+    assert centre == [8, 12, 10, 9]
+    full = [code for code, errors in result.calls if len(errors) == len(trim.TUNES)]
+    assert sorted(full) == [8, 9, 10]
+    assert len(circuit.sequences) == 3
+
+
+def test_short_runs_with_alternating_sequence(signals):
+    steady = trim.search(Circuit(signals, null=3.3), at_centre=lambda code: 0.93 * (code - 3.3))
+    alternating = Circuit(signals, null=3.3, alternate=True)
+    assert trim.search(alternating, at_centre=lambda code: 0.93 * (code - 3.3)).code == steady.code

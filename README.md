@@ -27,7 +27,16 @@ and four self-biased buffers drive the mixer switch gates.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification, as the sign-off configuration holds it, with the worst value
+over its corners. All figures come from schematic runs (the leaf cells netlisted from xschem
+with estimated wire loads); nothing is drawn or extracted yet. The runs are named in the last
+column, and `signoff/pending` lists every row that is not met with its reason.
+
+RESULTS_ROWS
+
+Run times: one 250 ns qvco run at tt takes 4.1 minutes on one core (the architecture allows
+4), measured from the run log of `signoff sim signoff/luar_quad.toml qvco --corner tt`.
+CI_WALL_TIME
 
 ## Pins
 
@@ -51,11 +60,11 @@ list of open items in `signoff/pending`.
 On a fresh machine, the main job (the whole circuit started by its enable edge at the typical
 corner, printing its figures) is:
 
-    make deps qvco
+    make qvco
 
 and the tests (the Python tests, then `signoff run` on every configuration in `signoff/`) are:
 
-    make deps test
+    make test
 
 ## Layout of the project
 
