@@ -133,7 +133,11 @@ def trimmed_bench(args):
         def at_centre(code):
             run_folder = where / f"centre_{picked.code}_{code}"
             simulate(deck({"band_code": picked.code, "trim_code": code, **CENTRE_STIMULUS}), run_folder, "centre")
-            return measure.segments(run_folder / "qvco.dat", ENABLE_NS, ())[0].error_deg
+            try:
+                return measure.segments(run_folder / "qvco.dat", ENABLE_NS, ())[0].error_deg
+            except measure.MeasureError as error:
+                print(f"trim code {code}: the short run is not measured ({error}); running it in full", file=sys.stderr)
+                return None
 
         found = trim.search(evaluate, at_centre=at_centre)
         entry = {"band": picked.code, "trim": found.code, "worst_deg": found.worst_deg}

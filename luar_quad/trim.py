@@ -27,7 +27,8 @@ def search(evaluate, bits=4, start=8, at_centre=None):
     code around the result whose worst |e| over the tunes is smallest. evaluate(code)
     returns {tune: e_deg}, and a higher code must raise e. at_centre(code), when given,
     returns e at 0.9 V from a shorter run for the approximation steps, and only the final
-    code and its neighbours are run at every tune."""
+    code and its neighbours are run at every tune. A short run that cannot be measured
+    returns None, and that code is then run in full."""
     top = (1 << bits) - 1
     if not 0 <= start <= top:
         raise ValueError(f"start code {start} is outside 0 to {top}")
@@ -46,8 +47,13 @@ def search(evaluate, bits=4, start=8, at_centre=None):
     def measure(code):
         if at_centre is None:
             return run_in_full(code)[SEARCH_TUNE]
+        if code in seen:
+            return seen[code][SEARCH_TUNE]
         if code not in centre:
-            centre[code] = float(at_centre(code))
+            found = at_centre(code)
+            if found is None:
+                return run_in_full(code)[SEARCH_TUNE]
+            centre[code] = float(found)
             calls.append((code, {SEARCH_TUNE: centre[code]}))
         return centre[code]
 

@@ -94,3 +94,12 @@ def test_short_runs_with_alternating_sequence(signals):
     steady = trim.search(Circuit(signals, null=3.3), at_centre=lambda code: 0.93 * (code - 3.3))
     alternating = Circuit(signals, null=3.3, alternate=True)
     assert trim.search(alternating, at_centre=lambda code: 0.93 * (code - 3.3)).code == steady.code
+
+
+def test_unmeasured_short_run_is_run_in_full(signals):
+    circuit = Circuit(signals, null=9.6)
+    result = trim.search(circuit, at_centre=lambda code: None if code == 12 else circuit.error(code, trim.SEARCH_TUNE))
+    assert result.code == circuit.best() == 10
+    full = sorted(code for code, errors in result.calls if len(errors) == len(trim.TUNES))
+    assert full == [8, 9, 10, 12]
+    assert len(circuit.sequences) == 4

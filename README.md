@@ -2,13 +2,18 @@
 
 LUAR-QUAD is a 2.4 GHz quadrature LC VCO hard macro on SKY130 at 1.8 V, built as the local
 oscillator of a Bluetooth Low Energy receiver. Two NMOS cross-coupled LC oscillators (I and Q)
-are joined at their common-source nodes by a cross-coupled coupling pair. The common-source
-nodes carry each core's second harmonic, and the coupling pair forces the two second
-harmonics into anti-phase, so the fundamentals settle 90 degrees apart (superharmonic
-coupling, after "Low Noise Phase CMOS Quadrature VCO with Superharmonic Coupling Using
-Cross-Couple Pair", Section 4). A 3-bit MIM band bank and inversion-mode varactors tune each
-tank, a 4-bit switched-varactor trim in the Q tank nulls the quadrature error of each part,
-and four self-biased buffers drive the mixer switch gates.
+are joined at their common-source nodes by a coupling pair. The common-source nodes carry
+each core's second harmonic, and the coupling pair forces the two second harmonics into
+anti-phase, so the fundamentals settle 90 degrees apart (superharmonic coupling, after "Low
+Noise Phase CMOS Quadrature VCO with Superharmonic Coupling Using Cross-Couple Pair",
+Section 4). A 3-bit MIM band bank and inversion-mode varactors tune each tank, a 4-bit
+switched-varactor trim in the Q tank nulls the quadrature error of each part, and four
+self-biased buffers drive the mixer switch gates.
+
+The coupling pair is source-coupled on a tail of its own, with each gate driven from its own
+core's common-source node. The cross-coupled forms that the specification names settled in
+phase or ran away at the corners in our runs (doc/failures.rst), so this departure is on the
+open list for review.
 
 ```
               vdd                                      vdd
@@ -65,6 +70,10 @@ corner, printing its figures) is:
 and the tests (the Python tests, then `signoff run` on every configuration in `signoff/`) are:
 
     make test
+
+Longer records are make targets: `make trim` searches the band and trim codes of mismatch
+seeds 1 to 10 inside the trimmed bench and writes `trim/codes.json`, and `make coupling_off`
+runs the whole circuit with the coupling bias off and prints its phase every 10 ns.
 
 ## Layout of the project
 
