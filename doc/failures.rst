@@ -112,3 +112,16 @@ Cause: bias_v came from a divider that tracks the supply (1.37 V at 1.9 V), and 
 coupled tank swing adds about 0.6 V at ff_cold.
 
 Fix: the divider was moved to 1.15 V at 1.8 V. The trim LSB stayed near 0.9 degree.
+
+Tune steps kicked the phase
+---------------------------
+
+In the first trim search, every seed failed its window check after the step from 0.9 to
+0.2 V tune: the phase jumped by up to 15 degrees and came back with a 20 to 30 ns time
+constant, so the 100 ns stretches were too short.
+
+Cause: each bank filters its tune input through about 3 kohm and 3.3 pF, and under mismatch
+the two filters settle at slightly different rates, so for a few nanoseconds after a fast
+step the two tanks run at different frequencies.
+
+Fix: the trimmed stimulus ramps the tune over 40 ns and holds each tune for 165 ns.

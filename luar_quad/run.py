@@ -168,8 +168,10 @@ def merge_table(args):
     results = [json.loads(path.read_text()) for path in sorted(Path(args.results).glob("seed_*.json"))]
     seeds = {result["seed"] for result in results}
     wanted = set(range(1, args.seeds + 1))
-    if seeds != wanted:
+    if not seeds or not seeds <= wanted or seeds != wanted and not args.partial:
         raise BenchError(f"trim search results cover seeds {sorted(seeds)}, not 1 to {args.seeds}")
+    if seeds != wanted:
+        print(f"merge: no search result for seeds {sorted(wanted - seeds)}, which stay out of the table", file=sys.stderr)
     digests = {result["digest"] for result in results}
     if len(digests) != 1:
         raise BenchError("trim search results were made from different netlists; run make trim again")
@@ -235,6 +237,7 @@ def main(argv=None):
     merge.add_argument("--seeds", type=int, default=10)
     merge.add_argument("--results", default=RESULTS, help="folder of the seed_N.json search results")
     merge.add_argument("--table", default=TABLE, help="table to write")
+    merge.add_argument("--partial", action="store_true", help="write the seeds that have results, naming the others")
     args = parser.parse_args(argv)
     try:
         {"band": band_bench, "trimmed": trimmed_bench, "noise": noise_bench, "merge": merge_table}[args.command](args)

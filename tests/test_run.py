@@ -51,3 +51,13 @@ def test_trimmed_needs_a_seed(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     assert run.main(["trimmed"]) == 1
     assert "needs a mismatch seed" in capsys.readouterr().err
+
+
+def test_partial_merge_names_the_missing_seeds(tmp_path, capsys):
+    for seed in (1, 3):
+        _result(tmp_path, seed)
+    codes = tmp_path / "codes.json"
+    assert run.main(["merge", "--seeds", "3", "--partial", "--results", str(tmp_path), "--table", str(codes)]) == 0
+    assert "no search result for seeds [2]" in capsys.readouterr().err
+    with pytest.raises(table.TableError, match="no stored trim code for seed 2"):
+        table.lookup(table.load(codes), 2, "abc")
