@@ -62,7 +62,8 @@ Findings on the architecture
      - A code stored at 0.9 V tune drifts past 1 degree at the ends of the tune range.
      - high
      - The trim search keeps the code with the smallest worst error over 0.2, 0.9 and 1.6 V.
-     - phase_error_trimmed takes the worst of three tunes in every seed
+     - phase_error_trimmed takes the worst of three tunes in every seed; open, because the
+       search has not yet stored codes (design failures)
    * - 8
      - The CI budget did not close (220 core-minutes).
      - medium

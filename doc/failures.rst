@@ -124,4 +124,10 @@ Cause: each bank filters its tune input through about 3 kohm and 3.3 pF, and und
 the two filters settle at slightly different rates, so for a few nanoseconds after a fast
 step the two tanks run at different frequencies.
 
-Fix: the trimmed stimulus ramps the tune over 40 ns and holds each tune for 165 ns.
+Fix, in part: the trimmed stimulus ramps the tune over 40 ns and holds each tune for 165 ns,
+and the approximation steps of the search use short runs at 0.9 V alone. In the second
+search the kick was gone, but after each ramp the phase still drifted slowly, the pull-in
+fit inside a tune stretch read up to 240 ns (against 17 ns from start-up), and every window
+check failed again. The drift is likely the varactor gate bias, whose 113 ns time constant
+follows every change of tune, acting through mismatched tanks. No stored trim codes exist
+yet, and the trimmed rows stay open until the search passes its window checks.
