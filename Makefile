@@ -5,7 +5,7 @@ CONFIG := signoff/luar_quad.toml
 CELLS := lq_pair lq_tails lq_couple lq_bank lq_trim lq_bias lq_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists deps test qvco trim coupling_off clean
+.PHONY: all netlists deps test qvco trim coupling_off bank_cv clean
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -56,6 +56,13 @@ coupling_off: all
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > $(OFF)/benches/.spiceinit
 	cd $(OFF)/benches && SPICE_USERINIT_DIR=$$PWD ngspice -b qvco.sp > qvco.log 2>&1
 	$(PYTHON) -m luar_quad.measure trace $(OFF)/benches/qvco.dat --enable-ns 5.05
+
+# BANK CHARACTERISATION
+# Large-signal capacitance and Q of one lq_bank and one lq_trim at tt, printed to the terminal.
+bank_cv: all
+	mkdir -p build/bank_cv
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > build/bank_cv/.spiceinit
+	cd benches && SPICE_USERINIT_DIR=$(CURDIR)/build/bank_cv ngspice -b bank_cv.sp 2>&1 | grep '^[a-z_0-9]* = '
 
 test: deps all
 	$(PYTHON) -m pytest -q tests

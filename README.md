@@ -100,7 +100,8 @@ and the tests (the Python tests, then `signoff run` on every configuration in `s
 Longer records are make targets: `make trim` searches the band and trim codes of mismatch
 seeds 1 to 10 inside the trimmed bench and writes `trim/codes.json` (its runs so far failed
 their window checks after the tune steps, so no table is stored yet), and `make coupling_off`
-runs the whole circuit with the coupling bias off and prints its phase every 10 ns.
+runs the whole circuit with the coupling bias off and prints its phase every 10 ns, and
+`make bank_cv` prints the large-signal capacitance and Q of the bank and trim cells at tt.
 
 ## Layout of the project
 
