@@ -131,3 +131,12 @@ fit inside a tune stretch read up to 240 ns (against 17 ns from start-up), and e
 check failed again. The drift is likely the varactor gate bias, whose 113 ns time constant
 follows every change of tune, acting through mismatched tanks. No stored trim codes exist
 yet, and the trimmed rows stay open until the search passes its window checks.
+
+Slow pull-in at ss_hot
+----------------------
+
+At ss_hot the pull-in time constant is 29 ns, so the 250 ns qvco run cannot start its window
+after start-up plus five time constants (130 + 147 ns), and the run gives no figure. One
+attempt so far: the coupling tail at 6 mA with 1 mA core tails (still 4 mA per core) gave
+24.5 ns at ss_hot but 166 ns of start-up there, and 137 ns at ss_cold, so the design stays at
+4 mA of coupling and the ss_hot rows stay open.
