@@ -346,6 +346,12 @@ def macro_signals(waves):
             waves.differential("out_ip", "out_in"), waves.differential("out_qp", "out_qn"))
 
 
+def buffer_outputs(waves, out_i, out_q):
+    """Each buffer output with the differential signal that marks its cycles, for buffer_swing."""
+    return {name: (waves[name], out_i if name.startswith("out_i") else out_q)
+            for name in ("out_ip", "out_in", "out_qp", "out_qn")}
+
+
 def segments(path, enable_ns, boundaries_ns, cycles=20, final_ns=20.0):
     """e, sequence and tank amplitude imbalance over the last cycles of each stretch of
     a run whose tune steps at boundaries_ns, each window checked against its own settling."""
@@ -405,8 +411,7 @@ def measure_qvco(path, enable_ns, cycles=20, final_ns=20.0):
     window = min(times[-cycles], final_start)
     check_window((window - enable) * 1e9, settled, pullin, "phase settling" if startup is None else "startup")
 
-    outputs = {name: (waves[name], out_i if name.startswith("out_i") else out_q)
-               for name in ("out_ip", "out_in", "out_qp", "out_qn")}
+    outputs = buffer_outputs(waves, out_i, out_q)
     figures = [("phase_error_deg", phase_error), ("sequence", sequence)]
     if startup is not None:
         figures.append(("startup_ns", startup))

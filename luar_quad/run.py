@@ -59,8 +59,7 @@ def band_run(code, where):
             if swings.min() < 0.95 * swings.mean():
                 raise BenchError(f"band code {code}: the {name} tank swing still moves in the window "
                                  f"from {start:g} to {stop:g} ns")
-    outputs = {"out_ip": (waves["out_ip"], out_i), "out_in": (waves["out_in"], out_i),
-               "out_qp": (waves["out_qp"], out_q), "out_qn": (waves["out_qn"], out_q)}
+    outputs = measure.buffer_outputs(waves, out_i, out_q)
     frequencies, swings = [], []
     for start, stop in BAND_WINDOWS_NS:
         frequencies.append(measure.frequency(time, tank_i, start * 1e-9, stop * 1e-9) * 1e-9)
