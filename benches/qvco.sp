@@ -1,4 +1,4 @@
-* LUAR-QUAD quadrature start-up at mid codes, 250 ns from the enable edge
+* LUAR-QUAD quadrature start-up at mid codes, 330 ns from the enable edge
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/lq_inductor.spice
 .include ../spice/luar_quad.spice
@@ -13,8 +13,9 @@
 
 .param vdd=1.8
 .param t_en=5n
-.param t_stop=255n
+.param t_stop=335n
 .csparam t_stop={t_stop}
+.csparam t_en={t_en}
 
 * SUPPLY AND REFERENCE
 vsup vdd_src 0 {vdd}
@@ -57,30 +58,43 @@ xload_qn out_qn 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
 .save i(vsup) i(vref_sup) v(vdd_src) v(en) inoise_spectrum onoise_spectrum
 
 * START-UP NOISE
-* Devices are silent in transient, so seeded current noise at the tank nodes
-* stands for their thermal noise, for 20 ns after the enable edge. Its level
-* vamp is set in the control block from a .noise run of the idle tank.
+* Devices are silent in transient, so seeded Gaussian current noise at the tank nodes stands
+* for their thermal noise during the 20 ns after the enable edge. The control block sizes it
+* from a .noise run of the idle tank and draws each source's PWL from the run's seed, so the
+* sources hold zero after those 20 ns and set no breakpoints in the rest of the run.
 iprobe xdut.tank_ip xdut.tank_in dc 0 ac 1
-vamp amp 0 dc 0
-vn_ip rnd_ip 0 dc 0 trrandom(1 5p 0 1 0)
-vn_in rnd_in 0 dc 0 trrandom(1 5p 0 1 0)
-vn_qp rnd_qp 0 dc 0 trrandom(1 5p 0 1 0)
-vn_qn rnd_qn 0 dc 0 trrandom(1 5p 0 1 0)
-bn_ip xdut.tank_ip 0 i=v(amp)*v(rnd_ip)*(time > {t_en} && time < {t_en+20n} ? 1 : 0)
-bn_in xdut.tank_in 0 i=v(amp)*v(rnd_in)*(time > {t_en} && time < {t_en+20n} ? 1 : 0)
-bn_qp xdut.tank_qp 0 i=v(amp)*v(rnd_qp)*(time > {t_en} && time < {t_en+20n} ? 1 : 0)
-bn_qn xdut.tank_qn 0 i=v(amp)*v(rnd_qn)*(time > {t_en} && time < {t_en+20n} ? 1 : 0)
+in_ip 0 xdut.tank_ip pwl(0 0 1 0)
+in_in 0 xdut.tank_in pwl(0 0 1 0)
+in_qp 0 xdut.tank_qp pwl(0 0 1 0)
+in_qn 0 xdut.tank_qn pwl(0 0 1 0)
 
 .control
-* tank current noise: input-referred density across the idle tank, per node
-* sqrt(2) times that, spread over the 5 ps steps of the random sources
+* tank current noise: input-referred density across the idle tank, per node sqrt(2) times
+* that, as held samples of 50 ps
 noise v(xdut.tank_ip,xdut.tank_in) iprobe lin 1 2.44g 2.44g
 setplot noise1
 let density = inoise_spectrum
-let sigma = sqrt(2) * density / sqrt(2 * 5e-12)
+let noise_step = 50p
+let sigma = sqrt(2) * density / sqrt(2 * noise_step)
 let density_pa = density * 1e12
 echo "noise_density_pa = $&density_pa"
-alter vamp dc = $&sigma
+
+* 400 steps keep each PWL under the 1000 values that alter takes
+let steps = 400
+let times = $&t_en + noise_step * vector(steps + 1)
+let pwl = vector(2 * steps + 2)
+foreach node ip in qp qn
+  let draw = sigma * sgauss(vector(steps + 1))
+  let draw[0] = 0
+  let draw[steps] = 0
+  let k = 0
+  while k <= steps
+    let pwl[2 * k] = times[k]
+    let pwl[2 * k + 1] = draw[k]
+    let k = k + 1
+  end
+  alter @in_{$node}[pwl] = [ $&pwl ]
+end
 setplot const
 
 tran 2p $&t_stop 0 4p

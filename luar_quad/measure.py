@@ -170,12 +170,12 @@ def quadrature_error(phi_deg):
     return phi - 90.0 * sequence, sequence
 
 
-def phase_errors(time, signal_i, signal_q, start=None, stop=None):
-    """Per I cycle: crossing time, e (deg) and sequence, from rising crossings of I and Q."""
-    edges_i = crossings(time, signal_i, "rising", start, stop)
-    edges_q = crossings(time, signal_q, "rising", start, stop)
+def _edge_phases(time, signal_i, signal_q, edge, start, stop):
+    """Per I cycle on one edge: crossing time and the phase (deg) by which I leads Q."""
+    edges_i = crossings(time, signal_i, edge, start, stop)
+    edges_q = crossings(time, signal_q, edge, start, stop)
     if len(edges_i) < 2 or len(edges_q) == 0:
-        return np.empty(0), np.empty(0), np.empty(0, dtype=int)
+        return np.empty(0), np.empty(0)
 
     starts = edges_i[:-1]
     periods = np.diff(edges_i)
@@ -186,9 +186,31 @@ def phase_errors(time, signal_i, signal_q, start=None, stop=None):
 
     # Cycles where Q has no edge within a period of I are dropped, not wrapped.
     valid = np.abs(nearest - starts) <= periods
-    phi = 360.0 * (nearest[valid] - starts[valid]) / periods[valid]
-    error, sequence = quadrature_error(phi)
-    return starts[valid], error, sequence
+    return starts[valid], 360.0 * (nearest[valid] - starts[valid]) / periods[valid]
+
+
+def phase_errors(time, signal_i, signal_q, start=None, stop=None):
+    """Per I cycle: rising crossing time, e (deg) and sequence, with the phase taken as the
+    mean of the rising-edge and falling-edge phases. Unequal duty cycles move the two edges
+    apart, and their mean is the phase of the fundamental."""
+    rising, phi_rising = _edge_phases(time, signal_i, signal_q, "rising", start, stop)
+    falling, phi_falling = _edge_phases(time, signal_i, signal_q, "falling", start, stop)
+    if len(rising) < 2 or len(falling) == 0:
+        return np.empty(0), np.empty(0), np.empty(0, dtype=int)
+
+    # Pair each rising edge with the falling edge that follows it within the same cycle.
+    following = np.searchsorted(falling, rising)
+    inside = following < len(falling)
+    rising, phi_rising, following = rising[inside], phi_rising[inside], following[inside]
+    cycle = np.append(np.diff(rising), np.inf)
+    inside = falling[following] - rising < cycle
+    rising, phi_rising = rising[inside], phi_rising[inside]
+    phi_falling = phi_falling[following[inside]]
+
+    # circular mean of the two phases
+    apart = (phi_falling - phi_rising + 180.0) % 360.0 - 180.0
+    error, sequence = quadrature_error(phi_rising + apart / 2)
+    return rising, error, sequence
 
 
 def settled_error(time, signal_i, signal_q, cycles=20, start=None, stop=None):

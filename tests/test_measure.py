@@ -115,6 +115,29 @@ def test_error_same_in_both_sequences(signals, phi, error, sequence):
     assert measure.quadrature(time, wave_i, wave_q) == (pytest.approx(abs(error), abs=0.01), sequence)
 
 
+@pytest.mark.parametrize("sequence", [1, -1])
+def test_error_from_both_edges(signals, sequence):
+    # Offsets move each crossing of a sine by asin(offset), earlier on one edge and later on
+    # the other, so Q alone reads e - 5.74 deg on rising edges and e + 5.74 on falling ones.
+    time = signals.uneven_time(40e-9)
+    wave_i, wave_q = signals.quadrature_pair(time, 90 * sequence + 2.0)
+    wave_q = wave_q + 0.1
+    rising = np.degrees(np.arcsin(0.1))
+    _, only_rising = measure._edge_phases(time, wave_i, wave_q, "rising", None, None)
+    _, only_falling = measure._edge_phases(time, wave_i, wave_q, "falling", None, None)
+    assert measure.quadrature_error(only_rising)[0].mean() == pytest.approx(2.0 - rising, abs=0.02)
+    assert measure.quadrature_error(only_falling)[0].mean() == pytest.approx(2.0 + rising, abs=0.02)
+
+    _, errors, sequences = measure.phase_errors(time, wave_i, wave_q)
+    assert np.allclose(errors, 2.0, atol=0.05)
+    assert set(sequences) == {sequence}
+    assert measure.quadrature(time, wave_i, wave_q) == (pytest.approx(2.0, abs=0.02), sequence)
+
+    # The same offset on I moves both of its edges the other way.
+    _, errors, _ = measure.phase_errors(time, wave_i - 0.1, wave_q - 0.1)
+    assert np.allclose(errors, 2.0, atol=0.05)
+
+
 def test_error_wraps_into_half_open_range():
     error, sequence = measure.quadrature_error([270.0, -270.0, 180.0, -180.0, 0.0, 450.0])
     assert np.allclose(error, [-0.0, 0.0, 90.0, 90.0, 90.0, 0.0])
@@ -312,10 +335,12 @@ def test_segments(tmp_path, signals, sequence):
     assert found[1].pullin_ns == found[0].pullin_ns
     assert found[2].pullin_ns == pytest.approx(4.0, rel=0.05)
 
-    # Start-up, then the first cycle after the small step, then e within 5 deg of 6.5.
+    # Start-up, then the first cycle after the small step, then e within 5 deg of 6.5. A cycle's
+    # e is the mean of its rising and falling edges, which come up to half a period after the
+    # cycle's start.
     assert found[0].settled_ns == pytest.approx(30 + 10 * np.log(40 / 4.6) - 5, abs=0.5)
     assert 0 < found[1].settled_ns < 0.45
-    assert 4 * np.log(7.1 / 5) < found[2].settled_ns < 4 * np.log(7.1 / 5) + 0.45
+    assert 4 * np.log(7.1 / 5) - PERIOD / 2 * 1e9 < found[2].settled_ns < 4 * np.log(7.1 / 5) + 0.45
 
 
 def test_segment_window_too_early(tmp_path, signals):
