@@ -448,6 +448,23 @@ def measure_qvco(path, enable_ns, cycles=20, final_ns=20.0):
     return figures, problem
 
 
+def signed_figures(path, enable_ns, cycles=20, final_ns=20.0):
+    """Signed e at the tanks and at the outputs, signed I over Q tank imbalance and the
+    pull-in time constant of one run, for mismatch and sensitivity records."""
+    waves = read_wrdata(path)
+    time = waves.time
+    tank_i, tank_q, out_i, out_q = macro_signals(waves)
+    final_start = time[-1] - final_ns * 1e-9
+    enable = enable_ns * 1e-9
+    tank_error, sequence = settled_error(time, tank_i, tank_q, cycles, start=enable)
+    output_error, _ = settled_error(time, out_i, out_q, cycles, start=enable)
+    ratio = amplitude(time, tank_i, final_start) / amplitude(time, tank_q, final_start)
+    return [("tank_error_deg", tank_error), ("output_error_deg", output_error),
+            ("imbalance_db", 20 * math.log10(ratio)), ("sequence", sequence),
+            ("pullin_ns", pullin_ns(time, out_i, out_q, enable_ns, cycles=cycles)),
+            ("frequency_ghz", frequency(time, tank_i, final_start) * 1e-9)]
+
+
 def trace(path, enable_ns, step_ns=10.0):
     """(time in ns, phase by which I leads Q in degrees) of the last cycle before each step."""
     waves = read_wrdata(path)
@@ -475,9 +492,16 @@ def main(argv=None):
     phases = commands.add_parser("trace", help="phase between I and Q every 10 ns of a run")
     phases.add_argument("file", help="wrdata file of the run")
     phases.add_argument("--enable-ns", type=float, required=True, help="time of the enable edge")
+    signed = commands.add_parser("signed", help="signed tank and output e, imbalance and pull-in of a run")
+    signed.add_argument("file", help="wrdata file of the run")
+    signed.add_argument("--enable-ns", type=float, required=True, help="time of the enable edge")
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "signed":
+            for name, value in signed_figures(args.file, args.enable_ns):
+                print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
+            return 0
         if args.command == "trace":
             for mark, phase in trace(args.file, args.enable_ns):
                 print(f"{mark:6.1f} ns  {phase:8.2f} deg")

@@ -494,3 +494,17 @@ def test_trace_without_oscillation(tmp_path, signals):
     path = signals.write_wrdata(tmp_path / "flat.txt", columns)
     with pytest.raises(measure.MeasureError, match="no oscillation"):
         measure.trace(path, 5.0)
+
+
+@pytest.mark.parametrize("amplitude_i, amplitude_q", [(1.0, 0.95), (0.95, 1.0)])
+def test_signed_figures(tmp_path, signals, amplitude_i, amplitude_q):
+    columns = signals.qvco_columns(stop_ns=255.0, sequence=-1, error_final=-0.6,
+                                   amplitude_i=amplitude_i, amplitude_q=amplitude_q)
+    path = signals.write_wrdata(tmp_path / "run.txt", columns)
+    figures = dict(measure.signed_figures(path, 5.0))
+    assert figures["tank_error_deg"] == pytest.approx(-0.6, abs=0.03)
+    assert figures["output_error_deg"] == pytest.approx(-0.6, abs=0.03)
+    assert figures["imbalance_db"] == pytest.approx(20 * np.log10(amplitude_i / amplitude_q), abs=0.005)
+    assert figures["sequence"] == -1
+    assert figures["pullin_ns"] == pytest.approx(10.0, rel=0.05)
+    assert figures["frequency_ghz"] == pytest.approx(2.44, rel=1e-3)
