@@ -5,7 +5,7 @@ CONFIG := signoff/luar_quad.toml
 CELLS := lq_pair lq_tails lq_couple lq_bank lq_trim lq_bias lq_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists deps test qvco trim coupling_off bank_cv clean
+.PHONY: all netlists deps test qvco trim untrimmed contributions coupling_off bank_cv clean
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -43,6 +43,18 @@ trim: all
 	rm -rf build/trim
 	signoff sim $(CONFIG) trimmed -D trimmed_mode=search -j 10 --out build/trim/signoff
 	$(PYTHON) -m luar_quad.run merge --seeds 10
+
+# UNTRIMMED SPREAD
+# Seeds 1 to 10 at band code 4 and trim code 8, in the trimmed bench's tune steps.
+untrimmed: all
+	rm -rf build/untrimmed
+	signoff sim $(CONFIG) trimmed -D trimmed_mode=untrimmed -j 8 --out build/untrimmed
+	$(PYTHON) -m luar_quad.run untrimmed-summary build/untrimmed
+
+# MISMATCH CONTRIBUTIONS
+# One-sigma offset runs at tt, each in a scratch copy under build/sensitivity.
+contributions: all
+	$(PYTHON) -m luar_quad.sensitivity -j 4
 
 # RECORDED RUN WITH THE COUPLING BIAS OFF
 # A copy of the macro with bias_c tied to vss, run at tt from the qvco deck with seed 1.

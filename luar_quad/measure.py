@@ -360,6 +360,8 @@ class Segment:
     imbalance_db: float
     pullin_ns: float
     settled_ns: float   # after start_ns
+    tank_error_deg: float = 0.0
+    balance_db: float = 0.0     # signed, I over Q
 
 
 def macro_signals(waves):
@@ -408,10 +410,14 @@ def segments(path, enable_ns, boundaries_ns, cycles=20, final_ns=20.0):
             origin = "enable" if number == 1 else "the tune step"
             check_window(window * 1e9 - start_ns, settled, pullin, settled_by, origin)
             imbalance = amplitude_imbalance_db(time, tank_i, tank_q, window, _seconds(stop_ns))
+            balance = 20 * math.log10(amplitude(time, tank_i, window, _seconds(stop_ns))
+                                      / amplitude(time, tank_q, window, _seconds(stop_ns)))
+            tank_error, _ = settled_error(time, tank_i, tank_q, cycles, start_ns * 1e-9, _seconds(stop_ns))
         except MeasureError as problem:
             raise MeasureError(f"{path}: segment {number} ({start_ns:.2f} to {edges[number]:.2f} ns): "
                                f"{problem}") from None
-        found.append(Segment(start_ns, float(edges[number]), error, sequence, imbalance, float(pullin), float(settled)))
+        found.append(Segment(start_ns, float(edges[number]), error, sequence, imbalance, float(pullin), float(settled),
+                             tank_error, balance))
     return found
 
 

@@ -32,6 +32,8 @@ TRIM_STIMULUS = {"tune_a": 0.9, "tune_b": 0.2, "tune_c": 1.6, "t_b": "200n", "t_
                  "t_stop": "530n"}
 TRIM_TUNES = (0.9, 0.2, 1.6)
 TRIM_STEPS_NS = (200.0, 365.0)
+UNTRIMMED_BAND = 4
+UNTRIMMED_TRIM = 8
 CENTRE_STIMULUS = {"tune_a": 0.9, "tune_b": 0.9, "tune_c": 0.9, "t_stop": "225n"}
 
 
@@ -149,6 +151,22 @@ def trimmed_bench(args):
         print(f"phase_error_deg = {found.worst_deg:.6g}")
         return
 
+    if args.mode == "untrimmed":
+        segments, peak = trimmed_run(UNTRIMMED_BAND, UNTRIMMED_TRIM, where)
+        record = {"seed": int(seed), "band": UNTRIMMED_BAND, "trim": UNTRIMMED_TRIM,
+                  "tunes": {str(tune): {"error_deg": segment.error_deg, "tank_error_deg": segment.tank_error_deg,
+                                        "balance_db": segment.balance_db, "sequence": segment.sequence,
+                                        "pullin_ns": segment.pullin_ns}
+                            for tune, segment in segments.items()}}
+        (where / "untrimmed.json").write_text(json.dumps(record) + "\n")
+        for tune, segment in segments.items():
+            tag = str(tune).replace(".", "p")
+            print(f"untrimmed_{tag}_deg = {segment.error_deg:.6g}")
+            print(f"tank_{tag}_deg = {segment.tank_error_deg:.6g}")
+            print(f"balance_{tag}_db = {segment.balance_db:.6g}")
+        print(f"peak_device_v = {peak:.6g}")
+        return
+
     entry = table.lookup(table.load(TABLE), seed, digest)
     segments, peak = trimmed_run(entry["band"], entry["trim"], where)
     sequences = {segment.sequence for segment in segments.values()}
@@ -175,6 +193,51 @@ def merge_table(args):
     if len(digests) != 1:
         raise BenchError("trim search results were made from different netlists; run make trim again")
     table.save(args.table, digests.pop(), {result["seed"]: result for result in results})
+
+
+def untrimmed_summary(args):
+    """Spread of e at trim code 8 over the seeds of a make untrimmed run, per tune, with the
+    AM-to-PM coefficient as the slope of tank e against the signed I/Q imbalance."""
+    records = [json.loads(path.read_text()) for path in sorted(Path(args.results).rglob("untrimmed.json"))]
+    if not records:
+        raise BenchError(f"no untrimmed.json under {args.results}")
+    records.sort(key=lambda record: record["seed"])
+    tunes = sorted(records[0]["tunes"], key=float)
+    print("seed  " + "  ".join(f"e at {tune} V" for tune in tunes) + "  change across tune")
+    for record in records:
+        errors = [record["tunes"][tune]["error_deg"] for tune in tunes]
+        print(f"{record['seed']:4d}  " + "  ".join(f"{error:+9.2f}" for error in errors)
+              + f"  {max(errors) - min(errors):9.2f}")
+    for tune in tunes:
+        errors = [record["tunes"][tune]["error_deg"] for record in records]
+        tank = [record["tunes"][tune]["tank_error_deg"] for record in records]
+        balance = [record["tunes"][tune]["balance_db"] for record in records]
+        mean = sum(errors) / len(errors)
+        sigma = math.sqrt(sum((error - mean) ** 2 for error in errors) / max(len(errors) - 1, 1))
+        line = (f"{tune} V: e mean {mean:+.2f} deg, sigma {sigma:.2f} deg, {min(errors):+.2f} to {max(errors):+.2f}; "
+                f"imbalance sigma {_sigma(balance):.3f} dB")
+        if len(records) > 2 and _sigma(balance) > 0:
+            slope, correlation = _fit(balance, tank)
+            line += f"; tank e {slope:+.1f} deg/dB (correlation {correlation:+.2f})"
+        print(line)
+    changes = []
+    for record in records:
+        errors = [record["tunes"][tune]["error_deg"] for tune in tunes]
+        changes.append(max(errors) - min(errors))
+    print(f"change of e across tune: mean {sum(changes) / len(changes):.2f} deg, worst {max(changes):.2f} deg")
+
+
+def _sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1))
+
+
+def _fit(x, y):
+    mean_x, mean_y = sum(x) / len(x), sum(y) / len(y)
+    sxy = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y))
+    sxx = sum((a - mean_x) ** 2 for a in x)
+    syy = sum((b - mean_y) ** 2 for b in y)
+    return sxy / sxx, sxy / math.sqrt(sxx * syy) if syy > 0 else 0.0
 
 
 # PHASE NOISE
@@ -229,17 +292,21 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("band", help="pick the band code at this corner")
     trimmed = commands.add_parser("trimmed", help="quadrature of one mismatch seed at its stored codes")
-    trimmed.add_argument("--mode", choices=("check", "search"), default="check",
-                         help="search finds and stores the codes of this seed instead")
+    trimmed.add_argument("--mode", choices=("check", "search", "untrimmed"), default="check",
+                         help="search finds and stores the codes of this seed instead; untrimmed records e "
+                              "at band code 4 and trim code 8")
     commands.add_parser("noise", help="phase noise from .noise and Leeson's equation")
     merge = commands.add_parser("merge", help="write trim/codes.json from the search results")
     merge.add_argument("--seeds", type=int, default=10)
     merge.add_argument("--results", default=RESULTS, help="folder of the seed_N.json search results")
     merge.add_argument("--table", default=TABLE, help="table to write")
     merge.add_argument("--partial", action="store_true", help="write the seeds that have results, naming the others")
+    summary = commands.add_parser("untrimmed-summary", help="spread of the untrimmed e of a make untrimmed run")
+    summary.add_argument("results", help="output folder of the untrimmed run")
     args = parser.parse_args(argv)
     try:
-        {"band": band_bench, "trimmed": trimmed_bench, "noise": noise_bench, "merge": merge_table}[args.command](args)
+        {"band": band_bench, "trimmed": trimmed_bench, "noise": noise_bench, "merge": merge_table,
+         "untrimmed-summary": untrimmed_summary}[args.command](args)
     except (BenchError, measure.MeasureError, table.TableError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

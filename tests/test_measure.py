@@ -329,6 +329,11 @@ def test_segments(tmp_path, signals, sequence):
     assert [segment.imbalance_db for segment in found] == [
         pytest.approx(20 * np.log10(1 / 0.95), abs=0.005), pytest.approx(20 * np.log10(1 / 0.9), abs=0.005),
         pytest.approx(20 * np.log10(1.06), abs=0.005)]
+    assert [segment.balance_db for segment in found] == [
+        pytest.approx(20 * np.log10(1 / 0.95), abs=0.005), pytest.approx(20 * np.log10(1 / 0.9), abs=0.005),
+        pytest.approx(-20 * np.log10(1.06), abs=0.005)]
+    assert [segment.tank_error_deg for segment in found] == [
+        pytest.approx(0.4, abs=0.03), pytest.approx(-0.7, abs=0.03), pytest.approx(6.5, abs=0.05)]
 
     # The second step is too small to fit, so it borrows the start-up time constant.
     assert found[0].pullin_ns == pytest.approx(10.0, rel=0.02)

@@ -61,3 +61,31 @@ def test_partial_merge_names_the_missing_seeds(tmp_path, capsys):
     assert "no search result for seeds [2]" in capsys.readouterr().err
     with pytest.raises(table.TableError, match="no stored trim code for seed 2"):
         table.lookup(table.load(codes), 2, "abc")
+
+
+def _untrimmed(folder, seed, balances, slopes, offset):
+    tunes = {}
+    for tune, balance, slope in zip(("0.9", "0.2", "1.6"), balances, slopes):
+        tunes[tune] = {"error_deg": offset + slope * balance, "tank_error_deg": slope * balance,
+                       "balance_db": balance, "sequence": 1, "pullin_ns": 15.0}
+    where = folder / f"s{seed}"
+    where.mkdir()
+    (where / "untrimmed.json").write_text(json.dumps({"seed": seed, "band": 4, "trim": 8, "tunes": tunes}))
+
+
+def test_untrimmed_summary(tmp_path, capsys):
+    # tank e follows the imbalance at -19, +13 and -4 deg/dB at 0.9, 0.2 and 1.6 V
+    for seed, balance, offset in ((1, 0.10, 0.5), (2, -0.05, -1.0), (3, 0.02, 2.0), (4, -0.12, 0.0)):
+        _untrimmed(tmp_path, seed, (balance, balance, balance), (-19.0, 13.0, -4.0), offset)
+    assert run.main(["untrimmed-summary", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "0.2 V: e mean" in printed and "tank e +13.0 deg/dB (correlation +1.00)" in printed
+    assert "tank e -19.0 deg/dB (correlation -1.00)" in printed
+    assert "tank e -4.0 deg/dB" in printed
+    # seed 1 reads 0.5 + 1.3, 0.5 - 1.9 and 0.5 - 0.4 at 0.2, 0.9 and 1.6 V
+    assert "   1      +1.80      -1.40      +0.10       3.20" in printed
+
+
+def test_untrimmed_summary_without_records(tmp_path, capsys):
+    assert run.main(["untrimmed-summary", str(tmp_path)]) == 1
+    assert "no untrimmed.json" in capsys.readouterr().err
