@@ -5,7 +5,7 @@ CONFIG := signoff/luar_quad.toml
 CELLS := lq_pair lq_tails lq_couple lq_bank lq_trim lq_bias lq_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists deps test qvco trim untrimmed contributions coupling_off bank_cv clean
+.PHONY: all netlists deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv clean
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -56,12 +56,25 @@ untrimmed: all
 contributions: all
 	$(PYTHON) -m luar_quad.sensitivity -j 4
 
-# RECORDED RUN WITH THE COUPLING BIAS OFF
-# A copy of the macro with bias_c tied to vss, run at tt from the qvco deck with seed 1.
+# CORNER CROSSINGS
+crossings: all
+	signoff sim records/crossings.toml qvco buffer_loop buffer_start -j 8 --out build/crossings
+
+# NEAR-IN-PHASE START
+# The Q tank takes the I tank's start-up noise 11.4 fs later, 0.01 degree at 2.44 GHz, so the
+# cores start 0.01 degree from in phase; qvco at ss_hot.
+near_in_phase: all
+	signoff sim $(CONFIG) qvco --corner ss_hot --at noise_pair=1 --at noise_delay=11.4f --out build/near_in_phase
+
+# RECORDED RUN WITH THE COUPLING PAIR OFF
+# A copy of the macro with the coupling tail gate and the coupling gate bias both tied to vss,
+# so the pair conducts nothing and only the stray paths between the cores remain; run at tt
+# from the qvco deck with seed 1.
 OFF := build/coupling_off
 coupling_off: all
 	rm -rf $(OFF) && mkdir -p $(OFF)/spice $(OFF)/benches $(OFF)/build
-	sed 's/^xcouple cs_i cs_q bias_c /xcouple cs_i cs_q vss /' spice/luar_quad.spice > $(OFF)/spice/luar_quad.spice
+	sed '/^xcouple /s/ bias_c / vss /; /^xcouple /s/ bias_v / vss /' spice/luar_quad.spice > $(OFF)/spice/luar_quad.spice
+	grep -q '^xcouple cs_i cs_q vss vss ' $(OFF)/spice/luar_quad.spice
 	cp spice/lq_inductor.spice $(OFF)/spice/
 	ln -s $(CURDIR)/build/xschem $(CURDIR)/build/stress $(OFF)/build/
 	sed '1a .option seed=1\n.temp 27' benches/qvco.sp > $(OFF)/benches/qvco.sp

@@ -16,6 +16,9 @@
 .param t_stop=335n
 .csparam t_stop={t_stop}
 .csparam t_en={t_en}
+.param noise_pair=0 noise_delay=0
+.csparam noise_pair={noise_pair}
+.csparam noise_delay={noise_delay}
 
 * SUPPLY AND REFERENCE
 vsup vdd_src 0 {vdd}
@@ -82,14 +85,27 @@ echo "noise_density_pa = $&density_pa"
 * 400 steps keep each PWL under the 1000 values that alter takes
 let steps = 400
 let times = $&t_en + noise_step * vector(steps + 1)
+foreach node ip in qp qn
+  let draw_{$node} = sigma * sgauss(vector(steps + 1))
+  let times_{$node} = times
+end
+
+* near-in-phase start: Q takes the I noise, later by noise_delay
+if noise_pair > 0
+  let draw_qp = draw_ip
+  let draw_qn = draw_in
+  let times_qp = times + noise_delay
+  let times_qn = times + noise_delay
+end
+
 let pwl = vector(2 * steps + 2)
 foreach node ip in qp qn
-  let draw = sigma * sgauss(vector(steps + 1))
+  let draw = draw_{$node}
   let draw[0] = 0
   let draw[steps] = 0
   let k = 0
   while k <= steps
-    let pwl[2 * k] = times[k]
+    let pwl[2 * k] = times_{$node}[k]
     let pwl[2 * k + 1] = draw[k]
     let k = k + 1
   end
