@@ -26,15 +26,16 @@ BAND_STIMULUS = {"tune_a": 0.2, "tune_b": 1.6, "tune_c": 1.6, "t_b": "115n", "t_
 BAND_WINDOWS_NS = ((95.0, 115.0), (155.0, 175.0))
 
 # TRIMMED RUN
-# tune 0.9, 0.2 and 1.6 V in turn, each ramped over 40 ns and held long enough for the phase to
-# settle again; the approximation steps of the search use the first stretch alone
-TRIM_STIMULUS = {"tune_a": 0.9, "tune_b": 0.2, "tune_c": 1.6, "t_b": "200n", "t_c": "365n", "t_ramp": "40n",
-                 "t_stop": "530n"}
+# tune 0.9, 0.2 and 1.6 V in turn, each ramped over 20 ns and held 140 ns, long enough for the
+# start-up or the step, five pull-in time constants and the window; the approximation steps of
+# the search use a short run at 0.9 V alone
+TRIM_STIMULUS = {"tune_a": 0.9, "tune_b": 0.2, "tune_c": 1.6, "t_b": "150n", "t_c": "290n", "t_ramp": "20n",
+                 "t_stop": "430n"}
 TRIM_TUNES = (0.9, 0.2, 1.6)
-TRIM_STEPS_NS = (200.0, 365.0)
+TRIM_STEPS_NS = (150.0, 290.0)
 UNTRIMMED_BAND = 4
 UNTRIMMED_TRIM = 8
-CENTRE_STIMULUS = {"tune_a": 0.9, "tune_b": 0.9, "tune_c": 0.9, "t_stop": "225n"}
+CENTRE_STIMULUS = {"tune_a": 0.9, "tune_b": 0.9, "tune_c": 0.9, "t_stop": "170n"}
 
 
 def folder():
