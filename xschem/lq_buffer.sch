@@ -8,40 +8,40 @@ C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {53 fF, passes 0.55 of the tank swing, tank sees 25 fF} -170 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
+T {40 fF, passes 0.32 of the tank swing, tank sees 27 fF (29 fF at ss_hot)} -170 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 300 0 0 {name=R1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 T {300 kohm, keeps the tank load above 14 kohm at 2.44 GHz} -170 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M1 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M1 L=0.15 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {wide for delay matching (0.6 ps sigma), no wider for tank load} 250 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M2 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {gate area sets the stage-1 share of pair delay spread, no wider for tank load} 250 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M2 L=0.15 W=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {half of M1, trip point near mid-rail} 250 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M3 L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M3 L=0.15 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {fanout near 4 into M5/M6 keeps overshoot under 1.95 V} 650 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M4 L=0.15 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {threshold offset here led the pair delay spread at 5 um, no wider for out overshoot} 650 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M4 L=0.15 W=6.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {above half of M3 for even duty at ss_cold} 650 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M5 L=0.15 W=20 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M5 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1.54 Vpp into 150 fF at ss_hot, 2.56 GHz} 1050 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M6 L=0.15 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+T {1.56 Vpp into 150 fF at ss_hot, 1.49 Vpp at ss_cold, 2.56 GHz} 1050 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M6 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {half of M5, out peaks at 1.946 V at ff_cold} 1050 30 0 0 0.2 0.2 {}
+T {half of M5, out peaks at 1.941 V at ff_cold, a Miller kick from stage 2} 1050 30 0 0 0.2 0.2 {}
 C {devices/capa.sym} -200 600 0 0 {name=C2 m=1 value=4f}
 T {estimated wire load, MIM bottom plate included} -170 580 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 600 0 0 {name=C3 m=1 value=2f}
