@@ -28,6 +28,7 @@ xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
 * The saved window is a whole number of cycles, taken after the self-bias has settled.
 .tran 0.1p {t_start + cycles/freq} {t_start} 1p
 .save v(tank_p) v(in_p) v(in_n) v(out_p) v(out_n) i(Vdd)
++ v(xbuf_p.bias) v(xbuf_p.stage1) v(xbuf_p.stage2) v(xbuf_n.bias) v(xbuf_n.stage1) v(xbuf_n.stage2)
 
 .control
 run
@@ -57,18 +58,28 @@ if swing_n < swing_p
 end
 print buffer_swing_v
 
-* OUTPUT STRESS
-let high = vecmax(v(out_p))
-if vecmax(v(out_n)) > high
-  let high = vecmax(v(out_n))
+* DEVICE STRESS
+* every node of both buffers against either rail, and each drain against its gate
+let buffer_peak_v = 0
+foreach node xbuf_p.bias xbuf_p.stage1 xbuf_p.stage2 out_p xbuf_n.bias xbuf_n.stage1 xbuf_n.stage2 out_n
+  let level = vecmax(abs(v($node)))
+  if vecmax(abs(supply - v($node))) > level
+    let level = vecmax(abs(supply - v($node)))
+  end
+  if level > buffer_peak_v
+    let buffer_peak_v = level
+  end
 end
-let low = vecmin(v(out_p))
-if vecmin(v(out_n)) < low
-  let low = vecmin(v(out_n))
-end
-let buffer_peak_v = high
-if supply - low > high
-  let buffer_peak_v = supply - low
+let stage1_p = vecmax(abs(v(xbuf_p.stage1) - v(xbuf_p.bias)))
+let stage2_p = vecmax(abs(v(xbuf_p.stage2) - v(xbuf_p.stage1)))
+let stage3_p = vecmax(abs(v(out_p) - v(xbuf_p.stage2)))
+let stage1_n = vecmax(abs(v(xbuf_n.stage1) - v(xbuf_n.bias)))
+let stage2_n = vecmax(abs(v(xbuf_n.stage2) - v(xbuf_n.stage1)))
+let stage3_n = vecmax(abs(v(out_n) - v(xbuf_n.stage2)))
+foreach level stage1_p stage2_p stage3_p stage1_n stage2_n stage3_n
+  if $level > buffer_peak_v
+    let buffer_peak_v = $level
+  end
 end
 print buffer_peak_v
 

@@ -22,26 +22,26 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {half of M1, trip point near mid-rail} 250 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M3 L=0.15 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M3 L=0.15 W=7.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {threshold offset here led the pair delay spread at 5 um, no wider for out overshoot} 650 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M4 L=0.15 W=6.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {threshold offset here led the pair delay spread at 5 um; wider lets stage 1 kick stage2 past 1.95 V at ff_cold} 650 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M4 L=0.15 W=4.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {above half of M3 for even duty at ss_cold} 650 30 0 0 0.2 0.2 {}
+T {above half of M3 for even duty at ss_cold, one finger for drain area on stage2} 650 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M5 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1.56 Vpp into 150 fF at ss_hot, 1.49 Vpp at ss_cold, 2.56 GHz} 1050 -170 0 0 0.2 0.2 {}
+T {1.54 Vpp into 150 fF at ss_hot, 1.46 Vpp at ss_cold, 2.56 GHz} 1050 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M6 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {half of M5, out peaks at 1.941 V at ff_cold, a Miller kick from stage 2} 1050 30 0 0 0.2 0.2 {}
+T {half of M5, out peaks at 1.940 V at ff_cold, a Miller kick from stage 2} 1050 30 0 0 0.2 0.2 {}
 C {devices/capa.sym} -200 600 0 0 {name=C2 m=1 value=4f}
 T {estimated wire load, MIM bottom plate included} -170 580 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 600 0 0 {name=C3 m=1 value=2f}
