@@ -51,21 +51,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=C4 model=cap_mim_m3_1 W=32 L
 C {devices/lab_pin.sym} 700 370 0 0 {name=lC4a lab=src_q}
 C {devices/lab_pin.sym} 700 430 0 0 {name=lC4b lab=src_i}
 T {CASCODES} 560 -260 0 0 0.4 0.4 {}
-T {gate at vdd, body on source in deep n-well, so no terminal pair sees the 2.05 V cs peak} 540 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+T {body on source in deep n-well, so no terminal pair sees the 2.05 V cs peak. Gate at 0.89 vdd keeps them saturated: in triode, with the gate at vdd, their threshold mismatch moved the phase of the coupling current by 0.065 deg per sigma. 100/0.15 leaves the pair 0.25 V of drain-source voltage} 540 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=lM3d lab=cs_i}
-C {devices/lab_pin.sym} 580 0 0 0 {name=lM3g lab=vdd}
+C {devices/lab_pin.sym} 580 0 0 0 {name=lM3g lab=cascode_gate}
 C {devices/lab_pin.sym} 620 30 0 0 {name=lM3s lab=mid_i}
 C {devices/lab_pin.sym} 620 0 0 0 {name=lM3b lab=mid_i}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=lM4d lab=cs_q}
-C {devices/lab_pin.sym} 880 0 0 0 {name=lM4g lab=vdd}
+C {devices/lab_pin.sym} 880 0 0 0 {name=lM4g lab=cascode_gate}
 C {devices/lab_pin.sym} 920 30 0 0 {name=lM4s lab=mid_q}
 C {devices/lab_pin.sym} 920 0 0 0 {name=lM4b lab=mid_q}
 T {BLOCKING AND GATE BIAS} 1160 -260 0 0 0.4 0.4 {}
@@ -85,19 +85,26 @@ C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=R2 W=0.35 L=11 model=res_hig
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l16 lab=gate_bias}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l17 lab=gate_q}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l18 lab=vss}
-T {25k over 75k from the supply, 18 uA, so the gates recover from the enable step in about 30 ns} 1540 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R3 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+T {11k, 14k and 75k from the supply, 18 uA: cascode_gate at 1.6 V and gate_bias at 1.35 V, and the gates recover from the enable step in about 30 ns} 1540 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R3 W=0.35 L=11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=lR3a lab=vdd}
-C {devices/lab_pin.sym} 1600 330 0 0 {name=lR3b lab=gate_bias}
+C {devices/lab_pin.sym} 1600 330 0 0 {name=lR3b lab=cascode_gate}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=lR3c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 500 0 0 {name=R5 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 470 0 0 {name=lR5a lab=cascode_gate}
+C {devices/lab_pin.sym} 1600 530 0 0 {name=lR5b lab=gate_bias}
+C {devices/lab_pin.sym} 1580 500 0 0 {name=lR5c lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1700 300 0 0 {name=R4 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=lR4a lab=gate_bias}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=lR4b lab=vss}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=lR4c lab=vss}
-T {0.8 pF holds gate_bias against the second-harmonic ripple} 1540 420 0 0 0.2 0.2 {}
+T {0.8 pF on each tap against the second-harmonic ripple} 1540 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 270 0 0 {name=lC5a lab=gate_bias}
 C {devices/lab_pin.sym} 1800 330 0 0 {name=lC5b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 300 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 270 0 0 {name=lC6a lab=cascode_gate}
+C {devices/lab_pin.sym} 1900 330 0 0 {name=lC6b lab=vss}
 T {WIRE LOADS} -160 600 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 700 0 0 {name=Cwi value=4f}
 C {devices/lab_pin.sym} 0 670 0 0 {name=lCwia lab=gate_i}
@@ -120,6 +127,9 @@ C {devices/lab_pin.sym} 500 730 0 0 {name=lCwsqb lab=vss}
 C {devices/capa.sym} 600 700 0 0 {name=Cwgb value=5f}
 C {devices/lab_pin.sym} 600 670 0 0 {name=lCwgba lab=gate_bias}
 C {devices/lab_pin.sym} 600 730 0 0 {name=lCwgbb lab=vss}
+C {devices/capa.sym} 700 700 0 0 {name=Cwcg value=5f}
+C {devices/lab_pin.sym} 700 670 0 0 {name=lCwcga lab=cascode_gate}
+C {devices/lab_pin.sym} 700 730 0 0 {name=lCwcgb lab=vss}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=cs_i}
 C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=cs_q}
 C {devices/iopin.sym} -200 -160 0 0 {name=p3 lab=bias_c}
