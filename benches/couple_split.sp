@@ -32,6 +32,8 @@ let tail_i = -i(vtail_i)
 let tail_q = -i(vtail_q)
 let core_i = tail_i - i(vcouple_i)
 let core_q = tail_q - i(vcouple_q)
+* core_split_pct keeps its sign because its spread over seeds is judged. tail_split_pct is
+* held in every seed, so it is printed as a magnitude.
 let core_split_pct = 200 * (core_i - core_q) / (core_i + core_q)
 let tail_split_pct = abs(200 * (tail_i - tail_q) / (tail_i + tail_q))
 let core_i_ma = core_i * 1e3

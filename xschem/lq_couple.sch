@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {COUPLING PAIR} -160 -260 0 0 0.4 0.4 {}
-T {80/0.15: 2 mA each, gm for a pull-in time constant of 10 ns at tt and 20 ns at ss_hot} -20 -120 0 0 0.2 0.2 {}
+T {80/0.15: 2 mA each, gm for a pull-in time constant of 9 ns at tt and 16 ns at ss_hot} -20 -120 0 0 0.2 0.2 {}
 T {source-coupled only at the second harmonic, through the MIM below, so the DC split is set by the two tail mirrors and not by the pair threshold mismatch. Each gate follows its own core's cs; the crossed forms settled in phase} -20 -95 0 0 0.2 0.2 {}
 T {body on source in deep n-well, so the sources sit high enough for the tails} -20 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
@@ -85,16 +85,16 @@ C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=R2 W=0.35 L=11 model=res_hig
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l16 lab=gate_bias}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l17 lab=gate_q}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l18 lab=vss}
-T {11k, 14k and 75k from the supply, 18 uA: cascode_gate at 1.6 V and gate_bias at 1.35 V, and the gates recover from the enable step in about 30 ns} 1540 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R3 W=0.35 L=11 model=res_high_po spiceprefix=X mult=1}
+T {3.3k, 4.0k and 20.6k from the supply, 65 uA: cascode_gate at 1.6 V and gate_bias at 1.33 V. The gates fall about 0.4 V when cs drops at enable. With 100k in all they took about 100 ns to recover at ss_cold, and start-up there was 16 ns longer} 1540 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R3 W=0.35 L=2.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=lR3a lab=vdd}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=lR3b lab=cascode_gate}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=lR3c lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 500 0 0 {name=R5 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 500 0 0 {name=R5 W=0.35 L=3.05 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 470 0 0 {name=lR5a lab=cascode_gate}
 C {devices/lab_pin.sym} 1600 530 0 0 {name=lR5b lab=gate_bias}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=lR5c lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1700 300 0 0 {name=R4 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 300 0 0 {name=R4 W=0.35 L=19.65 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=lR4a lab=gate_bias}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=lR4b lab=vss}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=lR4c lab=vss}
