@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1200 30 0 0 {name=l10 lab=gate_i}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l11 lab=cs_q}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l12 lab=gate_q}
-T {about 10 kohm from gate_bias, which sits at three quarters of vdd so each source stays 0.4 V or more above its tail at ss_cold. bias_v is too low for that} 1140 120 0 0 0.2 0.2 {}
+T {about 10 kohm from gate_bias, which sits at three quarters of vdd so each source stays 0.34 V or more above vss at ss_cold, enough for its tail. From bias_v the sources sat at 0.21 V there} 1140 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=R1 W=0.35 L=11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l13 lab=gate_bias}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l14 lab=gate_i}
