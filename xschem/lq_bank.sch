@@ -409,74 +409,212 @@ C {devices/lab_pin.sym} 1850 1370 0 0 {name=l197 lab=gate2}
 C {devices/lab_pin.sym} 1850 1430 0 0 {name=l198 lab=vss}
 T {estimated wire load} 1870 1440 0 0 0.2 0.2 {}
 T {VARACTORS} 0 2100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2300 0 0 {name=CCP model=cap_mim_m3_1 W=53 L=53 MF=1 spiceprefix=X}
+T {three groups with their C-V steps spread over the tune range, so the large-signal capacitance moves little with swing} 0 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2300 0 0 {name=CCAP model=cap_mim_m3_1 W=16.75 L=16.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2270 0 0 {name=l199 lab=tank_p}
-C {devices/lab_pin.sym} 0 2330 0 0 {name=l200 lab=vgate_p}
-T {5.65 pF, 6.8x varactor maximum} 20 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MVP L=0.4 W=280 nf=56 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 0 2330 0 0 {name=l200 lab=vgate_ap}
+T {about 6x the varactor maximum, as before the split} 20 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MVAP L=0.4 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 2570 0 0 {name=l201 lab=tune_local}
 C {devices/lab_pin.sym} 20 2630 0 0 {name=l202 lab=tune_local}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=l203 lab=vgate_p}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l203 lab=vgate_ap}
 C {devices/lab_pin.sym} 20 2600 0 0 {name=l204 lab=vss}
-T {280/0.4 varactor, 0.53 pF span at tt} 40 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 2300 0 0 {name=RVP W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 2270 0 0 {name=l205 lab=bias_local}
-C {devices/lab_pin.sym} 300 2330 0 0 {name=l206 lab=vgate_p}
+T {gate at bias_low: C-V step below 0.3 V tune} 40 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2300 0 0 {name=RVAP W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 2270 0 0 {name=l205 lab=bias_low}
+C {devices/lab_pin.sym} 300 2330 0 0 {name=l206 lab=vgate_ap}
 C {devices/lab_pin.sym} 280 2300 0 0 {name=l207 lab=vss}
-T {20k bias: settles in about 130 ns after start-up rectification, about 1% of tank loss} 320 2340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 2300 0 0 {name=CWVP value=10f}
-C {devices/lab_pin.sym} 500 2270 0 0 {name=l208 lab=vgate_p}
+T {20 ns on this gate, about 5% of tank loss for the bank} 320 2340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 2300 0 0 {name=CWVAP value=10f}
+C {devices/lab_pin.sym} 500 2270 0 0 {name=l208 lab=vgate_ap}
 C {devices/lab_pin.sym} 500 2330 0 0 {name=l209 lab=vss}
 T {estimated wire load} 520 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2300 0 0 {name=CCN model=cap_mim_m3_1 W=53 L=53 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2300 0 0 {name=CCAN model=cap_mim_m3_1 W=16.75 L=16.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2270 0 0 {name=l210 lab=tank_n}
-C {devices/lab_pin.sym} 900 2330 0 0 {name=l211 lab=vgate_n}
-T {5.65 pF, 6.8x varactor maximum} 920 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=MVN L=0.4 W=280 nf=56 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 900 2330 0 0 {name=l211 lab=vgate_an}
+T {about 6x the varactor maximum, as before the split} 920 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=MVAN L=0.4 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 2570 0 0 {name=l212 lab=tune_local}
 C {devices/lab_pin.sym} 920 2630 0 0 {name=l213 lab=tune_local}
-C {devices/lab_pin.sym} 880 2600 0 0 {name=l214 lab=vgate_n}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=l214 lab=vgate_an}
 C {devices/lab_pin.sym} 920 2600 0 0 {name=l215 lab=vss}
-T {280/0.4 varactor, 0.53 pF span at tt} 940 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2300 0 0 {name=RVN W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 2270 0 0 {name=l216 lab=bias_local}
-C {devices/lab_pin.sym} 1200 2330 0 0 {name=l217 lab=vgate_n}
+T {gate at bias_low: C-V step below 0.3 V tune} 940 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2300 0 0 {name=RVAN W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 2270 0 0 {name=l216 lab=bias_low}
+C {devices/lab_pin.sym} 1200 2330 0 0 {name=l217 lab=vgate_an}
 C {devices/lab_pin.sym} 1180 2300 0 0 {name=l218 lab=vss}
-T {20k bias: settles in about 130 ns after start-up rectification, about 1% of tank loss} 1220 2340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 2300 0 0 {name=CWVN value=10f}
-C {devices/lab_pin.sym} 1400 2270 0 0 {name=l219 lab=vgate_n}
+T {20 ns on this gate, about 5% of tank loss for the bank} 1220 2340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 2300 0 0 {name=CWVAN value=10f}
+C {devices/lab_pin.sym} 1400 2270 0 0 {name=l219 lab=vgate_an}
 C {devices/lab_pin.sym} 1400 2330 0 0 {name=l220 lab=vss}
 T {estimated wire load} 1420 2340 0 0 0.2 0.2 {}
-T {FIXED AND DECOUPLING} 0 3000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3200 0 0 {name=CFP model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 3170 0 0 {name=l221 lab=tank_p}
-C {devices/lab_pin.sym} 0 3230 0 0 {name=l222 lab=vss}
-T {fixed, sets 2.44 GHz at code 4 and 0.9 V in the whole circuit} 20 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3200 0 0 {name=CFN model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 3170 0 0 {name=l223 lab=tank_n}
-C {devices/lab_pin.sym} 400 3230 0 0 {name=l224 lab=vss}
-T {fixed, sets 2.44 GHz at code 4 and 0.9 V in the whole circuit} 420 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3200 0 0 {name=CT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 3170 0 0 {name=l225 lab=tune_local}
-C {devices/lab_pin.sym} 800 3230 0 0 {name=l226 lab=vss}
-T {3.3 pF, returns the 2f tune current and with RTUNE keeps it off the other tank} 820 3240 0 0 0.2 0.2 {}
-T {TANK ISOLATION} 1300 3000 0 0 0.4 0.4 {}
-T {about 3 kohm: the shared tune line carried second-harmonic current between the tanks, which pulled them towards phase} 1300 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 3200 0 0 {name=RTUNE W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 3170 0 0 {name=l301 lab=tune}
-C {devices/lab_pin.sym} 1300 3230 0 0 {name=l302 lab=tune_local}
-C {devices/lab_pin.sym} 1280 3200 0 0 {name=l303 lab=vss}
-T {about 20 kohm and 0.8 pF for the same reason on the gate bias} 1500 3100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 3200 0 0 {name=RBIAS W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 3170 0 0 {name=l304 lab=bias_v}
-C {devices/lab_pin.sym} 1500 3230 0 0 {name=l305 lab=bias_local}
-C {devices/lab_pin.sym} 1480 3200 0 0 {name=l306 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 3200 0 0 {name=CBIAS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 3170 0 0 {name=l307 lab=bias_local}
-C {devices/lab_pin.sym} 1700 3230 0 0 {name=l308 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2300 0 0 {name=CCBP model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 2270 0 0 {name=l221 lab=tank_p}
+C {devices/lab_pin.sym} 1800 2330 0 0 {name=l222 lab=vgate_bp}
+T {about 6x the varactor maximum, as before the split} 1820 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2600 0 0 {name=MVBP L=0.4 W=168 nf=34 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 2570 0 0 {name=l223 lab=tune_local}
+C {devices/lab_pin.sym} 1820 2630 0 0 {name=l224 lab=tune_local}
+C {devices/lab_pin.sym} 1780 2600 0 0 {name=l225 lab=vgate_bp}
+C {devices/lab_pin.sym} 1820 2600 0 0 {name=l226 lab=vss}
+T {gate at bias_local: step near 0.7 V tune} 1840 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 2300 0 0 {name=RVBP W=0.35 L=4.35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 2270 0 0 {name=l227 lab=bias_local}
+C {devices/lab_pin.sym} 2100 2330 0 0 {name=l228 lab=vgate_bp}
+C {devices/lab_pin.sym} 2080 2300 0 0 {name=l229 lab=vss}
+T {20 ns on this gate, about 5% of tank loss for the bank} 2120 2340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 2300 0 0 {name=CWVBP value=10f}
+C {devices/lab_pin.sym} 2300 2270 0 0 {name=l230 lab=vgate_bp}
+C {devices/lab_pin.sym} 2300 2330 0 0 {name=l231 lab=vss}
+T {estimated wire load} 2320 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 2300 0 0 {name=CCBN model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 2270 0 0 {name=l232 lab=tank_n}
+C {devices/lab_pin.sym} 2700 2330 0 0 {name=l233 lab=vgate_bn}
+T {about 6x the varactor maximum, as before the split} 2720 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2600 0 0 {name=MVBN L=0.4 W=168 nf=34 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2720 2570 0 0 {name=l234 lab=tune_local}
+C {devices/lab_pin.sym} 2720 2630 0 0 {name=l235 lab=tune_local}
+C {devices/lab_pin.sym} 2680 2600 0 0 {name=l236 lab=vgate_bn}
+C {devices/lab_pin.sym} 2720 2600 0 0 {name=l237 lab=vss}
+T {gate at bias_local: step near 0.7 V tune} 2740 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 2300 0 0 {name=RVBN W=0.35 L=4.35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3000 2270 0 0 {name=l238 lab=bias_local}
+C {devices/lab_pin.sym} 3000 2330 0 0 {name=l239 lab=vgate_bn}
+C {devices/lab_pin.sym} 2980 2300 0 0 {name=l240 lab=vss}
+T {20 ns on this gate, about 5% of tank loss for the bank} 3020 2340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 2300 0 0 {name=CWVBN value=10f}
+C {devices/lab_pin.sym} 3200 2270 0 0 {name=l241 lab=vgate_bn}
+C {devices/lab_pin.sym} 3200 2330 0 0 {name=l242 lab=vss}
+T {estimated wire load} 3220 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 2300 0 0 {name=CCCP model=cap_mim_m3_1 W=35.5 L=35.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 2270 0 0 {name=l243 lab=tank_p}
+C {devices/lab_pin.sym} 3600 2330 0 0 {name=l244 lab=vgate_cp}
+T {about 6x the varactor maximum, as before the split} 3620 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 2600 0 0 {name=MVCP L=0.4 W=126 nf=25 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 2570 0 0 {name=l245 lab=tune_low}
+C {devices/lab_pin.sym} 3620 2630 0 0 {name=l246 lab=tune_low}
+C {devices/lab_pin.sym} 3580 2600 0 0 {name=l247 lab=vgate_cp}
+C {devices/lab_pin.sym} 3620 2600 0 0 {name=l248 lab=vss}
+T {source and drain on tune_low: step near 1.4 V tune} 3640 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3900 2300 0 0 {name=RVCP W=0.35 L=6.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3900 2270 0 0 {name=l249 lab=bias_local}
+C {devices/lab_pin.sym} 3900 2330 0 0 {name=l250 lab=vgate_cp}
+C {devices/lab_pin.sym} 3880 2300 0 0 {name=l251 lab=vss}
+T {20 ns on this gate, about 5% of tank loss for the bank} 3920 2340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4100 2300 0 0 {name=CWVCP value=10f}
+C {devices/lab_pin.sym} 4100 2270 0 0 {name=l252 lab=vgate_cp}
+C {devices/lab_pin.sym} 4100 2330 0 0 {name=l253 lab=vss}
+T {estimated wire load} 4120 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 2300 0 0 {name=CCCN model=cap_mim_m3_1 W=35.5 L=35.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4500 2270 0 0 {name=l254 lab=tank_n}
+C {devices/lab_pin.sym} 4500 2330 0 0 {name=l255 lab=vgate_cn}
+T {about 6x the varactor maximum, as before the split} 4520 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 2600 0 0 {name=MVCN L=0.4 W=126 nf=25 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4520 2570 0 0 {name=l256 lab=tune_low}
+C {devices/lab_pin.sym} 4520 2630 0 0 {name=l257 lab=tune_low}
+C {devices/lab_pin.sym} 4480 2600 0 0 {name=l258 lab=vgate_cn}
+C {devices/lab_pin.sym} 4520 2600 0 0 {name=l259 lab=vss}
+T {source and drain on tune_low: step near 1.4 V tune} 4540 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4800 2300 0 0 {name=RVCN W=0.35 L=6.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4800 2270 0 0 {name=l260 lab=bias_local}
+C {devices/lab_pin.sym} 4800 2330 0 0 {name=l261 lab=vgate_cn}
+C {devices/lab_pin.sym} 4780 2300 0 0 {name=l262 lab=vss}
+T {20 ns on this gate, about 5% of tank loss for the bank} 4820 2340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5000 2300 0 0 {name=CWVCN value=10f}
+C {devices/lab_pin.sym} 5000 2270 0 0 {name=l263 lab=vgate_cn}
+C {devices/lab_pin.sym} 5000 2330 0 0 {name=l264 lab=vss}
+T {estimated wire load} 5020 2340 0 0 0.2 0.2 {}
+T {GATE BIAS} 0 3000 0 0 0.4 0.4 {}
+T {low-impedance levels of this bank, so the common mode of its gates settles with them} 0 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=MBN L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 3170 0 0 {name=l265 lab=vdd}
+C {devices/lab_pin.sym} 20 3230 0 0 {name=l266 lab=bias_low}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l267 lab=bias_local}
+C {devices/lab_pin.sym} 20 3200 0 0 {name=l268 lab=vss}
+T {one nfet Vgs below bias_local, for group a} 40 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 3200 0 0 {name=RBN W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 3170 0 0 {name=l269 lab=bias_low}
+C {devices/lab_pin.sym} 300 3230 0 0 {name=l270 lab=vss}
+C {devices/lab_pin.sym} 280 3200 0 0 {name=l271 lab=vss}
+T {sets about 20 uA} 320 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3200 0 0 {name=MBP L=0.5 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 3170 0 0 {name=l272 lab=bias_local}
+C {devices/lab_pin.sym} 620 3230 0 0 {name=l273 lab=vss}
+C {devices/lab_pin.sym} 580 3200 0 0 {name=l274 lab=vss}
+C {devices/lab_pin.sym} 620 3200 0 0 {name=l275 lab=bias_local}
+T {diode in its own well: one pfet Vgs tracks the varactor threshold} 640 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 3200 0 0 {name=RBP W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 3170 0 0 {name=l276 lab=vdd}
+C {devices/lab_pin.sym} 900 3230 0 0 {name=l277 lab=bias_local}
+C {devices/lab_pin.sym} 880 3200 0 0 {name=l278 lab=vss}
+T {sets about 210 uA} 920 3240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 3200 0 0 {name=CWBL value=10f}
+C {devices/lab_pin.sym} 1100 3170 0 0 {name=l279 lab=bias_low}
+C {devices/lab_pin.sym} 1100 3230 0 0 {name=l280 lab=vss}
+T {estimated wire load} 1120 3240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 3200 0 0 {name=CWBH value=10f}
+C {devices/lab_pin.sym} 1300 3170 0 0 {name=l281 lab=bias_local}
+C {devices/lab_pin.sym} 1300 3230 0 0 {name=l282 lab=vss}
+T {estimated wire load} 1320 3240 0 0 0.2 0.2 {}
+T {TUNE} 0 3600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3800 0 0 {name=MTN L=0.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 3770 0 0 {name=l283 lab=vdd}
+C {devices/lab_pin.sym} 20 3830 0 0 {name=l284 lab=tune_low}
+C {devices/lab_pin.sym} -20 3800 0 0 {name=l285 lab=tune_local}
+C {devices/lab_pin.sym} 20 3800 0 0 {name=l286 lab=vss}
+T {tune_low sits one Vgs below tune} 40 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 3800 0 0 {name=RTN W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 3770 0 0 {name=l287 lab=tune_low}
+C {devices/lab_pin.sym} 300 3830 0 0 {name=l288 lab=vss}
+C {devices/lab_pin.sym} 280 3800 0 0 {name=l289 lab=vss}
+T {discharges tune_low within 10 ns on a step down} 320 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 3800 0 0 {name=CTL model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 3770 0 0 {name=l290 lab=tune_low}
+C {devices/lab_pin.sym} 500 3830 0 0 {name=l291 lab=vss}
+T {returns the 2f current of group c} 520 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3800 0 0 {name=CT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 3770 0 0 {name=l292 lab=tune_local}
+C {devices/lab_pin.sym} 800 3830 0 0 {name=l293 lab=vss}
+T {3.3 pF, returns the 2f tune current and with RTUNE keeps it off the other tank} 820 3840 0 0 0.2 0.2 {}
+T {about 3 kohm: the shared tune line carried second-harmonic current between the tanks, which pulled them towards phase} 1100 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 3800 0 0 {name=RTUNE W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 3770 0 0 {name=l294 lab=tune}
+C {devices/lab_pin.sym} 1100 3830 0 0 {name=l295 lab=tune_local}
+C {devices/lab_pin.sym} 1080 3800 0 0 {name=l296 lab=vss}
+T {tank isolation} 1120 3840 0 0 0.2 0.2 {}
+T {FIXED} 0 4200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4400 0 0 {name=CFP model=cap_mim_m3_1 W=26.75 L=26.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 4370 0 0 {name=l297 lab=tank_p}
+C {devices/lab_pin.sym} 0 4430 0 0 {name=l298 lab=vss}
+T {fixed, sets 2.44 GHz at code 4 and 0.9 V in the whole circuit} 20 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4400 0 0 {name=CFN model=cap_mim_m3_1 W=26.75 L=26.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 4370 0 0 {name=l299 lab=tank_n}
+C {devices/lab_pin.sym} 400 4430 0 0 {name=l300 lab=vss}
+T {fixed, sets 2.44 GHz at code 4 and 0.9 V in the whole circuit} 420 4440 0 0 0.2 0.2 {}

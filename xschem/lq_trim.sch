@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} -20 -150 0 0 {name=l5 lab=tgate00_p}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l6 lab=vss}
 T {unit length sets the 0.9 degree LSB} 40 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -400 0 0 {name=RU00P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 -430 0 0 {name=l7 lab=bias_v}
+C {devices/lab_pin.sym} 200 -430 0 0 {name=l7 lab=trim_bias}
 C {devices/lab_pin.sym} 200 -370 0 0 {name=l8 lab=tgate00_p}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l9 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 220 -360 0 0 0.2 0.2 {}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} -20 650 0 0 {name=l14 lab=tgate00_n}
 C {devices/lab_pin.sym} 20 650 0 0 {name=l15 lab=vss}
 T {unit length sets the 0.9 degree LSB} 40 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=RU00N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 370 0 0 {name=l16 lab=bias_v}
+C {devices/lab_pin.sym} 200 370 0 0 {name=l16 lab=trim_bias}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l17 lab=tgate00_n}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l18 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 220 440 0 0 0.2 0.2 {}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 430 -150 0 0 {name=l23 lab=tgate10_p}
 C {devices/lab_pin.sym} 470 -150 0 0 {name=l24 lab=vss}
 T {unit length sets the 0.9 degree LSB} 490 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 650 -400 0 0 {name=RU10P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 650 -430 0 0 {name=l25 lab=bias_v}
+C {devices/lab_pin.sym} 650 -430 0 0 {name=l25 lab=trim_bias}
 C {devices/lab_pin.sym} 650 -370 0 0 {name=l26 lab=tgate10_p}
 C {devices/lab_pin.sym} 630 -400 0 0 {name=l27 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 670 -360 0 0 0.2 0.2 {}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 430 650 0 0 {name=l32 lab=tgate10_n}
 C {devices/lab_pin.sym} 470 650 0 0 {name=l33 lab=vss}
 T {unit length sets the 0.9 degree LSB} 490 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 650 400 0 0 {name=RU10N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 650 370 0 0 {name=l34 lab=bias_v}
+C {devices/lab_pin.sym} 650 370 0 0 {name=l34 lab=trim_bias}
 C {devices/lab_pin.sym} 650 430 0 0 {name=l35 lab=tgate10_n}
 C {devices/lab_pin.sym} 630 400 0 0 {name=l36 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 670 440 0 0 0.2 0.2 {}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 880 -150 0 0 {name=l41 lab=tgate11_p}
 C {devices/lab_pin.sym} 920 -150 0 0 {name=l42 lab=vss}
 T {unit length sets the 0.9 degree LSB} 940 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 -400 0 0 {name=RU11P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1100 -430 0 0 {name=l43 lab=bias_v}
+C {devices/lab_pin.sym} 1100 -430 0 0 {name=l43 lab=trim_bias}
 C {devices/lab_pin.sym} 1100 -370 0 0 {name=l44 lab=tgate11_p}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l45 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 1120 -360 0 0 0.2 0.2 {}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 880 650 0 0 {name=l50 lab=tgate11_n}
 C {devices/lab_pin.sym} 920 650 0 0 {name=l51 lab=vss}
 T {unit length sets the 0.9 degree LSB} 940 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 400 0 0 {name=RU11N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1100 370 0 0 {name=l52 lab=bias_v}
+C {devices/lab_pin.sym} 1100 370 0 0 {name=l52 lab=trim_bias}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=l53 lab=tgate11_n}
 C {devices/lab_pin.sym} 1080 400 0 0 {name=l54 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 1120 440 0 0 0.2 0.2 {}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 1330 -150 0 0 {name=l59 lab=tgate20_p}
 C {devices/lab_pin.sym} 1370 -150 0 0 {name=l60 lab=vss}
 T {unit length sets the 0.9 degree LSB} 1390 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1550 -400 0 0 {name=RU20P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1550 -430 0 0 {name=l61 lab=bias_v}
+C {devices/lab_pin.sym} 1550 -430 0 0 {name=l61 lab=trim_bias}
 C {devices/lab_pin.sym} 1550 -370 0 0 {name=l62 lab=tgate20_p}
 C {devices/lab_pin.sym} 1530 -400 0 0 {name=l63 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 1570 -360 0 0 0.2 0.2 {}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 1330 650 0 0 {name=l68 lab=tgate20_n}
 C {devices/lab_pin.sym} 1370 650 0 0 {name=l69 lab=vss}
 T {unit length sets the 0.9 degree LSB} 1390 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1550 400 0 0 {name=RU20N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1550 370 0 0 {name=l70 lab=bias_v}
+C {devices/lab_pin.sym} 1550 370 0 0 {name=l70 lab=trim_bias}
 C {devices/lab_pin.sym} 1550 430 0 0 {name=l71 lab=tgate20_n}
 C {devices/lab_pin.sym} 1530 400 0 0 {name=l72 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 1570 440 0 0 0.2 0.2 {}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1780 -150 0 0 {name=l77 lab=tgate21_p}
 C {devices/lab_pin.sym} 1820 -150 0 0 {name=l78 lab=vss}
 T {unit length sets the 0.9 degree LSB} 1840 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -400 0 0 {name=RU21P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 -430 0 0 {name=l79 lab=bias_v}
+C {devices/lab_pin.sym} 2000 -430 0 0 {name=l79 lab=trim_bias}
 C {devices/lab_pin.sym} 2000 -370 0 0 {name=l80 lab=tgate21_p}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l81 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 2020 -360 0 0 0.2 0.2 {}
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 1780 650 0 0 {name=l86 lab=tgate21_n}
 C {devices/lab_pin.sym} 1820 650 0 0 {name=l87 lab=vss}
 T {unit length sets the 0.9 degree LSB} 1840 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 400 0 0 {name=RU21N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 370 0 0 {name=l88 lab=bias_v}
+C {devices/lab_pin.sym} 2000 370 0 0 {name=l88 lab=trim_bias}
 C {devices/lab_pin.sym} 2000 430 0 0 {name=l89 lab=tgate21_n}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l90 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 2020 440 0 0 0.2 0.2 {}
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 2230 -150 0 0 {name=l95 lab=tgate22_p}
 C {devices/lab_pin.sym} 2270 -150 0 0 {name=l96 lab=vss}
 T {unit length sets the 0.9 degree LSB} 2290 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2450 -400 0 0 {name=RU22P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2450 -430 0 0 {name=l97 lab=bias_v}
+C {devices/lab_pin.sym} 2450 -430 0 0 {name=l97 lab=trim_bias}
 C {devices/lab_pin.sym} 2450 -370 0 0 {name=l98 lab=tgate22_p}
 C {devices/lab_pin.sym} 2430 -400 0 0 {name=l99 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 2470 -360 0 0 0.2 0.2 {}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 2230 650 0 0 {name=l104 lab=tgate22_n}
 C {devices/lab_pin.sym} 2270 650 0 0 {name=l105 lab=vss}
 T {unit length sets the 0.9 degree LSB} 2290 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2450 400 0 0 {name=RU22N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2450 370 0 0 {name=l106 lab=bias_v}
+C {devices/lab_pin.sym} 2450 370 0 0 {name=l106 lab=trim_bias}
 C {devices/lab_pin.sym} 2450 430 0 0 {name=l107 lab=tgate22_n}
 C {devices/lab_pin.sym} 2430 400 0 0 {name=l108 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 2470 440 0 0 0.2 0.2 {}
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 2680 -150 0 0 {name=l113 lab=tgate23_p}
 C {devices/lab_pin.sym} 2720 -150 0 0 {name=l114 lab=vss}
 T {unit length sets the 0.9 degree LSB} 2740 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2900 -400 0 0 {name=RU23P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2900 -430 0 0 {name=l115 lab=bias_v}
+C {devices/lab_pin.sym} 2900 -430 0 0 {name=l115 lab=trim_bias}
 C {devices/lab_pin.sym} 2900 -370 0 0 {name=l116 lab=tgate23_p}
 C {devices/lab_pin.sym} 2880 -400 0 0 {name=l117 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 2920 -360 0 0 0.2 0.2 {}
@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 2680 650 0 0 {name=l122 lab=tgate23_n}
 C {devices/lab_pin.sym} 2720 650 0 0 {name=l123 lab=vss}
 T {unit length sets the 0.9 degree LSB} 2740 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2900 400 0 0 {name=RU23N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2900 370 0 0 {name=l124 lab=bias_v}
+C {devices/lab_pin.sym} 2900 370 0 0 {name=l124 lab=trim_bias}
 C {devices/lab_pin.sym} 2900 430 0 0 {name=l125 lab=tgate23_n}
 C {devices/lab_pin.sym} 2880 400 0 0 {name=l126 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 2920 440 0 0 0.2 0.2 {}
@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} 3130 -150 0 0 {name=l131 lab=tgate30_p}
 C {devices/lab_pin.sym} 3170 -150 0 0 {name=l132 lab=vss}
 T {unit length sets the 0.9 degree LSB} 3190 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3350 -400 0 0 {name=RU30P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3350 -430 0 0 {name=l133 lab=bias_v}
+C {devices/lab_pin.sym} 3350 -430 0 0 {name=l133 lab=trim_bias}
 C {devices/lab_pin.sym} 3350 -370 0 0 {name=l134 lab=tgate30_p}
 C {devices/lab_pin.sym} 3330 -400 0 0 {name=l135 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 3370 -360 0 0 0.2 0.2 {}
@@ -297,7 +297,7 @@ C {devices/lab_pin.sym} 3130 650 0 0 {name=l140 lab=tgate30_n}
 C {devices/lab_pin.sym} 3170 650 0 0 {name=l141 lab=vss}
 T {unit length sets the 0.9 degree LSB} 3190 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3350 400 0 0 {name=RU30N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3350 370 0 0 {name=l142 lab=bias_v}
+C {devices/lab_pin.sym} 3350 370 0 0 {name=l142 lab=trim_bias}
 C {devices/lab_pin.sym} 3350 430 0 0 {name=l143 lab=tgate30_n}
 C {devices/lab_pin.sym} 3330 400 0 0 {name=l144 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 3370 440 0 0 0.2 0.2 {}
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 3580 -150 0 0 {name=l149 lab=tgate31_p}
 C {devices/lab_pin.sym} 3620 -150 0 0 {name=l150 lab=vss}
 T {unit length sets the 0.9 degree LSB} 3640 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3800 -400 0 0 {name=RU31P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3800 -430 0 0 {name=l151 lab=bias_v}
+C {devices/lab_pin.sym} 3800 -430 0 0 {name=l151 lab=trim_bias}
 C {devices/lab_pin.sym} 3800 -370 0 0 {name=l152 lab=tgate31_p}
 C {devices/lab_pin.sym} 3780 -400 0 0 {name=l153 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 3820 -360 0 0 0.2 0.2 {}
@@ -333,7 +333,7 @@ C {devices/lab_pin.sym} 3580 650 0 0 {name=l158 lab=tgate31_n}
 C {devices/lab_pin.sym} 3620 650 0 0 {name=l159 lab=vss}
 T {unit length sets the 0.9 degree LSB} 3640 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3800 400 0 0 {name=RU31N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3800 370 0 0 {name=l160 lab=bias_v}
+C {devices/lab_pin.sym} 3800 370 0 0 {name=l160 lab=trim_bias}
 C {devices/lab_pin.sym} 3800 430 0 0 {name=l161 lab=tgate31_n}
 C {devices/lab_pin.sym} 3780 400 0 0 {name=l162 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 3820 440 0 0 0.2 0.2 {}
@@ -351,7 +351,7 @@ C {devices/lab_pin.sym} 4030 -150 0 0 {name=l167 lab=tgate32_p}
 C {devices/lab_pin.sym} 4070 -150 0 0 {name=l168 lab=vss}
 T {unit length sets the 0.9 degree LSB} 4090 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4250 -400 0 0 {name=RU32P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4250 -430 0 0 {name=l169 lab=bias_v}
+C {devices/lab_pin.sym} 4250 -430 0 0 {name=l169 lab=trim_bias}
 C {devices/lab_pin.sym} 4250 -370 0 0 {name=l170 lab=tgate32_p}
 C {devices/lab_pin.sym} 4230 -400 0 0 {name=l171 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 4270 -360 0 0 0.2 0.2 {}
@@ -369,7 +369,7 @@ C {devices/lab_pin.sym} 4030 650 0 0 {name=l176 lab=tgate32_n}
 C {devices/lab_pin.sym} 4070 650 0 0 {name=l177 lab=vss}
 T {unit length sets the 0.9 degree LSB} 4090 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4250 400 0 0 {name=RU32N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4250 370 0 0 {name=l178 lab=bias_v}
+C {devices/lab_pin.sym} 4250 370 0 0 {name=l178 lab=trim_bias}
 C {devices/lab_pin.sym} 4250 430 0 0 {name=l179 lab=tgate32_n}
 C {devices/lab_pin.sym} 4230 400 0 0 {name=l180 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 4270 440 0 0 0.2 0.2 {}
@@ -387,7 +387,7 @@ C {devices/lab_pin.sym} 4480 -150 0 0 {name=l185 lab=tgate33_p}
 C {devices/lab_pin.sym} 4520 -150 0 0 {name=l186 lab=vss}
 T {unit length sets the 0.9 degree LSB} 4540 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4700 -400 0 0 {name=RU33P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4700 -430 0 0 {name=l187 lab=bias_v}
+C {devices/lab_pin.sym} 4700 -430 0 0 {name=l187 lab=trim_bias}
 C {devices/lab_pin.sym} 4700 -370 0 0 {name=l188 lab=tgate33_p}
 C {devices/lab_pin.sym} 4680 -400 0 0 {name=l189 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 4720 -360 0 0 0.2 0.2 {}
@@ -405,7 +405,7 @@ C {devices/lab_pin.sym} 4480 650 0 0 {name=l194 lab=tgate33_n}
 C {devices/lab_pin.sym} 4520 650 0 0 {name=l195 lab=vss}
 T {unit length sets the 0.9 degree LSB} 4540 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4700 400 0 0 {name=RU33N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4700 370 0 0 {name=l196 lab=bias_v}
+C {devices/lab_pin.sym} 4700 370 0 0 {name=l196 lab=trim_bias}
 C {devices/lab_pin.sym} 4700 430 0 0 {name=l197 lab=tgate33_n}
 C {devices/lab_pin.sym} 4680 400 0 0 {name=l198 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 4720 440 0 0 0.2 0.2 {}
@@ -423,7 +423,7 @@ C {devices/lab_pin.sym} 4930 -150 0 0 {name=l203 lab=tgate34_p}
 C {devices/lab_pin.sym} 4970 -150 0 0 {name=l204 lab=vss}
 T {unit length sets the 0.9 degree LSB} 4990 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5150 -400 0 0 {name=RU34P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 5150 -430 0 0 {name=l205 lab=bias_v}
+C {devices/lab_pin.sym} 5150 -430 0 0 {name=l205 lab=trim_bias}
 C {devices/lab_pin.sym} 5150 -370 0 0 {name=l206 lab=tgate34_p}
 C {devices/lab_pin.sym} 5130 -400 0 0 {name=l207 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 5170 -360 0 0 0.2 0.2 {}
@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 4930 650 0 0 {name=l212 lab=tgate34_n}
 C {devices/lab_pin.sym} 4970 650 0 0 {name=l213 lab=vss}
 T {unit length sets the 0.9 degree LSB} 4990 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5150 400 0 0 {name=RU34N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 5150 370 0 0 {name=l214 lab=bias_v}
+C {devices/lab_pin.sym} 5150 370 0 0 {name=l214 lab=trim_bias}
 C {devices/lab_pin.sym} 5150 430 0 0 {name=l215 lab=tgate34_n}
 C {devices/lab_pin.sym} 5130 400 0 0 {name=l216 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 5170 440 0 0 0.2 0.2 {}
@@ -459,7 +459,7 @@ C {devices/lab_pin.sym} 5380 -150 0 0 {name=l221 lab=tgate35_p}
 C {devices/lab_pin.sym} 5420 -150 0 0 {name=l222 lab=vss}
 T {unit length sets the 0.9 degree LSB} 5440 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5600 -400 0 0 {name=RU35P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 5600 -430 0 0 {name=l223 lab=bias_v}
+C {devices/lab_pin.sym} 5600 -430 0 0 {name=l223 lab=trim_bias}
 C {devices/lab_pin.sym} 5600 -370 0 0 {name=l224 lab=tgate35_p}
 C {devices/lab_pin.sym} 5580 -400 0 0 {name=l225 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 5620 -360 0 0 0.2 0.2 {}
@@ -477,7 +477,7 @@ C {devices/lab_pin.sym} 5380 650 0 0 {name=l230 lab=tgate35_n}
 C {devices/lab_pin.sym} 5420 650 0 0 {name=l231 lab=vss}
 T {unit length sets the 0.9 degree LSB} 5440 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5600 400 0 0 {name=RU35N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 5600 370 0 0 {name=l232 lab=bias_v}
+C {devices/lab_pin.sym} 5600 370 0 0 {name=l232 lab=trim_bias}
 C {devices/lab_pin.sym} 5600 430 0 0 {name=l233 lab=tgate35_n}
 C {devices/lab_pin.sym} 5580 400 0 0 {name=l234 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 5620 440 0 0 0.2 0.2 {}
@@ -495,7 +495,7 @@ C {devices/lab_pin.sym} 5830 -150 0 0 {name=l239 lab=tgate36_p}
 C {devices/lab_pin.sym} 5870 -150 0 0 {name=l240 lab=vss}
 T {unit length sets the 0.9 degree LSB} 5890 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6050 -400 0 0 {name=RU36P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 6050 -430 0 0 {name=l241 lab=bias_v}
+C {devices/lab_pin.sym} 6050 -430 0 0 {name=l241 lab=trim_bias}
 C {devices/lab_pin.sym} 6050 -370 0 0 {name=l242 lab=tgate36_p}
 C {devices/lab_pin.sym} 6030 -400 0 0 {name=l243 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 6070 -360 0 0 0.2 0.2 {}
@@ -513,7 +513,7 @@ C {devices/lab_pin.sym} 5830 650 0 0 {name=l248 lab=tgate36_n}
 C {devices/lab_pin.sym} 5870 650 0 0 {name=l249 lab=vss}
 T {unit length sets the 0.9 degree LSB} 5890 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6050 400 0 0 {name=RU36N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 6050 370 0 0 {name=l250 lab=bias_v}
+C {devices/lab_pin.sym} 6050 370 0 0 {name=l250 lab=trim_bias}
 C {devices/lab_pin.sym} 6050 430 0 0 {name=l251 lab=tgate36_n}
 C {devices/lab_pin.sym} 6030 400 0 0 {name=l252 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 6070 440 0 0 0.2 0.2 {}
@@ -531,7 +531,7 @@ C {devices/lab_pin.sym} 6280 -150 0 0 {name=l257 lab=tgate37_p}
 C {devices/lab_pin.sym} 6320 -150 0 0 {name=l258 lab=vss}
 T {unit length sets the 0.9 degree LSB} 6340 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6500 -400 0 0 {name=RU37P W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 6500 -430 0 0 {name=l259 lab=bias_v}
+C {devices/lab_pin.sym} 6500 -430 0 0 {name=l259 lab=trim_bias}
 C {devices/lab_pin.sym} 6500 -370 0 0 {name=l260 lab=tgate37_p}
 C {devices/lab_pin.sym} 6480 -400 0 0 {name=l261 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 6520 -360 0 0 0.2 0.2 {}
@@ -549,7 +549,7 @@ C {devices/lab_pin.sym} 6280 650 0 0 {name=l266 lab=tgate37_n}
 C {devices/lab_pin.sym} 6320 650 0 0 {name=l267 lab=vss}
 T {unit length sets the 0.9 degree LSB} 6340 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6500 400 0 0 {name=RU37N W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 6500 370 0 0 {name=l268 lab=bias_v}
+C {devices/lab_pin.sym} 6500 370 0 0 {name=l268 lab=trim_bias}
 C {devices/lab_pin.sym} 6500 430 0 0 {name=l269 lab=tgate37_n}
 C {devices/lab_pin.sym} 6480 400 0 0 {name=l270 lab=vss}
 T {250k bias, 15 units cost 0.9% of tank loss} 6520 440 0 0 0.2 0.2 {}
@@ -642,3 +642,23 @@ C {devices/capa.sym} 1700 1300 0 0 {name=CWD3 value=5f}
 C {devices/lab_pin.sym} 1700 1270 0 0 {name=l309 lab=drive3}
 C {devices/lab_pin.sym} 1700 1330 0 0 {name=l310 lab=vss}
 T {estimated wire load} 1720 1340 0 0 0.2 0.2 {}
+T {GATE BIAS} 0 1800 0 0 0.4 0.4 {}
+T {a level of its own: on the shared bias_v the trim gates settled with the divider in about 90 ns} 0 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MTB L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l311 lab=trim_bias}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l312 lab=vss}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l313 lab=vss}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l314 lab=trim_bias}
+T {diode in its own well, about 6 kohm at 10 uA} 40 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2000 0 0 {name=RTB W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1970 0 0 {name=l315 lab=vdd}
+C {devices/lab_pin.sym} 300 2030 0 0 {name=l316 lab=trim_bias}
+C {devices/lab_pin.sym} 280 2000 0 0 {name=l317 lab=vss}
+T {sets 10 uA} 320 2040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 2000 0 0 {name=CWTB value=20f}
+C {devices/lab_pin.sym} 500 1970 0 0 {name=l318 lab=trim_bias}
+C {devices/lab_pin.sym} 500 2030 0 0 {name=l319 lab=vss}
+T {estimated wire load} 520 2040 0 0 0.2 0.2 {}
