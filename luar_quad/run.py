@@ -1,6 +1,7 @@
 """Command benches of the macro: band pick, trimmed quadrature and the phase-noise estimate."""
 
 import argparse
+import functools
 import json
 import math
 import os
@@ -25,17 +26,14 @@ COIL_HENRY = 3.0e-9       # across the tank, from lq_inductor
 BAND_STIMULUS = {"tune_a": 0.2, "tune_b": 1.6, "tune_c": 1.6, "t_b": "115n", "t_c": "1u", "t_stop": "175n"}
 BAND_WINDOWS_NS = ((95.0, 115.0), (155.0, 175.0))
 
-# TRIMMED RUN
-# tune 0.9, 0.2 and 1.6 V in turn, each ramped over 20 ns and held 140 ns, long enough for the
-# start-up or the step, five pull-in time constants and the window; the approximation steps of
-# the search use a short run at 0.9 V alone
-TRIM_STIMULUS = {"tune_a": 0.9, "tune_b": 0.2, "tune_c": 1.6, "t_b": "150n", "t_c": "290n", "t_ramp": "20n",
-                 "t_stop": "430n"}
+# TRIMMED RUNS
+# one run at each tune, each long enough for start-up, five pull-in time constants and the
+# window. A tune step inside one run moves every varactor gate of a bank together, and the I/Q
+# difference of their 20 ns recovery holds e off its final value for over 100 ns.
 TRIM_TUNES = (0.9, 0.2, 1.6)
-TRIM_STEPS_NS = (150.0, 290.0)
+TRIM_STOP = "200n"
 UNTRIMMED_BAND = 4
 UNTRIMMED_TRIM = 8
-CENTRE_STIMULUS = {"tune_a": 0.9, "tune_b": 0.9, "tune_c": 0.9, "t_stop": "170n"}
 
 
 def folder():
@@ -95,7 +93,7 @@ def band_bench(args):
 def stimulus_file(where):
     """The trimmed stimulus as a file of its own, so that the table digest covers it."""
     path = where / "trimmed_stimulus.txt"
-    path.write_text(json.dumps({"check": TRIM_STIMULUS, "search": CENTRE_STIMULUS}, sort_keys=True) + "\n")
+    path.write_text(json.dumps({"tunes": TRIM_TUNES, "t_stop": TRIM_STOP}, sort_keys=True) + "\n")
     return path
 
 
@@ -104,12 +102,20 @@ def current_digest(where):
     return table.digest([netlist, *LEVELS, TEMPLATE, stimulus_file(where)], decks=[netlist, TEMPLATE])
 
 
+@functools.lru_cache(maxsize=None)
+def tune_run(band_code, trim_code, tune, where):
+    """Segment of one run at a fixed tune from the enable edge, and its peak device voltage.
+    The search asks for the 0.9 V run of a code twice, and runs it once."""
+    run_folder = where / f"trim_{band_code}_{trim_code}_{str(tune).replace('.', 'p')}"
+    stimulus = {"tune_a": tune, "tune_b": tune, "tune_c": tune, "t_stop": TRIM_STOP}
+    log = simulate(deck({"band_code": band_code, "trim_code": trim_code, **stimulus}), run_folder, "trimmed")
+    return measure.segments(run_folder / "qvco.dat", ENABLE_NS, ())[0], peak_device(log)
+
+
 def trimmed_run(band_code, trim_code, where):
-    """Per tune: (signed e, sequence, imbalance dB), and the run's peak device voltage."""
-    run_folder = where / f"trim_{band_code}_{trim_code}"
-    log = simulate(deck({"band_code": band_code, "trim_code": trim_code, **TRIM_STIMULUS}), run_folder, "trimmed")
-    found = measure.segments(run_folder / "qvco.dat", ENABLE_NS, TRIM_STEPS_NS)
-    return dict(zip(TRIM_TUNES, found)), peak_device(log)
+    """Per tune: the run's segment (signed e, sequence, imbalance), and the peak device voltage."""
+    found = {tune: tune_run(band_code, trim_code, tune, where) for tune in TRIM_TUNES}
+    return {tune: segment for tune, (segment, _) in found.items()}, max(peak for _, peak in found.values())
 
 
 def trimmed_bench(args):
@@ -133,13 +139,7 @@ def trimmed_bench(args):
             return {tune: segment.error_deg for tune, segment in segments.items()}
 
         def at_centre(code):
-            run_folder = where / f"centre_{picked.code}_{code}"
-            simulate(deck({"band_code": picked.code, "trim_code": code, **CENTRE_STIMULUS}), run_folder, "centre")
-            try:
-                return measure.segments(run_folder / "qvco.dat", ENABLE_NS, ())[0].error_deg
-            except measure.MeasureError as error:
-                print(f"trim code {code}: the short run is not measured ({error}); running it in full", file=sys.stderr)
-                return None
+            return tune_run(picked.code, code, trim.SEARCH_TUNE, where)[0].error_deg
 
         found = trim.search(evaluate, at_centre=at_centre)
         entry = {"band": picked.code, "trim": found.code, "worst_deg": found.worst_deg}
