@@ -41,7 +41,7 @@ qvco: deps all
 # The search runs inside the trimmed bench, so it sees the netlist, stimulus and seeds of the check.
 trim: all
 	rm -rf build/trim
-	signoff sim $(CONFIG) trimmed -D trimmed_mode=search -j 10 --out build/trim/signoff
+	signoff sim $(CONFIG) trimmed -D trimmed_mode=search -j 6 --out build/trim/signoff
 	$(PYTHON) -m luar_quad.run merge --seeds 10
 
 # UNTRIMMED SPREAD
