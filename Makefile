@@ -41,7 +41,9 @@ qvco: deps all
 # The search runs inside the trimmed bench, so it sees the netlist, stimulus and seeds of the check.
 trim: all
 	rm -rf build/trim
-	signoff sim $(CONFIG) trimmed -D trimmed_mode=search -j 6 --out build/trim/signoff
+	# The search prints no imbalance or sequence, so signoff sim reports those rows unmeasured and
+	# exits 1; the merge below fails unless every seed stored its result.
+	-signoff sim $(CONFIG) trimmed -D trimmed_mode=search -j 6 --out build/trim/signoff
 	$(PYTHON) -m luar_quad.run merge --seeds 10
 
 # UNTRIMMED SPREAD

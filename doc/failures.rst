@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while bringing up the first whole circuit, with its cause and
-the fix that went into the design. All runs named here are schematic runs at tt unless stated.
+Each entry is a failure met while bringing up the circuit, with its cause and the fix that
+went into the design. All runs named here are schematic runs at tt unless stated. The entries
+up to "Slow pull-in at ss_hot" belong to the first whole circuit, the rest to the work on
+mismatch, settling and the corners that followed it.
 
 Cores settled in phase, not in quadrature
 -----------------------------------------
@@ -140,3 +142,142 @@ after start-up plus five time constants (130 + 147 ns), and the run gives no fig
 attempt so far: the coupling tail at 6 mA with 1 mA core tails (still 4 mA per core) gave
 24.5 ns at ss_hot but 166 ns of start-up there, and 137 ns at ss_cold, so the design stays at
 4 mA of coupling and the ss_hot rows stay open.
+
+Since then the coupling pair has its own split tails, and the pull-in time constant reads
+14.9 ns at ss_hot in the qvco run, so that corner now gives its figures.
+
+Coupling pair split its current by its own offset
+-------------------------------------------------
+
+The one-sigma offset runs (``make contributions``) put the coupling devices first among the
+mismatch contributors, 1.11 degree and 0.059 dB of I/Q imbalance one sigma, followed by the
+tail sources at 0.83 degree and 0.044 dB.
+
+Cause: the source-coupled pair on one tail divides its 4 mA by the threshold difference of
+two devices at a high gm/I, so each core received its 2 mA share with about 1% sigma, and the
+varactors turned the amplitude difference into phase.
+
+Fix: each coupling device has its own 2 mA mirrored tail, the two sources are joined by two
+2 pF MIM capacitors (about 8 ohm at 4.88 GHz), and every tail and bias device uses one
+5/0.75 um unit. The core current split fell from 1.21% to 0.21% sigma (couple_split, seeds 1
+to 10) and the tank imbalance from 0.127 to 0.018 dB sigma.
+
+Split coupling tails starved
+----------------------------
+
+With split tails and the coupling gates still on bias_v, the coupling sources sat at 0.31 V at
+tt and 0.21 V at ss_cold, and the tails ran in triode.
+
+Fix: the coupling gates take a bias of their own at three quarters of vdd from a divider in
+lq_couple, and the pair has its body on its source.
+
+Bias doubler short of current at ss_cold
+----------------------------------------
+
+The pfet mirrors of the new 100 uA to 2 x 200 uA doubler (20/0.5, then 40/1) needed 1.34 to
+1.42 V of source-gate voltage at ss_cold, which put the doubler nfet in triode and left the
+tails 8% low.
+
+Fix: 80/0.5 pfet mirrors.
+
+Tail drain kicked to 2.02 V at enable
+-------------------------------------
+
+With the tail cascode gate at vdd, the tail drain floats up to 1.72 V before enable, and the
+faster bias edge kicked it 0.3 V higher through Cgd.
+
+Fix: the tail cascodes take a gate at five sixths of vdd from a local divider (1.81 V peak).
+
+Bias lines below vss at ff_cold
+-------------------------------
+
+The bias lines dipped 29 mV below vss at ff_cold, 1.928 V across the pfet mirrors, because the
+pull-downs released before the pfets conducted and the falling pfet gate kicked the floating
+lines.
+
+Fix: en_b falls more slowly (12 um MIM on it) and the pull-downs are stronger, so the dip is
+6 mV.
+
+Coupling halves out of phase
+----------------------------
+
+With split tails the phase between the 4.88 GHz drain currents of the two coupling halves
+rose to 0.30 degree in the worst of ten seeds, against 0.2 degree. Offset runs put 0.065
+degree per sigma on each coupling cascode, which ran in triode with its gate at vdd.
+
+Fix: the coupling cascodes are 100/0.15 with their gate at a 1.6 V tap of the coupling
+divider, so they saturate. The worst seed reads 0.11 degree, at about 11% of the coupling
+transconductance.
+
+Slow coupling gate recovery
+---------------------------
+
+The coupling gates drop about 0.4 V when the common-source nodes fall at enable, and through a
+100 kohm divider they took about 100 ns to recover at ss_cold.
+
+Fix: a 28 kohm divider (65 uA). Start-up fell from 67 to 51 ns at ss_cold and from 92 to
+70 ns at ss_hot, and the pull-in time constant at ss_hot from 21 to 16 ns.
+
+Buffer stage sizes against device stress
+----------------------------------------
+
+The buffers' part of e was cut by giving stage 1 and stage 2 more area. Stage 2 at 10/6.4 um
+made the output overshoot to 1.955 V at ff_cold through the output devices' Cgd, and with a
+smaller output stage stage 1 kicked stage 2 itself to 1.948 V, because stage 2 had lost most
+of its own capacitance.
+
+Fix: stage 1 32/16 um, stage 2 7.5/4.8 um in one finger each, output 16/8 um, and the
+buffer_match deck takes its peak voltage over every node of the buffer. The whole circuit
+reads 1.937 to 1.940 V at ff_cold, inside 1.95 V but not the 30 mV margin (see the open list).
+A smaller output stage (13/6.5 um) reached 1.929 V, and the undershoot below vss then set the
+peak while the ss_hot swing fell to 1.40 V, so sizing alone does not give the margin.
+
+Buffer delay spread led by stage 1
+----------------------------------
+
+Stage 1 was expected to remove its own offset through its self-bias, so stage 2 alone was
+doubled. The pair delay spread rose from 0.351 to 0.382 ps, because the heavier stage-2 gate
+slowed stage 1's edges and its offsets counted almost as much as stage 2's. Stage 2 at
+L = 0.3 um gave 0.419 ps and cut the ss_hot swing to 0.91 V.
+
+Fix: stage 1 and stage 2 grown together (0.272 ps over seeds 1 to 20).
+
+Varactor gate bias slow after start-up and tune steps
+-----------------------------------------------------
+
+Each varactor gate settled through 20 kohm and 5.65 pF in about 115 ns, and the common mode
+of a bank's gates returned through RBIAS and the shared bias_v divider in hundreds of ns.
+
+Fix: each bank biases its varactor gates from low-impedance levels of its own (a pfet diode
+level, bias_local, and an nfet follower below it, bias_low), through 5 to 28 kohm, so every
+gate settles in about 20 ns. The trim-unit gates take a small pfet diode level inside lq_trim.
+The varactors are split in three groups whose C-V steps lie about 0.7 V apart (gates at
+bias_low, gates at bias_local, and source and drain on a follower one Vgs below tune), which
+evens the tuning curve and the swing dependence of the large-signal capacitance.
+
+Tune steps inside one trimmed run
+---------------------------------
+
+With the new bank, the untrimmed runs that stepped the tune 0.9, 0.2 and 1.6 V inside one
+430 ns run failed their window check after each step. Seed 1 moved from -1.2 to -7.3 degrees
+during a 20 ns ramp and came back with about 30 ns, and the pull-in fit read 66 ns. The tank
+frequency itself was still drifting 100 ns after the ramp (2381 to 2311 MHz).
+
+Cause: a tune step moves every varactor gate of a bank through the varactor capacitance, and
+the gates recover in about 20 ns. Under mismatch the I and Q banks recover at slightly
+different rates, so the tanks differ in frequency for as long as the recovery lasts.
+
+Fix: the trimmed bench runs each tune in a run of its own (200 ns from the enable edge), so
+each window follows a start-up at a fixed tune. In use the tune moves slowly inside a PLL, so
+this is a limit of the bench, not of the macro.
+
+Trim LSB after the stronger coupling
+------------------------------------
+
+The new coupling pair halved the pull-in time constant at tt (14 to 7.7 ns), and with it the
+trim LSB, to 0.365 degree.
+
+Fix: the trim unit varactor went from 0.42 x 0.22 um to 0.5 x 0.44 um. A first try at
+0.5 x 0.5 um read 1.07 degree per LSB, and the step grew faster than the gate area, so the
+area was set from the two points. The LSB now reads 0.93 degree at codes 7 and 9, and 7.54
+and 6.56 degrees at codes 0 and 15.

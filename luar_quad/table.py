@@ -39,6 +39,7 @@ def save(path, digest_hex, seeds, comment=COMMENT):
                               "worst_deg": float(entry["worst_deg"])}
                   for seed, entry in sorted(seeds.items(), key=lambda item: int(item[0]))},
     }
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(table, indent=2) + "\n")
 
 
