@@ -60,7 +60,7 @@ contributions: all
 
 # CORNER CROSSINGS
 crossings: all
-	signoff sim records/crossings.toml qvco buffer_loop buffer_start -j 8 --out build/crossings
+	signoff sim records/crossings.toml qvco buffer_loop buffer_start -j 4 --out build/crossings
 
 # NEAR-IN-PHASE START
 # The Q tank takes the I tank's start-up noise 11.4 fs later, 0.01 degree at 2.44 GHz, so the
@@ -69,16 +69,19 @@ near_in_phase: all
 	signoff sim $(CONFIG) qvco --corner ss_hot --at noise_pair=1 --at noise_delay=11.4f --out build/near_in_phase
 
 # RECORDED RUN WITH THE COUPLING PAIR OFF
-# A copy of the macro with the coupling tail gate and the coupling gate bias both tied to vss,
-# so the pair conducts nothing and only the stray paths between the cores remain; run at tt
-# from the qvco deck with seed 1.
+# A copy of the macro with the coupling tails' gate (bias_c) and the coupling gates' bias
+# resistors tied to vss, so the pair conducts nothing and only the stray paths between the
+# cores remain; run at tt from the qvco deck with seed 1.
 OFF := build/coupling_off
 coupling_off: all
 	rm -rf $(OFF) && mkdir -p $(OFF)/spice $(OFF)/benches $(OFF)/build
-	sed '/^xcouple /s/ bias_c / vss /; /^xcouple /s/ bias_v / vss /' spice/luar_quad.spice > $(OFF)/spice/luar_quad.spice
-	grep -q '^xcouple cs_i cs_q vss vss ' $(OFF)/spice/luar_quad.spice
+	sed '/^xcouple /s/ bias_c / vss /' spice/luar_quad.spice > $(OFF)/spice/luar_quad.spice
+	grep -q '^xcouple cs_i cs_q vss ' $(OFF)/spice/luar_quad.spice
 	cp spice/lq_inductor.spice $(OFF)/spice/
-	ln -s $(CURDIR)/build/xschem $(CURDIR)/build/stress $(OFF)/build/
+	cp -r build/xschem $(OFF)/build/
+	sed -i 's/^\(XR[12] gate_[iq]\) gate_bias /\1 vss /' $(OFF)/build/xschem/lq_couple.spice
+	test $$(grep -c '^XR[12] gate_[iq] vss ' $(OFF)/build/xschem/lq_couple.spice) -eq 2
+	ln -s $(CURDIR)/build/stress $(OFF)/build/
 	sed '1a .option seed=1\n.temp 27' benches/qvco.sp > $(OFF)/benches/qvco.sp
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > $(OFF)/benches/.spiceinit
 	cd $(OFF)/benches && SPICE_USERINIT_DIR=$$PWD ngspice -b qvco.sp > qvco.log 2>&1

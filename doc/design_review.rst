@@ -126,28 +126,193 @@ Cases from the second reading
        trim code 8 and pushing from transistor runs at 1.7, 1.8 and 1.9 V.
      - open list: model and datasheet
 
+Findings on the first circuit
+-----------------------------
+
+The first whole circuit's netlists and waveforms were read, and runs were made in scratch
+copies, before anything was drawn. Each finding below has its fix and the run that covers it.
+Runs are schematic runs at tt unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Untrimmed e of seeds 1 to 10 at trim code 8 spread from -6.0 to +2.9 degrees (sigma
+       2.6), past the trim range.
+     - high
+     - The coupling pair's offset and the tails were the largest contributors. Each coupling
+       device now has its own mirrored tail, the sources joined by MIM, and every tail uses one
+       5/0.75 um unit. The sigma is 0.81 degree at 0.9 V, every seed within -1.22 to +1.40.
+     - make contributions; make untrimmed (doc/mismatch.rst)
+   * - 2
+     - e changed with tune through AM-to-PM (+13, -19, -4 deg/dB at 0.2, 0.9, 1.6 V), with an
+       I/Q imbalance sigma of 0.10 to 0.13 dB.
+     - high
+     - Imbalance sigma now 0.029 dB. The varactors are split in three groups whose C-V steps
+       lie about 0.7 V apart. The coefficient reads +4.2, -2.8 and -8.7 deg/dB, a spread of
+       12.8 against 6, which stays open. The worst change of e across tune is 0.96 degree at a
+       stored code.
+     - 2% wider I tail at three tunes; make untrimmed; trimmed bench
+   * - 3
+     - Weak coupling multiplied every static error (pull-in 17 ns at tt, 29 ns at ss_hot).
+     - high
+     - The split coupling tails keep their sources apart at DC and tied at 4.88 GHz, and the
+       coupling gates have a low-impedance bias of their own. Pull-in 7.7 ns at tt, 14.9 ns at
+       ss_hot, at 24.7 mW.
+     - qvco at every corner (pullin_ns)
+   * - 4
+     - Varactor gate bias settled in hundreds of ns after start-up and tune steps.
+     - high
+     - Each bank and each trim cell has its own low-impedance gate levels, and every gate
+       settles in about 20 ns (common mode 22 to 24 ns), at 5.4 to 5.8% added tank loss.
+       A tune step inside one run still moves e for over 100 ns under mismatch, so the
+       trimmed bench runs each tune on its own.
+     - bank step deck (helper record, not committed); trimmed bench window checks pass
+   * - 5
+     - The coupling-off record still had the coupling devices conducting.
+     - medium
+     - make coupling_off ties both the coupling tail gate and the coupling gate bias to vss.
+     - make coupling_off (below)
+   * - 6
+     - Crossed coupling pairs locked at 0 or 180 degrees.
+     - medium
+     - The source-coupled pair stays; the mechanism and the five crossed runs are in the design
+       failures note, and coupling_topology stays on the open list.
+     - doc/failures.rst
+   * - 7
+     - Device stress had 3 to 5 mV of margin at ff_cold.
+     - medium
+     - Tails and coupling devices now peak at 1.91 V at ff_cold. The buffer output still
+       overshoots its 1.9 V supply to 1.937 to 1.944 V through Cgd, inside the 1.95 V row but
+       not the 30 mV margin, which stays open.
+     - device_stress rows; make crossings
+   * - 8
+     - The band had no spare code at ss_hot.
+     - medium
+     - With the new bank the band procedure picks codes 3, 1, 2 and 6 at tt, ss_cold, ss_hot
+       and ff_cold, and a tank 3% heavier still finds a covering code short of either end.
+     - band bench at every corner
+   * - 9
+     - ss_hot gave no qvco figure.
+     - medium
+     - Pull-in 14.9 ns and start-up 67 ns at ss_hot, inside the 330 ns run.
+     - qvco at ss_hot
+   * - 10
+     - Start-up noise was uniform, a third smaller than sized.
+     - low
+     - Gaussian draws (sgauss) from the run's seed.
+     - qvco deck
+   * - 11
+     - e was read on rising edges only.
+     - medium
+     - e is the mean of the rising-edge and falling-edge phases.
+     - tests/test_measure.py (test_error_from_both_edges)
+   * - 12
+     - trrandom noise set the time step of the whole run.
+     - medium
+     - The noise is a seeded PWL that holds zero after 20 ns. A 335 ns qvco run takes about
+       1.5 minutes, against 4.1 minutes for 250 ns.
+     - qvco run log
+
 Coupling pair off
 -----------------
 
-``make coupling_off`` runs the qvco deck at tt (seed 1, schematic) on a copy of the macro
-whose coupling tail gate is tied to vss, and prints the phase by which I leads Q every 10 ns.
-Without the coupling pair the cores pull into anti-phase, through the paths between them that
-remain, and never come near quadrature:
+``make coupling_off`` runs the qvco deck at tt (seed 1, schematic) on a copy of the macro in
+which the coupling tails' gate (bias_c) and both coupling gate bias resistors are tied to
+vss, so the coupling pair conducts nothing, and prints the phase by which I leads Q every
+10 ns. Only the stray paths between the cores remain (shared bias and cascode gate lines,
+the supply). They pull the cores towards quadrature in the same sequence, about ten times
+more slowly than the coupling pair:
 
 .. list-table::
    :header-rows: 1
 
    * - Time in the run (enable edge at 5 ns)
-     - Phase, coupling bias off
+     - Phase, coupling pair off
      - Phase, normal qvco run at tt
    * - 35 ns
-     - -179.4 degrees
-     - 96.7 degrees
+     - -55.97 degrees
+     - -69.53 degrees
    * - 105 ns
-     - -179.6 degrees
-     - 90.1 degrees
+     - -73.67 degrees
+     - -89.99 degrees
    * - 245 ns
-     - -179.7 degrees
-     - 90.0 degrees
+     - -86.89 degrees
+     - -90.00 degrees
+   * - 325 ns
+     - -88.81 degrees
+     - -90.00 degrees
 
-The normal run is the qvco bench at tt, with a settled error of 0.008 degree.
+The normal run is the qvco bench at tt, with a settled error of 0.003 degree and a pull-in
+time constant of 7.7 ns. The stray pull has the same sign as the coupling pair's, so it adds
+to the lock rather than fighting it; the first circuit's record, with the coupling devices
+still conducting through their shared tail, had pulled the cores into antiphase.
+
+Corner crossings
+----------------
+
+``make crossings`` runs the shortest bench of each block outside CI at four crossings of the
+specification's ranges, from records/crossings.toml: fast transistors at 1.7 V and 85 C with
+low passives, typical transistors at 1.9 V and -20 C, slow transistors at 1.7 V and 85 C with
+low passives, and fast transistors at 1.9 V and -20 C with high passives. The cores and the
+coupling pair are exercised by the qvco bench, the buffer by buffer_loop and buffer_start.
+All runs are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - e (deg)
+     - Start-up (ns)
+     - Pull-in (ns)
+     - Peak device (V)
+     - Buffer swing (Vpp)
+     - Power (mW)
+     - Phase margin (deg)
+     - Buffer settling (ns)
+   * - ff, 1.7 V, 85 C, passives low
+     - 0.0003
+     - 42.0
+     - 12.6
+     - 1.732
+     - 1.74
+     - 24.1
+     - 115.9
+     - 7.7
+   * - tt, 1.9 V, -20 C
+     - 0.0011
+     - 48.1
+     - 6.2
+     - 1.942
+     - 1.93
+     - 26.8
+     - 122.8
+     - 10.5
+   * - ss, 1.7 V, 85 C, passives low
+     - 0.0002
+     - 42.9
+     - 16.5
+     - 1.730
+     - 1.68
+     - 21.8
+     - 132.3
+     - 5.5
+   * - ff, 1.9 V, -20 C, passives high
+     - 0.0003
+     - 33.7
+     - 6.1
+     - 1.935
+     - 1.93
+     - 28.7
+     - 113.1
+     - 16.2
+
+Every block works at every crossing and meets every row there. The device stress at the two
+1.9 V crossings (1.942 and 1.935 V) is inside 1.95 V but, as at ff_cold, short of the 30 mV
+margin, and stays on the open list as stress_margin.
