@@ -281,3 +281,23 @@ Fix: the trim unit varactor went from 0.42 x 0.22 um to 0.5 x 0.44 um. A first t
 0.5 x 0.5 um read 1.07 degree per LSB, and the step grew faster than the gate area, so the
 area was set from the two points. The LSB now reads 0.93 degree at codes 7 and 9, and 7.54
 and 6.56 degrees at codes 0 and 15.
+
+Wider varactor stagger over the loss budget
+-------------------------------------------
+
+A bank with three varactor groups of 3.1 times the first circuit's varactor area flattened
+the swing dependence of the large-signal capacitance in the bank's own driven deck, but added
+0.5 mS of tank loss per node (11%), because the depleted varactors' loss grows with their
+area in the kit model. nfet varactors with source, drain and body on tune in a pfet form gave
+3 to 3.6 mS in accumulation. Both were dropped, and the three groups keep the first circuit's
+total area, at 5.4 to 5.8% of added loss.
+
+Gate levels from bias_v
+-----------------------
+
+An nfet follower then a pfet follower from bias_v gave 1.49 V instead of about 1.15 V,
+because the pfet_01v8 threshold is near 1.0 V. A down-shifted tune with a gate level near
+0.55 V never reached full inversion, because the shifted source clips at 0 V.
+
+Fix: bias_local comes from a pfet diode fed from vdd (1.145 V at tt, about 0.25 kohm), which
+also follows the varactor threshold, and bias_low from an nfet follower below it.
