@@ -173,7 +173,10 @@ Runs are schematic runs at tt unless stated.
        settles in about 20 ns (common mode 22 to 24 ns), at 5.4 to 5.8% added tank loss.
        A tune step inside one run still moves e for over 100 ns under mismatch, so the
        trimmed bench runs each tune on its own.
-     - bank step deck (helper record, not committed); trimmed bench window checks pass
+     - A qvco run at tt with the tune stepped from 0.9 to 0.2 V at 150 ns (``--at tune_b=0.2
+       --at tune_c=0.2 --at t_b=150n``), made on a revision of the bank with a 30 um tune
+       capacitor that was not committed: 75 MHz off 5 ns after the step, 16.4 MHz at 25 ns,
+       2.8 MHz at 55 ns, 0.13 MHz at 115 ns. Trimmed bench window checks pass.
    * - 5
      - The coupling-off record still had the coupling devices conducting.
      - medium

@@ -46,9 +46,39 @@ with estimated wire loads); nothing is drawn or extracted yet. They come from on
 `signoff run signoff/luar_quad.toml` by `.ci/run` in a clean clone, and `signoff/pending`
 lists every part that is not met or not built, with its reason.
 
-RESULTS_TABLE
+| Row | Limit | Value | Corner | Run |
+|---|---|---|---|---|
+| quadrature_tt | at most 1.0 deg | 0.003 deg | tt | qvco, schematic |
+| quadrature | at most 1.0 deg | 0.003 deg worst of four corners | tt | qvco, schematic |
+| band_low | at most 2.38 GHz | 2.358 GHz worst | ss_cold | band, schematic |
+| band_high | at least 2.50 GHz | 2.510 GHz worst | ss_hot | band, schematic |
+| phase_error_trimmed | at most 1.0 deg | 0.877 deg worst of seeds 1 to 10 | tt, seed 6 | trimmed, schematic |
+| amplitude_imbalance | at most 0.5 dB | 0.067 dB worst of seeds 1 to 10 | tt, seed 6 | trimmed, schematic |
+| startup | at most 150 ns | 66.6 ns worst (tt 41.0 ns) | ss_hot | qvco, schematic |
+| buffer_swing | at least 1.4 V | 1.45 Vpp worst | ss_cold | band, schematic |
+| power | at most 30 mW | 24.7 mW | tt | qvco, schematic |
+| buffer_stability | at least 60 deg | 115.3 deg worst | ff_cold | buffer_loop, schematic |
+| buffer_startup | at most 150 ns | 11.9 ns worst | ss_cold | buffer_start, schematic |
+| model_agreement | at most 1 % | open, model not built | | model |
+| sequence | record | -1 at every corner | | qvco, schematic |
+| sequence_mismatch | record | +1 in 4 seeds, -1 in 6 at 0.9 V tune | | trimmed, schematic |
+| phase_noise (stretch) | at most -110 dBc/Hz | -121.3 dBc/Hz worst, an estimate from .noise and Leeson's equation | ss_hot | noise, schematic |
+| device_stress | at most 1.95 V | 1.937 V worst | ff_cold | qvco, schematic |
+| device_stress_band | at most 1.95 V | 1.939 V worst | ff_cold | band, schematic |
+| buffer_delay_spread | at most 0.40 ps sigma | 0.281 ps | tt, 10 seeds | buffer_match, schematic |
+| core_split | at most 0.3% sigma | 0.21% | tt, 10 seeds | couple_split, schematic |
+| tail_split | at most 1.0% | 0.42% worst | tt, seed 6 | couple_split, schematic |
 
-Run times: RUN_TIMES
+The last three rows are the project's own, and hold the matching that the trimmed rows rest
+on. The band procedure picks code 3 at tt, 1 at ss_cold, 2 at ss_hot and 6 at ff_cold, so
+every corner has a spare code at each end. The pull-in time constant is 7.7 ns at tt, 7.4 ns
+at ss_cold, 14.9 ns at ss_hot and 7.7 ns at ff_cold (qvco runs of the same netlist with
+`signoff sim`).
+
+Run times: one 335 ns qvco run at tt takes 108 s on one core, measured with
+`signoff sim signoff/luar_quad.toml qvco --corner tt` (the architecture allows 4 minutes for
+250 ns). The whole of `.ci/run` took 10 minutes of wall time and 55 core-minutes (user time)
+on 8 cores in a clean clone.
 
 ## Pins
 
