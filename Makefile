@@ -47,7 +47,7 @@ trim: all
 	$(PYTHON) -m luar_quad.run merge --seeds 10
 
 # UNTRIMMED SPREAD
-# Seeds 1 to 10 at band code 4 and trim code 8, in the trimmed bench's tune steps.
+# Seeds 1 to 10 at band code 4 and trim code 8, one trimmed-bench run at each tune.
 untrimmed: all
 	rm -rf build/untrimmed
 	signoff sim $(CONFIG) trimmed -D trimmed_mode=untrimmed -j 8 --out build/untrimmed

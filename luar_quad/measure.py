@@ -409,9 +409,9 @@ def segments(path, enable_ns, boundaries_ns, cycles=20, final_ns=20.0):
             settled_by = "phase settling" if startup is None else "startup"
             origin = "enable" if number == 1 else "the tune step"
             check_window(window * 1e9 - start_ns, settled, pullin, settled_by, origin)
-            imbalance = amplitude_imbalance_db(time, tank_i, tank_q, window, _seconds(stop_ns))
             balance = 20 * math.log10(amplitude(time, tank_i, window, _seconds(stop_ns))
                                       / amplitude(time, tank_q, window, _seconds(stop_ns)))
+            imbalance = abs(balance)
             tank_error, _ = settled_error(time, tank_i, tank_q, cycles, start_ns * 1e-9, _seconds(stop_ns))
         except MeasureError as problem:
             raise MeasureError(f"{path}: segment {number} ({start_ns:.2f} to {edges[number]:.2f} ns): "

@@ -205,26 +205,21 @@ def untrimmed_summary(args):
     records.sort(key=lambda record: record["seed"])
     tunes = sorted(records[0]["tunes"], key=float)
     print("seed  " + "  ".join(f"e at {tune} V" for tune in tunes) + "  change across tune")
-    for record in records:
-        errors = [record["tunes"][tune]["error_deg"] for tune in tunes]
-        print(f"{record['seed']:4d}  " + "  ".join(f"{error:+9.2f}" for error in errors)
-              + f"  {max(errors) - min(errors):9.2f}")
-    for tune in tunes:
-        errors = [record["tunes"][tune]["error_deg"] for record in records]
-        tank = [record["tunes"][tune]["tank_error_deg"] for record in records]
-        balance = [record["tunes"][tune]["balance_db"] for record in records]
-        mean = sum(errors) / len(errors)
-        sigma = math.sqrt(sum((error - mean) ** 2 for error in errors) / max(len(errors) - 1, 1))
-        line = (f"{tune} V: e mean {mean:+.2f} deg, sigma {sigma:.2f} deg, {min(errors):+.2f} to {max(errors):+.2f}; "
-                f"imbalance sigma {_sigma(balance):.3f} dB")
-        if len(records) > 2 and _sigma(balance) > 0:
-            slope, correlation = _fit(balance, tank)
-            line += f"; tank e {slope:+.1f} deg/dB (correlation {correlation:+.2f})"
-        print(line)
     changes = []
     for record in records:
         errors = [record["tunes"][tune]["error_deg"] for tune in tunes]
         changes.append(max(errors) - min(errors))
+        print(f"{record['seed']:4d}  " + "  ".join(f"{error:+9.2f}" for error in errors) + f"  {changes[-1]:9.2f}")
+    for tune in tunes:
+        errors = [record["tunes"][tune]["error_deg"] for record in records]
+        tank = [record["tunes"][tune]["tank_error_deg"] for record in records]
+        balance = [record["tunes"][tune]["balance_db"] for record in records]
+        line = (f"{tune} V: e mean {sum(errors) / len(errors):+.2f} deg, sigma {_sigma(errors):.2f} deg, "
+                f"{min(errors):+.2f} to {max(errors):+.2f}; imbalance sigma {_sigma(balance):.3f} dB")
+        if len(records) > 2 and _sigma(balance) > 0:
+            slope, correlation = _fit(balance, tank)
+            line += f"; tank e {slope:+.1f} deg/dB (correlation {correlation:+.2f})"
+        print(line)
     print(f"change of e across tune: mean {sum(changes) / len(changes):.2f} deg, worst {max(changes):.2f} deg")
 
 
