@@ -4,8 +4,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/luar_quad.toml
 CELLS := lq_pair lq_tails lq_couple lq_bank lq_trim lq_bias lq_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := lq_pair lq_tails lq_couple lq_bank lq_trim
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv clean
+.PHONY: all netlists layouts deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv clean
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -17,6 +20,15 @@ $(HOME)/.xschem:
 build/xschem/%.spice: xschem/%.sch | $(HOME)/.xschem
 	mkdir -p build/xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	test -s $@
+
+# LAYOUTS
+# Each script draws its cell in build/layout and writes CELL.mag and CELL.gds there.
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	test -s $@
 
 # DEVICE STRESS CARDS
