@@ -5,14 +5,14 @@
 
 * I CORE
 xind_i tank_ip tank_in vdd lq_inductor
-xpair_i tank_ip tank_in cs_i vss lq_pair
+xpair_i tank_ip tank_in cs_i vdd vss lq_pair
 xbank_i tank_ip tank_in tune band[2] band[1] band[0] bias_v vdd vss lq_bank
 * fixed trim copy at mid code 1000
 xtrim_i tank_ip tank_in vdd vss vss vss bias_v vdd vss lq_trim
 
 * Q CORE
 xind_q tank_qp tank_qn vdd lq_inductor
-xpair_q tank_qp tank_qn cs_q vss lq_pair
+xpair_q tank_qp tank_qn cs_q vdd vss lq_pair
 xbank_q tank_qp tank_qn tune band[2] band[1] band[0] bias_v vdd vss lq_bank
 xtrim_q tank_qp tank_qn trim[3] trim[2] trim[1] trim[0] bias_v vdd vss lq_trim
 

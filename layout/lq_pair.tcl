@@ -1,0 +1,159 @@
+# Cross-coupled pair: twenty 4 um fingers a side in one row, ABBA order, a dummy at each end.
+# A fingers (drain tank_p, gate tank_n) have their gate contact on top and B fingers
+# (drain tank_n, gate tank_p) at the bottom, so each tank net has one gate track and one
+# drain track, and the two nets are drawn as the same shapes turned half a turn.
+# The row sits in a p-well of its own on cs inside a deep n-well on vdd, because the tank
+# peaks at 2.3 V and a body on vss would put that across gate and drain junctions.
+
+cellname rename (UNNAMED) lq_pair
+load lq_pair
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    port make
+}
+
+# ROW
+set finger 4.0
+set pitch 1.1
+set order [concat D [lrepeat 10 A B B A] D]
+set units [llength $order]
+set width [expr {($units - 1) * $pitch + 0.73}]
+set centre [expr {$width / 2.0}]
+
+# tracks, y extents
+set top [expr {$finger + 0.13}]
+set gate_n [list [expr {$top + 0.67}] [expr {$top + 1.27}]]
+set drain_p [list [expr {$top - 0.92}] [expr {$top - 0.22}]]
+set source [list [expr {$top / 2.0 - 0.285}] [expr {$top / 2.0 + 0.415}]]
+set drain_n {0.35 1.05}
+set gate_p {-1.30 -0.70}
+set left -3.6
+set right [expr {2 * $centre + 3.6}]
+
+# one via1 from a 0.23 um met1 strip starting at x to the middle of a track
+proc via_on {x track} {
+    set middle [expr {([lindex $track 0] + [lindex $track 1]) / 2.0}]
+    rect via1 [expr {$x - 0.015}] [expr {$middle - 0.16}] [expr {$x + 0.245}] [expr {$middle + 0.16}]
+}
+
+# FINGERS
+# B fingers are placed 0.31 um lower, so every diffusion spans y 0.13 to $top
+for {set u 0} {$u < $units} {incr u} {
+    set kind [lindex $order $u]
+    set x [expr {$u * $pitch}]
+    if {$kind eq "B"} {
+        box ${x}um -0.31um ${x}um -0.31um
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 M$u w $finger l 0.15 nf 1 guard 0 topc 0 botc 1 full_metal 1
+    } else {
+        box ${x}um 0um ${x}um 0um
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 M$u w $finger l 0.15 nf 1 guard 0 topc 1 botc 0 full_metal 1
+    }
+
+    # strips: the drain is the strip nearer the centre line
+    set strip_left [expr {$x + 0.03}]
+    set strip_right [expr {$x + 0.47}]
+    if {$x + 0.365 < $centre} {
+        set drain $strip_right
+        set src $strip_left
+    } else {
+        set drain $strip_left
+        set src $strip_right
+    }
+    set pad [expr {$x + 0.22}]
+
+    switch $kind {
+        D {
+            # dummy: source, drain and gate joined on met1 and taken to the well tap
+            rect metal1 [expr {$x + 0.03}] 0.13 [expr {$x + 0.70}] [expr {$top + 0.39}]
+            if {$u == 0} {
+                rect metal1 -1.0 1.0 [expr {$x + 0.03}] 2.0
+            } else {
+                rect metal1 [expr {$x + 0.70}] 1.0 [expr {$width + 1.0}] 2.0
+            }
+        }
+        A {
+            via_on $drain $drain_p
+            via_on $src $source
+            rect metal1 $pad [expr {$top + 0.16}] [expr {$pad + 0.29}] [lindex $gate_n 1]
+            via_on [expr {$pad + 0.03}] $gate_n
+        }
+        B {
+            via_on $drain $drain_n
+            via_on $src $source
+            rect metal1 $pad [lindex $gate_p 0] [expr {$pad + 0.29}] -0.03
+            via_on [expr {$pad + 0.03}] $gate_p
+        }
+    }
+}
+
+# TRACKS
+foreach track [list $gate_n $drain_p $source $drain_n $gate_p] {
+    rect metal2 $left [lindex $track 0] $right [lindex $track 1]
+}
+
+# TANK VERTICALS
+# One far and one near vertical per net, so both nets carry the same metal
+proc vertical {x bottom top} {
+    rect metal3 $x [lindex $bottom 0] [expr {$x + 0.6}] [lindex $top 1]
+    foreach track [list $bottom $top] {
+        rect via2 [expr {$x + 0.1}] [expr {[lindex $track 0] + 0.1}] [expr {$x + 0.5}] [expr {[lindex $track 1] - 0.1}]
+    }
+}
+vertical $left $drain_n $gate_n
+vertical [expr {$left + 1.2}] $gate_p $drain_p
+vertical [expr {$right - 0.6}] $gate_p $drain_p
+vertical [expr {$right - 1.8}] $drain_n $gate_n
+
+# WELL TAP ON CS
+proc tap {x1 y1 x2 y2} {
+    rect psubstratepdiff $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect psubstratepcontact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect metal1 $x1 $y1 $x2 $y2
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+}
+set ring_left -1.6
+set ring_right [expr {$width + 1.6}]
+set ring_top [expr {[lindex $gate_n 1] + 1.0}]
+tap $ring_left -2.3 $ring_right -1.7
+tap $ring_left $ring_top $ring_right [expr {$ring_top + 0.6}]
+tap $ring_left -2.3 [expr {$ring_left + 0.6}] [expr {$ring_top + 0.6}]
+tap [expr {$ring_right - 0.6}] -2.3 $ring_right [expr {$ring_top + 0.6}]
+rect via1 $ring_left [lindex $source 0] [expr {$ring_left + 0.6}] [lindex $source 1]
+rect via1 [expr {$ring_right - 0.6}] [lindex $source 0] $ring_right [lindex $source 1]
+
+# DEEP N-WELL ON VDD
+# The kit's generator draws the n-well ring and its li tap around the box
+set deep [list [expr {$ring_left - 1.6}] -3.9 [expr {$ring_right + 1.6}] [expr {$ring_top + 2.2}]]
+box [lindex $deep 0]um [lindex $deep 1]um [lindex $deep 2]um [lindex $deep 3]um
+sky130::deep_nwell_draw
+set tap_y [expr {[lindex $deep 1] - 0.03}]
+rect metal1 [expr {[lindex $deep 0] + 1.0}] [expr {$tap_y - 0.145}] [expr {[lindex $deep 2] - 1.0}] [expr {$tap_y + 0.145}]
+rect mcon [expr {[lindex $deep 0] + 1.1}] [expr {$tap_y - 0.085}] [expr {[lindex $deep 2] - 1.1}] [expr {$tap_y + 0.085}]
+
+# SUBSTRATE TAP ON VSS
+set outer [list [expr {[lindex $deep 0] - 0.9}] [expr {[lindex $deep 1] - 0.9}] [expr {[lindex $deep 2] + 0.9}] [expr {[lindex $deep 3] + 0.9}]]
+lassign $outer x1 y1 x2 y2
+tap [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] $y1
+tap [expr {$x1 - 0.6}] $y2 [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+tap [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] $x1 [expr {$y2 + 0.6}]
+tap $x2 [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+
+# PORTS
+pin tank_p metal3 [expr {$left + 1.2}] [lindex $gate_p 0] [expr {$left + 1.8}] [lindex $gate_p 1]
+pin tank_n metal3 $left [lindex $gate_n 0] [expr {$left + 0.6}] [lindex $gate_n 1]
+pin cs metal2 $left [lindex $source 0] [expr {$left + 0.6}] [lindex $source 1]
+pin vdd metal1 [expr {[lindex $deep 0] + 1.0}] [expr {$tap_y - 0.145}] [expr {[lindex $deep 0] + 1.6}] [expr {$tap_y + 0.145}]
+pin vss metal1 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] $x1 $y1
+
+save lq_pair
+gds write lq_pair.gds
+quit -noprompt
