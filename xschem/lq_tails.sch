@@ -6,7 +6,7 @@ S {}
 E {}
 T {TAIL SOURCES} -160 -260 0 0 0.4 0.4 {}
 T {20 fingers of 5/0.75 against the 2-finger 200 uA bias diode: 2 mA, so 4 mA per core with the coupling pair. L of 0.75 keeps I against Q within 0.3% sigma} -20 -120 0 0 0.2 0.2 {}
-T {both tails drawn as one common-centroid array} -20 -95 0 0 0.2 0.2 {}
+T {both tails drawn as one ABBA row of 5 um fingers with a dummy at each end} -20 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.75 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -55,25 +55,6 @@ C {devices/lab_pin.sym} 1280 0 0 0 {name=lR2c lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=lC1a lab=cascode_gate}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=lC1b lab=vss}
-T {WIRE LOADS} -160 120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 200 0 0 {name=Cwi value=10f}
-C {devices/lab_pin.sym} 0 170 0 0 {name=lCwia lab=cs_i}
-C {devices/lab_pin.sym} 0 230 0 0 {name=lCwib lab=vss}
-C {devices/capa.sym} 100 200 0 0 {name=Cwq value=10f}
-C {devices/lab_pin.sym} 100 170 0 0 {name=lCwqa lab=cs_q}
-C {devices/lab_pin.sym} 100 230 0 0 {name=lCwqb lab=vss}
-C {devices/capa.sym} 200 200 0 0 {name=Cwb value=15f}
-C {devices/lab_pin.sym} 200 170 0 0 {name=lCwba lab=bias_t}
-C {devices/lab_pin.sym} 200 230 0 0 {name=lCwbb lab=vss}
-C {devices/capa.sym} 300 200 0 0 {name=Cwti value=5f}
-C {devices/lab_pin.sym} 300 170 0 0 {name=lCwtia lab=tail_i}
-C {devices/lab_pin.sym} 300 230 0 0 {name=lCwtib lab=vss}
-C {devices/capa.sym} 400 200 0 0 {name=Cwtq value=5f}
-C {devices/lab_pin.sym} 400 170 0 0 {name=lCwtqa lab=tail_q}
-C {devices/lab_pin.sym} 400 230 0 0 {name=lCwtqb lab=vss}
-C {devices/capa.sym} 500 200 0 0 {name=Cwg value=5f}
-C {devices/lab_pin.sym} 500 170 0 0 {name=lCwga lab=cascode_gate}
-C {devices/lab_pin.sym} 500 230 0 0 {name=lCwgb lab=vss}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=cs_i}
 C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=cs_q}
 C {devices/iopin.sym} -200 -160 0 0 {name=p3 lab=bias_t}
