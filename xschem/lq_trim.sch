@@ -10,14 +10,12 @@ C {devices/iopin.sym} -600 -360 0 0 {name=p3 lab=trim[3:0]}
 C {devices/iopin.sym} -600 -340 0 0 {name=p4 lab=bias_v}
 C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -600 -300 0 0 {name=p6 lab=vss}
-C {devices/code_shown.sym} -600 -700 0 0 {name=UNIT only_toplevel=false value=".param unit_w=0.5 unit_l=0.44"}
-T {trim unit size, sets the LSB} -600 -760 0 0 0.2 0.2 {}
 T {TRIM UNITS} 0 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=CU00P model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l1 lab=tank_p}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l2 lab=tgate00_p}
 T {20 fF, ten times the unit gate} 20 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MU00P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MU00P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -35,7 +33,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CU00N model=cap_mim_m3_1 W=3 L
 C {devices/lab_pin.sym} 0 370 0 0 {name=l10 lab=tank_n}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l11 lab=tgate00_n}
 T {20 fF, ten times the unit gate} 20 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=MU00N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=MU00N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -53,7 +51,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -400 0 0 {name=CU10P model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 450 -430 0 0 {name=l19 lab=tank_p}
 C {devices/lab_pin.sym} 450 -370 0 0 {name=l20 lab=tgate10_p}
 T {20 fF, ten times the unit gate} 470 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -150 0 0 {name=MU10P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 450 -150 0 0 {name=MU10P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,7 +69,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 450 400 0 0 {name=CU10N model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 450 370 0 0 {name=l28 lab=tank_n}
 C {devices/lab_pin.sym} 450 430 0 0 {name=l29 lab=tgate10_n}
 T {20 fF, ten times the unit gate} 470 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 650 0 0 {name=MU10N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 450 650 0 0 {name=MU10N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -89,7 +87,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=CU11P model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 900 -430 0 0 {name=l37 lab=tank_p}
 C {devices/lab_pin.sym} 900 -370 0 0 {name=l38 lab=tgate11_p}
 T {20 fF, ten times the unit gate} 920 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -150 0 0 {name=MU11P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 -150 0 0 {name=MU11P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -107,7 +105,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=CU11N model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 900 370 0 0 {name=l46 lab=tank_n}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l47 lab=tgate11_n}
 T {20 fF, ten times the unit gate} 920 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 650 0 0 {name=MU11N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 650 0 0 {name=MU11N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,7 +123,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -400 0 0 {name=CU20P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 1350 -430 0 0 {name=l55 lab=tank_p}
 C {devices/lab_pin.sym} 1350 -370 0 0 {name=l56 lab=tgate20_p}
 T {20 fF, ten times the unit gate} 1370 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 -150 0 0 {name=MU20P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -150 0 0 {name=MU20P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -143,7 +141,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 400 0 0 {name=CU20N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1350 370 0 0 {name=l64 lab=tank_n}
 C {devices/lab_pin.sym} 1350 430 0 0 {name=l65 lab=tgate20_n}
 T {20 fF, ten times the unit gate} 1370 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 650 0 0 {name=MU20N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1350 650 0 0 {name=MU20N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -161,7 +159,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -400 0 0 {name=CU21P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 1800 -430 0 0 {name=l73 lab=tank_p}
 C {devices/lab_pin.sym} 1800 -370 0 0 {name=l74 lab=tgate21_p}
 T {20 fF, ten times the unit gate} 1820 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=MU21P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=MU21P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -179,7 +177,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=CU21N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1800 370 0 0 {name=l82 lab=tank_n}
 C {devices/lab_pin.sym} 1800 430 0 0 {name=l83 lab=tgate21_n}
 T {20 fF, ten times the unit gate} 1820 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 650 0 0 {name=MU21N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 650 0 0 {name=MU21N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -197,7 +195,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -400 0 0 {name=CU22P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 2250 -430 0 0 {name=l91 lab=tank_p}
 C {devices/lab_pin.sym} 2250 -370 0 0 {name=l92 lab=tgate22_p}
 T {20 fF, ten times the unit gate} 2270 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 -150 0 0 {name=MU22P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2250 -150 0 0 {name=MU22P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -215,7 +213,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 400 0 0 {name=CU22N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2250 370 0 0 {name=l100 lab=tank_n}
 C {devices/lab_pin.sym} 2250 430 0 0 {name=l101 lab=tgate22_n}
 T {20 fF, ten times the unit gate} 2270 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 650 0 0 {name=MU22N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2250 650 0 0 {name=MU22N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -233,7 +231,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -400 0 0 {name=CU23P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 2700 -430 0 0 {name=l109 lab=tank_p}
 C {devices/lab_pin.sym} 2700 -370 0 0 {name=l110 lab=tgate23_p}
 T {20 fF, ten times the unit gate} 2720 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -150 0 0 {name=MU23P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -150 0 0 {name=MU23P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -251,7 +249,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 400 0 0 {name=CU23N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2700 370 0 0 {name=l118 lab=tank_n}
 C {devices/lab_pin.sym} 2700 430 0 0 {name=l119 lab=tgate23_n}
 T {20 fF, ten times the unit gate} 2720 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 650 0 0 {name=MU23N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2700 650 0 0 {name=MU23N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -269,7 +267,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -400 0 0 {name=CU30P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 3150 -430 0 0 {name=l127 lab=tank_p}
 C {devices/lab_pin.sym} 3150 -370 0 0 {name=l128 lab=tgate30_p}
 T {20 fF, ten times the unit gate} 3170 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3150 -150 0 0 {name=MU30P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3150 -150 0 0 {name=MU30P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -287,7 +285,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 400 0 0 {name=CU30N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 3150 370 0 0 {name=l136 lab=tank_n}
 C {devices/lab_pin.sym} 3150 430 0 0 {name=l137 lab=tgate30_n}
 T {20 fF, ten times the unit gate} 3170 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3150 650 0 0 {name=MU30N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3150 650 0 0 {name=MU30N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -305,7 +303,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -400 0 0 {name=CU31P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 3600 -430 0 0 {name=l145 lab=tank_p}
 C {devices/lab_pin.sym} 3600 -370 0 0 {name=l146 lab=tgate31_p}
 T {20 fF, ten times the unit gate} 3620 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -150 0 0 {name=MU31P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -150 0 0 {name=MU31P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -323,7 +321,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 400 0 0 {name=CU31N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 3600 370 0 0 {name=l154 lab=tank_n}
 C {devices/lab_pin.sym} 3600 430 0 0 {name=l155 lab=tgate31_n}
 T {20 fF, ten times the unit gate} 3620 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 650 0 0 {name=MU31N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3600 650 0 0 {name=MU31N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -341,7 +339,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4050 -400 0 0 {name=CU32P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 4050 -430 0 0 {name=l163 lab=tank_p}
 C {devices/lab_pin.sym} 4050 -370 0 0 {name=l164 lab=tgate32_p}
 T {20 fF, ten times the unit gate} 4070 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4050 -150 0 0 {name=MU32P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4050 -150 0 0 {name=MU32P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -359,7 +357,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4050 400 0 0 {name=CU32N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 4050 370 0 0 {name=l172 lab=tank_n}
 C {devices/lab_pin.sym} 4050 430 0 0 {name=l173 lab=tgate32_n}
 T {20 fF, ten times the unit gate} 4070 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4050 650 0 0 {name=MU32N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4050 650 0 0 {name=MU32N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -377,7 +375,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 -400 0 0 {name=CU33P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 4500 -430 0 0 {name=l181 lab=tank_p}
 C {devices/lab_pin.sym} 4500 -370 0 0 {name=l182 lab=tgate33_p}
 T {20 fF, ten times the unit gate} 4520 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 -150 0 0 {name=MU33P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -150 0 0 {name=MU33P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -395,7 +393,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 400 0 0 {name=CU33N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 4500 370 0 0 {name=l190 lab=tank_n}
 C {devices/lab_pin.sym} 4500 430 0 0 {name=l191 lab=tgate33_n}
 T {20 fF, ten times the unit gate} 4520 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 650 0 0 {name=MU33N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4500 650 0 0 {name=MU33N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -413,7 +411,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4950 -400 0 0 {name=CU34P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 4950 -430 0 0 {name=l199 lab=tank_p}
 C {devices/lab_pin.sym} 4950 -370 0 0 {name=l200 lab=tgate34_p}
 T {20 fF, ten times the unit gate} 4970 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4950 -150 0 0 {name=MU34P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4950 -150 0 0 {name=MU34P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -431,7 +429,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4950 400 0 0 {name=CU34N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 4950 370 0 0 {name=l208 lab=tank_n}
 C {devices/lab_pin.sym} 4950 430 0 0 {name=l209 lab=tgate34_n}
 T {20 fF, ten times the unit gate} 4970 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4950 650 0 0 {name=MU34N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4950 650 0 0 {name=MU34N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -449,7 +447,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 -400 0 0 {name=CU35P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 5400 -430 0 0 {name=l217 lab=tank_p}
 C {devices/lab_pin.sym} 5400 -370 0 0 {name=l218 lab=tgate35_p}
 T {20 fF, ten times the unit gate} 5420 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -150 0 0 {name=MU35P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -150 0 0 {name=MU35P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -467,7 +465,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 400 0 0 {name=CU35N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 5400 370 0 0 {name=l226 lab=tank_n}
 C {devices/lab_pin.sym} 5400 430 0 0 {name=l227 lab=tgate35_n}
 T {20 fF, ten times the unit gate} 5420 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 650 0 0 {name=MU35N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5400 650 0 0 {name=MU35N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -485,7 +483,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5850 -400 0 0 {name=CU36P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 5850 -430 0 0 {name=l235 lab=tank_p}
 C {devices/lab_pin.sym} 5850 -370 0 0 {name=l236 lab=tgate36_p}
 T {20 fF, ten times the unit gate} 5870 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5850 -150 0 0 {name=MU36P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5850 -150 0 0 {name=MU36P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -503,7 +501,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5850 400 0 0 {name=CU36N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 5850 370 0 0 {name=l244 lab=tank_n}
 C {devices/lab_pin.sym} 5850 430 0 0 {name=l245 lab=tgate36_n}
 T {20 fF, ten times the unit gate} 5870 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5850 650 0 0 {name=MU36N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5850 650 0 0 {name=MU36N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -521,7 +519,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 -400 0 0 {name=CU37P model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 6300 -430 0 0 {name=l253 lab=tank_p}
 C {devices/lab_pin.sym} 6300 -370 0 0 {name=l254 lab=tgate37_p}
 T {20 fF, ten times the unit gate} 6320 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 -150 0 0 {name=MU37P L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 6300 -150 0 0 {name=MU37P L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -539,7 +537,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 400 0 0 {name=CU37N model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 6300 370 0 0 {name=l262 lab=tank_n}
 C {devices/lab_pin.sym} 6300 430 0 0 {name=l263 lab=tgate37_n}
 T {20 fF, ten times the unit gate} 6320 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 650 0 0 {name=MU37N L=unit_l W=unit_w nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 6300 650 0 0 {name=MU37N L=0.44 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -572,10 +570,6 @@ C {devices/lab_pin.sym} 20 1530 0 0 {name=l276 lab=vss}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l277 lab=trim[0]}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l278 lab=vss}
 T {bit driver, static load} 40 1540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1300 0 0 {name=CWD0 value=5f}
-C {devices/lab_pin.sym} 200 1270 0 0 {name=l279 lab=drive0}
-C {devices/lab_pin.sym} 200 1330 0 0 {name=l280 lab=vss}
-T {estimated wire load} 220 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1300 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -594,10 +588,6 @@ C {devices/lab_pin.sym} 520 1530 0 0 {name=l286 lab=vss}
 C {devices/lab_pin.sym} 480 1500 0 0 {name=l287 lab=trim[1]}
 C {devices/lab_pin.sym} 520 1500 0 0 {name=l288 lab=vss}
 T {bit driver, static load} 540 1540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 1300 0 0 {name=CWD1 value=5f}
-C {devices/lab_pin.sym} 700 1270 0 0 {name=l289 lab=drive1}
-C {devices/lab_pin.sym} 700 1330 0 0 {name=l290 lab=vss}
-T {estimated wire load} 720 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -616,10 +606,6 @@ C {devices/lab_pin.sym} 1020 1530 0 0 {name=l296 lab=vss}
 C {devices/lab_pin.sym} 980 1500 0 0 {name=l297 lab=trim[2]}
 C {devices/lab_pin.sym} 1020 1500 0 0 {name=l298 lab=vss}
 T {bit driver, static load} 1040 1540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1300 0 0 {name=CWD2 value=5f}
-C {devices/lab_pin.sym} 1200 1270 0 0 {name=l299 lab=drive2}
-C {devices/lab_pin.sym} 1200 1330 0 0 {name=l300 lab=vss}
-T {estimated wire load} 1220 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1300 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -638,10 +624,6 @@ C {devices/lab_pin.sym} 1520 1530 0 0 {name=l306 lab=vss}
 C {devices/lab_pin.sym} 1480 1500 0 0 {name=l307 lab=trim[3]}
 C {devices/lab_pin.sym} 1520 1500 0 0 {name=l308 lab=vss}
 T {bit driver, static load} 1540 1540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 1300 0 0 {name=CWD3 value=5f}
-C {devices/lab_pin.sym} 1700 1270 0 0 {name=l309 lab=drive3}
-C {devices/lab_pin.sym} 1700 1330 0 0 {name=l310 lab=vss}
-T {estimated wire load} 1720 1340 0 0 0.2 0.2 {}
 T {GATE BIAS} 0 1800 0 0 0.4 0.4 {}
 T {a level of its own: on the shared bias_v the trim gates settled with the divider in about 90 ns} 0 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MTB L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -658,7 +640,3 @@ C {devices/lab_pin.sym} 300 1970 0 0 {name=l315 lab=vdd}
 C {devices/lab_pin.sym} 300 2030 0 0 {name=l316 lab=trim_bias}
 C {devices/lab_pin.sym} 280 2000 0 0 {name=l317 lab=vss}
 T {sets 10 uA} 320 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 2000 0 0 {name=CWTB value=20f}
-C {devices/lab_pin.sym} 500 1970 0 0 {name=l318 lab=trim_bias}
-C {devices/lab_pin.sym} 500 2030 0 0 {name=l319 lab=vss}
-T {estimated wire load} 520 2040 0 0 0.2 0.2 {}
