@@ -7,7 +7,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Rectangle in a cell's own frame: s = 1 on the tank_p side, -1 mirrored
+# Rectangle in a cell's own frame, mirrored where s is -1 (tank_n side)
 proc crect {layer cx s x1 y1 x2 y2} {
     set a [expr {$cx + $s * $x1}]
     set b [expr {$cx + $s * $x2}]
@@ -19,7 +19,7 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name FreeSans 0.1um 0 0 0 c $layer
 }
 
-# Kit device whose origin lands on (x, y); dx dy from its drawn box to its origin
+# Kit device placed by its origin (dx, dy from its drawn box to the origin)
 proc device {gen name x y dx dy flip args} {
     set llx [expr {$x - $dx}]
     set lly [expr {$y - $dy}]
@@ -61,7 +61,7 @@ set y_gate 8.15
 set y_var 9.15
 set y_head 10.45
 
-# unit resistor: 5 legs of 50.73 extract as 250 um
+# five legs of 50.73 um extract as a 250 um unit resistor
 set unit_res_l 50.73
 set y_res_top [expr {$y_head + $unit_res_l}]
 
@@ -72,7 +72,7 @@ foreach name {tb vss 0 1 2 3} {
     set y [expr {$y + 1.0}]
 }
 
-# common-centroid order of the 15 units; columns 0 and 16 are dummies.
+# common-centroid order of the 15 units, with dummies in columns 0 and 16.
 # The two end units sit next to a dummy and come out slightly smaller, so one end
 # holds bit 3 and the other bit 2 to keep both deficits out of the 7 to 8 step.
 set order {2 3 3 1 3 3 2 0 3 2 3 1 3 2 3}
@@ -82,7 +82,7 @@ proc mim {name cx y s} {
     device sky130_fd_pr__cap_mim_m3_1 $name $cx $y 2.43 1.7 [expr {$s < 0}] w 3 l 3
 }
 
-# dummy MIM: top plate shorted to the bottom plate contact
+# dummy MIM with the top plate shorted to the bottom plate contact
 proc mim_dummy {name cx y s} {
     mim $name $cx $y $s
     crect metal4 $cx $s 0.4 [expr {$y - 0.5}] 2.1 [expr {$y + 0.5}]
@@ -102,8 +102,8 @@ proc bias_resistor {name x y_low s} {
 }
 
 # COLUMN
-# MIM at the column centre, tgate trunk in met4 from the bottom plate contact at 2.15 um,
-# varactor at 3.6 um, resistor centre at 0.49 um with its near head on the trunk
+# Offsets from the MIM centre are 2.15 um for the tgate trunk, 3.6 um for the varactor
+# and 0.49 um for the resistor, whose near head lies under the trunk.
 proc column {side j s} {
     global x0 xc pitch order bus y_dummy_low y_mim y_dummy_high y_gate y_var y_head \
         y_res_top y_rail_low y_rail_mid
@@ -185,7 +185,6 @@ for {set j 0} {$j <= 16} {incr j} {
 }
 
 # TANK BUSES
-# met5 over the units, so that the plates screen it from the substrate
 set bus_end [expr {$x0 + $pitch * 16 - 1.95}]
 rect metal5 $edge_l -0.95 $bus_end 0.95
 rect metal5 [expr {2 * $xc - $bus_end}] -0.95 $edge_r 0.95
@@ -207,7 +206,7 @@ foreach x [list $edge_l [expr {$edge_r - 0.4}]] {
 tag vss metal1 [expr {$xc - 1.0}] [expr {$y_rail_low - 0.25}] [expr {$xc + 1.0}] [expr {$y_rail_low + 0.25}]
 
 # BIT DRIVERS
-# inverter k: nfet below, pfet above in the vdd well, output up to its bus on met1
+# inverter k with its nfet below and its pfet in the vdd well above
 set y_nfet -6.0
 set y_pfet -3.5
 set y_ntap -1.25
@@ -252,7 +251,7 @@ rect metal2 [expr {$xc - 5.2}] $y_bottom [expr {$xc - 4.8}] [expr {$y_bottom + 0
 tag bias_v metal2 [expr {$xc - 5.2}] $y_bottom [expr {$xc - 4.8}] [expr {$y_bottom + 0.4}]
 
 # TRIM_BIAS LEVEL
-# 70 um feed from vdd: three legs of 24.63 extract as 70 um
+# feed from vdd, three legs of 24.63 um extracting as 70 um
 set x_feed [expr {$xc + 4.3}]
 set y_feed 20.0
 set feed_l 24.63
