@@ -34,7 +34,6 @@ let f = 4.88e9
 let w = 2 * pi * f
 let window = time gt (10.0025 / f)
 let n = mean(window)
-let samples = n * length(time)
 let idrain_i = -i(vcs_i)
 let idrain_q = -i(vcs_q)
 let cos_i = 2 * mean(window * idrain_i * cos(w * time)) / n
@@ -57,7 +56,6 @@ let idc_i_ma = 1e3 * mean(window * idrain_i) / n
 let idc_q_ma = 1e3 * mean(window * idrain_q) / n
 let gm_i_ms = 1e3 * sqrt(cos_i^2 + sin_i^2) / drive
 let gm_q_ms = 1e3 * sqrt(cos_q^2 + sin_q^2) / drive
-echo "samples = $&samples"
 echo "asymmetry_deg = $&asymmetry_deg"
 echo "idc_i_ma = $&idc_i_ma"
 echo "idc_q_ma = $&idc_q_ma"

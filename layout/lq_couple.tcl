@@ -1,9 +1,10 @@
 # A stale lq_couple.mag from an earlier run names generated cells that were never saved.
 file delete -force lq_couple.mag
 load lq_couple
+set instances {}
 
-# The I half is drawn below y = 0 and the Q half above it as its mirror image. The whole
-# cell is turned by 90 degrees at the end, so that I lies left of the vertical centre line.
+# The I half is drawn below y = 0 and the Q half above it as its mirror image. The cell
+# is turned by a quarter turn at the end, so that I lies left of the vertical centre line.
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -63,6 +64,7 @@ proc unit {name l kind x} {
     place $x -2.785
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 5 l $l nf 1 guard 0 \
         topc $top botc $bottom full_metal 1
+    lappend ::instances $name
 }
 
 # strip of an A unit down to a rail centre; a B unit gets the mirror image
@@ -151,6 +153,7 @@ proc mos_array {prefix l n x0 s_y d_y} {
 proc mim {name size x y flip} {
     place $x $y
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size nx 1 ny 1
+    lappend ::instances $name
     if {$flip eq "mirror"} {
         select cell $name
         upsidedown
@@ -221,7 +224,7 @@ pair metal1 [lindex $cascode_pads 0] -3.3 [expr {$cascode_x1 + 1.4}] -2.9
 # SUBSTRATE TAPS
 # p-tap along each side of the row, strapped in metal1 as vss
 set tap_x0 [expr {$couple_x1 - 1.5}]
-set tap_x1 [expr {$gate_x0 + $gate_size + 0.9}]
+set tap_x1 [expr {$gate_x0 + $gate_size + 1.5}]
 pair psubstratepdiff [expr {$tail_x0 - 0.5}] -6.55 [expr {$cascode_x1 + 0.5}] -5.95
 pair psubstratepcontact [expr {$tail_x0 - 0.38}] -6.43 [expr {$cascode_x1 + 0.38}] -6.07
 pair locali [expr {$tail_x0 - 0.5}] -6.55 [expr {$cascode_x1 + 0.5}] -5.5
@@ -407,6 +410,7 @@ proc resistor {name l x top flip} {
         place $x [expr {$top - $height}]
     }
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $l nx 1 guard 0
+    lappend ::instances $name
 }
 
 # gate resistors under the gate_i riser, one on each side
@@ -493,6 +497,20 @@ rect metal2 [expr {$bias_x - 1.3}] -0.5 [expr {$bias_x - 0.8}] 0.5
 tag bias_v metal2 [expr {$bias_x - 1.3}] -0.5 [expr {$bias_x - 0.8}] 0.5
 tag vdd metal2 {*}$vdd_box
 tag vss metal1 [expr {$tail_x0}] -5.9 [expr {$tail_x0 + 2}] -5.15
+
+# TURN
+# A quarter turn clockwise puts the I half on the left, and the move brings the lower
+# left corner to the origin. Instances must be selected by name, since select area
+# takes only paint and labels here.
+set half_height [expr {$row_edge + 2 * $gate_h + $gap}]
+box -1um -50um [format %.3fum [expr {$gate_x1 + 1}]] 50um
+select area *,labels
+foreach name $instances {
+    select more cell $name
+}
+clockwise 90
+move n [format %.3fum $half_height]
+select clear
 
 # WRITE
 save lq_couple
