@@ -93,7 +93,8 @@ proc pattern {n} {
 }
 
 # Draws one array from x0 with a dummy at each end. s_y and d_y are the rail centres of
-# an A unit's source and drain. Returns the x span of the gate pads.
+# an A unit's source and drain. Returns the x of the first and last gate pads and of the
+# right edge.
 proc mos_array {prefix l n x0 s_y d_y} {
     global tap_y
     if {$l < 0.26} {

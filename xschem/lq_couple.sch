@@ -51,7 +51,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=C4 model=cap_mim_m3_1 W=16 L
 C {devices/lab_pin.sym} 700 370 0 0 {name=lC4a lab=src_q}
 C {devices/lab_pin.sym} 700 430 0 0 {name=lC4b lab=src_i}
 T {CASCODES} 560 -260 0 0 0.4 0.4 {}
-T {body on vss, so the drain-to-body junction sees the cs peak. Gate at 0.89 vdd keeps them saturated: in triode, with the gate at vdd, their threshold mismatch moved the phase of the coupling current by 0.065 deg per sigma. 100/0.15 leaves the pair 0.25 V of drain-source voltage} 540 -120 0 0 0.2 0.2 {}
+T {body on vss, so the drain-to-body junction sees the whole cs peak, about 2.05 V at the tank peaks (Design failures, Tail and coupling devices above 1.95 V), which is over the 1.95 V stress limit. Gate at 0.89 vdd keeps them saturated: in triode, with the gate at vdd, their threshold mismatch moved the phase of the coupling current by 0.065 deg per sigma. 100/0.15 leaves the pair 0.25 V of drain-source voltage} 540 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad=29 pd=211.6
 as=29 ps=211.6
