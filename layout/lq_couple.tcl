@@ -53,15 +53,16 @@ set rail_half 0.25
 # Each unit is one 5 um finger. A units belong to the I device and take their gate
 # contact below, B units to the Q device with the contact above. S/D strips leave on
 # metal2 straight down (A) or up (B) to the rails of their own half.
-proc unit {name l kind x} {
+proc unit {name l kind x {centre 0}} {
     if {$kind eq "A"} {
         set top 0
         set bottom 1
+        place $x [expr {$centre - 2.785}]
     } else {
         set top 1
         set bottom 0
+        place $x [expr {-$centre - 2.785}]
     }
-    place $x -2.785
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 5 l $l nf 1 guard 0 \
         topc $top botc $bottom full_metal 1
     lappend ::instances $name
@@ -75,7 +76,7 @@ proc drop {kind xc yc} {
         set sign -1
     }
     set strip_via [expr {$sign * -2.185}]
-    set rail [expr {$sign * $yc}]
+    set rail [expr {$sign * $cascode_y}]
     set y1 [expr {min($strip_via, $rail)}]
     set y2 [expr {max($strip_via, $rail)}]
     rect metal2 [expr {$xc - 0.13}] $y1 [expr {$xc + 0.13}] $y2
@@ -195,15 +196,103 @@ set pair_x0 [expr {$tail_x1 + 4}]
 set pair_pads [mos_array pair 0.15 16 $pair_x0 $t1_y $t2_y]
 set pair_x1 [lindex $pair_pads 2]
 
-set cascode_x0 [expr {$pair_x1 + 5}]
-set cascode_pads [mos_array cascode 0.15 20 $cascode_x0 $t2_y $t1_y]
-set cascode_x1 [lindex $cascode_pads 2]
+# CASCODES
+# XM3 below the centre line and XM4 above it as its mirror image, each a row of twenty
+# 5 um fingers with a dummy at each end. Each sits in a p-well on its own source inside a
+# deep n-well on vdd, because cs reaches 2.05 V at the ff_cold tank peaks and a body on
+# vss would put all of it across the drain junction. Sources are the left strips, drains
+# the right ones, on metal2 straps across the fingers.
+set cascode_y -10.0
+set cascode_riser [expr {$pair_x1 + 6.3}]
+set deep_x0 [expr {$pair_x1 + 7.8}]
+set cascode_x0 [expr {$deep_x0 + 2.7}]
+set cascode_count 22
+set cascode_x1 [expr {$cascode_x0 + ($cascode_count - 1) * 1.3 + 0.73}]
+set ring_x0 [expr {$cascode_x0 - 1.1}]
+set ring_x1 [expr {$cascode_x1 + 1.1}]
+set deep_x1 [expr {$ring_x1 + 1.6}]
+
+proc tap {x1 y1 x2 y2} {
+    pair psubstratepdiff $x1 $y1 $x2 $y2
+    pair locali $x1 $y1 $x2 $y2
+    pair psubstratepcontact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    pair metal1 $x1 $y1 $x2 $y2
+    pair mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+}
+
+for {set i 0} {$i < $cascode_count} {incr i} {
+    set x [expr {$cascode_x0 + $i * 1.3}]
+    unit cascode_i$i 0.15 A $x $cascode_y
+    unit cascode_q$i 0.15 B $x $cascode_y
+    set source [expr {$x + 0.145}]
+    set drain [expr {$x + 0.585}]
+    if {$i == 0 || $i == $cascode_count - 1} {
+        # dummy: gate to its source strip, both strips on the source strap
+        pair metal1 [expr {$x + 0.03}] [expr {$cascode_y - 2.735}] [expr {$x + 0.27}] [expr {$cascode_y - 2.345}]
+        set drain_strap 0
+    } else {
+        pair metal1 [expr {$x + 0.22}] [expr {$cascode_y - 2.9}] [expr {$x + 0.51}] [expr {$cascode_y - 2.505}]
+        set drain_strap 1
+    }
+    pair via1 [expr {$source - 0.13}] [expr {$cascode_y - 2.0}] [expr {$source + 0.13}] [expr {$cascode_y - 0.7}]
+    if {$drain_strap} {
+        pair via1 [expr {$drain - 0.13}] [expr {$cascode_y + 0.7}] [expr {$drain + 0.13}] [expr {$cascode_y + 2.0}]
+    } else {
+        pair via1 [expr {$drain - 0.13}] [expr {$cascode_y - 2.0}] [expr {$drain + 0.13}] [expr {$cascode_y - 0.7}]
+    }
+}
+
+# straps: mid on the lower half, cs on the upper half
+pair metal2 $ring_x0 [expr {$cascode_y - 2.1}] $ring_x1 [expr {$cascode_y - 0.6}]
+pair metal2 [expr {$cascode_x0 - 0.2}] [expr {$cascode_y + 0.6}] [expr {$cascode_x1 + 0.2}] [expr {$cascode_y + 2.1}]
+
+# gate line, out on metal2 under the left side of the ring to the cascode_gate riser
+set last_pad [expr {$cascode_x0 + ($cascode_count - 2) * 1.3 + 0.51}]
+pair metal1 [expr {$cascode_x0 - 0.1}] [expr {$cascode_y - 3.3}] $last_pad [expr {$cascode_y - 2.9}]
+pair metal2 [expr {$cascode_riser - 0.2}] [expr {$cascode_y - 3.3}] [expr {$cascode_x0 + 0.25}] [expr {$cascode_y - 2.9}]
+foreach side {1 -1} {
+    via1 [expr {$cascode_x0 + 0.1}] [expr {$side * ($cascode_y - 3.1)}]
+}
+
+# p-well ring on the source, joined to the mid strap at both sides
+set ring_y0 [expr {$cascode_y - 4.2}]
+set ring_y1 [expr {$cascode_y + 3.8}]
+tap $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + 0.6}]
+tap $ring_x0 [expr {$ring_y1 - 0.6}] $ring_x1 $ring_y1
+tap $ring_x0 $ring_y0 [expr {$ring_x0 + 0.6}] $ring_y1
+tap [expr {$ring_x1 - 0.6}] $ring_y0 $ring_x1 $ring_y1
+pair via1 $ring_x0 [expr {$cascode_y - 2.0}] [expr {$ring_x0 + 0.6}] [expr {$cascode_y - 0.7}]
+pair via1 [expr {$ring_x1 - 0.6}] [expr {$cascode_y - 2.0}] $ring_x1 [expr {$cascode_y - 0.7}]
+
+# deep n-wells; the kit's generator paints the n-well ring and its li tap
+set deep_y0 [expr {$ring_y0 - 1.6}]
+set deep_y1 [expr {$ring_y1 + 1.6}]
+box ${deep_x0}um ${deep_y0}um ${deep_x1}um ${deep_y1}um
+sky130::deep_nwell_draw
+box ${deep_x0}um [expr {-$deep_y1}]um ${deep_x1}um [expr {-$deep_y0}]um
+sky130::deep_nwell_draw
+
+# n-well tap on vdd along the right side, clear of the vss strap
+set well_tap_x [expr {$deep_x1 + 0.03}]
+pair metal1 [expr {$well_tap_x - 0.2}] [expr {$deep_y0 + 1.0}] [expr {$well_tap_x + 0.2}] [expr {$ring_y1 - 0.3}]
+pair mcon [expr {$well_tap_x - 0.085}] [expr {$deep_y0 + 1.1}] [expr {$well_tap_x + 0.085}] [expr {$ring_y1 - 0.4}]
+pair via1 [expr {$well_tap_x - 0.13}] [expr {$deep_y0 + 1.1}] [expr {$well_tap_x + 0.13}] [expr {$ring_y1 - 0.4}]
+
+# risers on metal3: mid down from the pair, cs up to the gate array line
+set mid_x [expr {$cascode_x0 + 7.15}]
+set cs_x [expr {$cascode_x0 + 20.35}]
+pair metal3 [expr {$mid_x - 0.25}] [expr {$cascode_y - 1.6}] [expr {$mid_x + 0.25}] [expr {$t2_y + $rail_half}]
+pair metal3 [expr {$cs_x - 0.25}] [expr {$cascode_y + 1.1}] [expr {$cs_x + 0.25}] [expr {$t1_y + $rail_half}]
+foreach side {1 -1} {
+    via2 $mid_x [expr {$side * ($cascode_y - 1.35)}]
+    via2 $cs_x [expr {$side * ($cascode_y + 1.35)}]
+}
 
 set gate_size 17
 set gate_w [expr {$gate_size + 1.86}]
 set gate_h [expr {$gate_size + 0.4}]
 set gate_pitch [expr {$gate_w + $gap}]
-set gate_x0 [expr {$cascode_x1 + 5}]
+set gate_x0 [expr {$deep_x1 + 4.0}]
 set gate_x1 [expr {$gate_x0 + 2 * $gate_pitch + $gate_w}]
 
 # RAILS
@@ -212,25 +301,28 @@ set hi $rail_half
 
 # src_i, from the coupling array through the tails to the pair
 pair metal1 [expr {$couple_x1 + 1.2}] [expr {$t1_y + $lo}] [expr {$pair_x1 - 0.2}] [expr {$t1_y + $hi}]
-# mid_i, pair to cascode
-pair metal1 [expr {$pair_x0 + 0.2}] [expr {$t2_y + $lo}] [expr {$cascode_x1 - 0.2}] [expr {$t2_y + $hi}]
-# cs_i, cascode drains out to the gate array
-pair metal1 [expr {$cascode_x0 + 0.2}] [expr {$t1_y + $lo}] [expr {$cascode_x1 + 3.0}] [expr {$t1_y + $hi}]
+# mid_i, pair out to metal3 and on to the cascode riser
+pair metal1 [expr {$pair_x0 + 0.2}] [expr {$t2_y + $lo}] [expr {$pair_x1 + 5.0}] [expr {$t2_y + $hi}]
+pair metal2 [expr {$pair_x1 + 4.5}] [expr {$t2_y - 0.2}] [expr {$pair_x1 + 5.6}] [expr {$t2_y + 0.2}]
+pair metal3 [expr {$pair_x1 + 5.05}] [expr {$t2_y + $lo}] [expr {$mid_x + 0.25}] [expr {$t2_y + $hi}]
+foreach side {1 -1} {
+    via1 [expr {$pair_x1 + 4.7}] [expr {$side * $t2_y}]
+    via2 [expr {$pair_x1 + 5.3}] [expr {$side * $t2_y}]
+}
 
-# gate lines: bias_c, gate_i and cascode_gate
+# gate lines: bias_c and gate_i
 pair metal1 [expr {$couple_x1 + 2.6}] -3.3 [lindex $tail_pads 1] -2.9
 pair metal1 [lindex $pair_pads 0] -3.3 [expr {$pair_x1 + 1.2}] -2.9
-pair metal1 [lindex $cascode_pads 0] -3.3 [expr {$cascode_x1 + 1.4}] -2.9
 
 # SUBSTRATE TAPS
 # p-tap along each side of the row, strapped in metal1 as vss
 set tap_x0 [expr {$couple_x1 - 1.5}]
 set tap_x1 [expr {$gate_x0 + $gate_size + 1.5}]
-pair psubstratepdiff [expr {$tail_x0 - 0.5}] -6.55 [expr {$cascode_x1 + 0.5}] -5.95
-pair psubstratepcontact [expr {$tail_x0 - 0.38}] -6.43 [expr {$cascode_x1 + 0.38}] -6.07
-pair locali [expr {$tail_x0 - 0.5}] -6.55 [expr {$cascode_x1 + 0.5}] -5.5
+pair psubstratepdiff [expr {$tail_x0 - 0.5}] -6.55 [expr {$pair_x1 + 0.5}] -5.95
+pair psubstratepcontact [expr {$tail_x0 - 0.38}] -6.43 [expr {$pair_x1 + 0.38}] -6.07
+pair locali [expr {$tail_x0 - 0.5}] -6.55 [expr {$pair_x1 + 0.5}] -5.5
 pair metal1 $tap_x0 -5.9 $tap_x1 -5.15
-pair mcon [expr {$tail_x0 - 0.4}] -5.85 [expr {$cascode_x1 + 0.4}] -5.55
+pair mcon [expr {$tail_x0 - 0.4}] -5.85 [expr {$pair_x1 + 0.4}] -5.55
 
 # the two straps meet across the row between the tails and the pair
 set strap_x [expr {$tail_x1 + 1.0}]
@@ -334,7 +426,7 @@ for {set r 0} {$r < 4} {incr r} {
 
 # cs_i and gate_i on metal3 through the centre gap
 set x [expr {$gate_x0 + $gate_pitch}]
-pair metal3 [expr {$cascode_x1 + 2.6}] [expr {$t1_y + $lo}] $gate_x1 [expr {$t1_y + $hi}]
+pair metal3 [expr {$cs_x - 0.25}] [expr {$t1_y + $lo}] $gate_x1 [expr {$t1_y + $hi}]
 pair metal3 [expr {$pair_x1 + 1.4}] -3.2 [expr {$x + $gate_size + 1.6 + 0.25}] -2.8
 set top_x [expr {$x + $gate_size / 2.0}]
 pair metal4 [expr {$top_x - 0.25}] [expr {-$row_edge - 0.6}] [expr {$top_x + 0.25}] [expr {$t1_y + 0.25}]
@@ -343,13 +435,6 @@ pair metal4 [expr {$strip_x - 0.24}] [expr {-$row_edge - 0.1}] [expr {$strip_x +
 foreach side {1 -1} {
     via3 $top_x [expr {$side * $t1_y}]
     via3 $strip_x [expr {$side * $gate_line_y}]
-}
-
-# cs rails up to metal3
-pair metal2 [expr {$cascode_x1 + 2.6}] [expr {$t1_y - 0.2}] [expr {$cascode_x1 + 3.6}] [expr {$t1_y + 0.2}]
-foreach side {1 -1} {
-    via1 [expr {$cascode_x1 + 2.8}] [expr {$side * $t1_y}]
-    via2 [expr {$cascode_x1 + 3.3}] [expr {$side * $t1_y}]
 }
 
 # gate_i from the pair up to metal3
@@ -388,15 +473,12 @@ set bias_bus -8.4
 set res_top -9.0
 set bus_x0 [expr {$tail_x0 + 2}]
 set gate_bias_x [expr {$tail_x1 + 2}]
-set cascode_x [expr {$cascode_x1 + 1.1}]
+set cascode_x $cascode_riser
 pair metal2 $bus_x0 [expr {$cascode_bus - 0.2}] [expr {$cascode_x + 0.2}] [expr {$cascode_bus + 0.2}]
 pair metal2 $bus_x0 [expr {$bias_bus - 0.2}] [expr {$pair_x1 + 4.6}] [expr {$bias_bus + 0.2}]
 
-# cascode_gate riser through the row, tied to both cascode gate lines
-pair metal2 [expr {$cascode_x - 0.2}] [expr {$cascode_bus}] [expr {$cascode_x + 0.2}] 0
-foreach side {1 -1} {
-    via1 $cascode_x [expr {$side * $gate_y}]
-}
+# cascode_gate riser through the row, between the two gate exits
+rect metal2 [expr {$cascode_x - 0.2}] [expr {$cascode_y - 3.3}] [expr {$cascode_x + 0.2}] [expr {-$cascode_y + 3.3}]
 
 # gate_bias crossing of the row in the gap between the tails and the pair
 rect metal3 [expr {$gate_bias_x - 0.25}] [expr {$bias_bus - 0.25}] [expr {$gate_bias_x + 0.25}] [expr {-$bias_bus + 0.25}]
@@ -458,6 +540,13 @@ set xc [expr {$r3_x + 0.175}]
 rect metal2 [expr {$xc - 0.25}] [expr {$r3_bottom - 3.0}] [expr {$xc + 0.25}] [expr {$r3_bottom + 1.2}]
 via1 $xc [expr {$r3_bottom + 1.0}]
 set vdd_box [list [expr {$xc - 0.25}] [expr {$r3_bottom - 3.0}] [expr {$xc + 0.25}] [expr {$r3_bottom - 2.0}]]
+
+# vdd on metal3 below the I cascode, up a metal2 riser over both n-well taps
+set vdd_y [expr {$r3_bottom - 2.5}]
+rect metal3 [expr {$xc - 0.25}] [expr {$vdd_y - 0.25}] [expr {$well_tap_x + 0.25}] [expr {$vdd_y + 0.25}]
+via2 $xc $vdd_y
+via2 $well_tap_x $vdd_y
+rect metal2 [expr {$well_tap_x - 0.25}] [expr {$vdd_y - 0.25}] [expr {$well_tap_x + 0.25}] [expr {-$deep_y0 - 1.0}]
 
 # DECOUPLING
 # C5 (gate_bias) below the row and C6 (cascode_gate) above it, bottom plates on vss.

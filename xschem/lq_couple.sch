@@ -7,7 +7,7 @@ E {}
 T {COUPLING PAIR} -160 -260 0 0 0.4 0.4 {}
 T {80/0.15: 2 mA each, gm for a pull-in time constant of 9 ns at tt and 16 ns at ss_hot} -20 -120 0 0 0.2 0.2 {}
 T {source-coupled only at the second harmonic, through the MIM below, so the DC split is set by the two tail mirrors and not by the pair threshold mismatch. Each gate follows its own core's cs; the crossed forms settled in phase} -20 -95 0 0 0.2 0.2 {}
-T {body on vss, as the cell has no deep n-well. Body effect lowers src_i and src_q by about 60 mV against a body on source, to 0.40 V at tt and 0.30 V at ss_cold (couple bench, schematic). One 5 um finger per drawn unit, so the junction sizes are those of separate fingers} -20 -70 0 0 0.2 0.2 {}
+T {body on vss, since the cascodes hold mid to about 1.6 V even with the tails off and cs at 2.05 V. Body effect lowers src_i and src_q by about 60 mV against a body on source, to 0.41 V at tt and 0.30 V at ss_cold (operating point with cs at 0.97 V, schematic). One 5 um finger per drawn unit, so the junction sizes are those of separate fingers} -20 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad=23.2 pd=169.28
 as=23.2 ps=169.28
@@ -51,7 +51,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=C4 model=cap_mim_m3_1 W=16 L
 C {devices/lab_pin.sym} 700 370 0 0 {name=lC4a lab=src_q}
 C {devices/lab_pin.sym} 700 430 0 0 {name=lC4b lab=src_i}
 T {CASCODES} 560 -260 0 0 0.4 0.4 {}
-T {body on vss, so the drain-to-body junction sees the whole cs peak, about 2.05 V at the tank peaks (Design failures, Tail and coupling devices above 1.95 V), which is over the 1.95 V stress limit. Gate at 0.89 vdd keeps them saturated: in triode, with the gate at vdd, their threshold mismatch moved the phase of the coupling current by 0.065 deg per sigma. 100/0.15 leaves the pair 0.25 V of drain-source voltage} 540 -120 0 0 0.2 0.2 {}
+T {body on its own source, in a p-well inside a deep n-well on vdd. cs reaches about 2.05 V at the ff_cold tank peaks (Design failures, Tail and coupling devices above 1.95 V), and a body on vss put all of it across the drain junction, over the 1.95 V stress limit. Gate at 0.89 vdd keeps them saturated: in triode, with the gate at vdd, their threshold mismatch moved the phase of the coupling current by 0.065 deg per sigma. Without body effect mid sits 80 mV higher, 0.74 V at tt with cs at 0.97 V, which leaves the cascode 0.23 V of drain-source voltage against a vdsat of 0.12 V and the pair 0.32 V (operating point, schematic)} 540 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad=29 pd=211.6
 as=29 ps=211.6
@@ -59,7 +59,7 @@ nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=lM3d lab=cs_i}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lM3g lab=cascode_gate}
 C {devices/lab_pin.sym} 620 30 0 0 {name=lM3s lab=mid_i}
-C {devices/lab_pin.sym} 620 0 0 0 {name=lM3b lab=vss}
+C {devices/lab_pin.sym} 620 0 0 0 {name=lM3b lab=mid_i}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad=29 pd=211.6
 as=29 ps=211.6
@@ -67,7 +67,7 @@ nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=lM4d lab=cs_q}
 C {devices/lab_pin.sym} 880 0 0 0 {name=lM4g lab=cascode_gate}
 C {devices/lab_pin.sym} 920 30 0 0 {name=lM4s lab=mid_q}
-C {devices/lab_pin.sym} 920 0 0 0 {name=lM4b lab=vss}
+C {devices/lab_pin.sym} 920 0 0 0 {name=lM4b lab=mid_q}
 T {BLOCKING AND GATE BIAS} 1160 -260 0 0 0.4 0.4 {}
 T {0.6 pF blocking caps, four times the gate} 1140 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
