@@ -8,7 +8,7 @@ DRAWN := lq_pair lq_tails lq_couple lq_bank lq_trim
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layouts deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv clean
+.PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv clean
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -23,20 +23,31 @@ build/xschem/%.spice: xschem/%.sch | $(HOME)/.xschem
 	test -s $@
 
 # LAYOUTS
-# Each script draws its cell in build/layout and writes CELL.mag and CELL.gds there.
+# Each script draws its cell in build/layout and writes CELL.mag and CELL.gds there. An old
+# CELL.mag is removed first, because the script's load would read it back and draw over it.
 layouts: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
+	rm -f build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	test -s $@
 
+# EXTRACTED CELLS
+# The netlists that every bench of the macro simulates for the drawn cells.
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
+	signoff extract $(CONFIG) $*
+	test -s $@
+
 # DEVICE STRESS CARDS
-# The benches instantiate the macro with exactly this line.
+# The benches instantiate the macro with exactly this line. The drawn cells' devices come from
+# their extraction, so the cards watch every node that a simulated device touches.
 DUT := xdut vdd 0 en iref tune b2 b1 b0 t3 t2 t1 t0 out_ip out_in out_qp out_qn luar_quad
 STRESS := build/stress/luar_quad.save build/stress/luar_quad.ctl
-$(STRESS) &: $(NETLISTS) spice/luar_quad.spice spice/lq_inductor.spice luar_quad/netlist.py
-	$(PYTHON) -m luar_quad.netlist "$(DUT)" spice/luar_quad.spice spice/lq_inductor.spice $(NETLISTS) \
+SIMULATED := $(EXTRACTED) $(filter-out $(DRAWN:%=build/xschem/%.spice),$(NETLISTS))
+$(STRESS) &: $(SIMULATED) spice/luar_quad.spice spice/lq_inductor.spice luar_quad/netlist.py
+	$(PYTHON) -m luar_quad.netlist "$(DUT)" spice/luar_quad.spice spice/lq_inductor.spice $(SIMULATED) \
 		--saves build/stress/luar_quad.save --control build/stress/luar_quad.ctl
 
 all: netlists $(STRESS)
@@ -106,8 +117,15 @@ bank_cv: all
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > build/bank_cv/.spiceinit
 	cd benches && SPICE_USERINIT_DIR=$(CURDIR)/build/bank_cv ngspice -b bank_cv.sp 2>&1 | grep '^[a-z_0-9]* = '
 
+# LAYOUT PLOTS
+# doc/layout_CELL.png for each drawn cell, from its built GDS
+PYTHON_EXE ?= /opt/eda/bin/python
+layout_png: layouts
+	$(PYTHON_EXE) doc/layout_png.py $(DRAWN)
+
 test: deps all
 	$(PYTHON) -m pytest -q tests
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 
 clean:

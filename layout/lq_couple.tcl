@@ -76,7 +76,7 @@ proc drop {kind xc yc} {
         set sign -1
     }
     set strip_via [expr {$sign * -2.185}]
-    set rail [expr {$sign * $cascode_y}]
+    set rail [expr {$sign * $yc}]
     set y1 [expr {min($strip_via, $rail)}]
     set y2 [expr {max($strip_via, $rail)}]
     rect metal2 [expr {$xc - 0.13}] $y1 [expr {$xc + 0.13}] $y2
