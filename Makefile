@@ -40,12 +40,18 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
 	signoff extract $(CONFIG) $*
 	test -s $@
 
+# MERGED FINGERS
+# The whole-circuit benches simulate these: Magic's extraction with parallel fingers merged.
+MERGED := $(DRAWN:%=build/merged/%.spice)
+build/merged/%.spice: build/extracted/%.spice luar_quad/merge.py
+	$(PYTHON) -m luar_quad.merge $< $@
+
 # DEVICE STRESS CARDS
 # The benches instantiate the macro with exactly this line. The drawn cells' devices come from
-# their extraction, so the cards watch every node that a simulated device touches.
+# their merged extraction, so the cards watch every node that a simulated device touches.
 DUT := xdut vdd 0 en iref tune b2 b1 b0 t3 t2 t1 t0 out_ip out_in out_qp out_qn luar_quad
 STRESS := build/stress/luar_quad.save build/stress/luar_quad.ctl
-SIMULATED := $(EXTRACTED) $(filter-out $(DRAWN:%=build/xschem/%.spice),$(NETLISTS))
+SIMULATED := $(MERGED) $(filter-out $(DRAWN:%=build/xschem/%.spice),$(NETLISTS))
 $(STRESS) &: $(SIMULATED) spice/luar_quad.spice spice/lq_inductor.spice luar_quad/netlist.py
 	$(PYTHON) -m luar_quad.netlist "$(DUT)" spice/luar_quad.spice spice/lq_inductor.spice $(SIMULATED) \
 		--saves build/stress/luar_quad.save --control build/stress/luar_quad.ctl
