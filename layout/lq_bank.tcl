@@ -263,7 +263,8 @@ for {set y 0} {$y < 60} {incr y 12} {
 }
 
 # FIXED CAPACITORS AND TANK LINES
-twindevice cf sky130_fd_pr__cap_mim_m3_1 $outer 90.5 w 26.75 l 26.75
+set fixed 22.7
+twindevice cf sky130_fd_pr__cap_mim_m3_1 $outer 90.5 w $fixed l $fixed
 rect metal3 -83.0 89.6 83.0 90.8
 via via2 3.97 89.9 4.33 90.3
 
@@ -272,12 +273,13 @@ via via2 3.97 89.9 4.33 90.3
 twinvia via4 -12.85 67.05 -11.65 68.25
 twinvia via4 -73.06 65.1 -71.86 66.3
 twinvia via4 -49.46 65.1 -48.26 66.3
-twin metal4 -72.0 117.0 -68.0 121.0
-twinvia via4 -70.6 119.2 -69.4 120.4
+set top [expr {90.5+$fixed}]
+twin metal4 -72.0 [expr {$top-0.5}] -68.0 [expr {$top+3.5}]
+twinvia via4 -70.6 [expr {$top+1.7}] -69.4 [expr {$top+2.9}]
 twin metal5 -14.5 66.5 -10.0 86.0
 twin metal5 -92.0 80.0 -9.5 86.0
 twin metal5 -76.0 64.5 -45.0 86.0
-twin metal5 -80.0 80.0 -60.0 121.0
+twin metal5 -80.0 80.0 -60.0 [expr {$top+3.5}]
 
 
 # CHANNEL
