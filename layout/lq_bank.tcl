@@ -13,7 +13,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Twin pieces are given in a frame moved by offset, so that a whole block
+# can be placed in one step.
+set offset {0 0}
+
 proc twin {layer x1 y1 x2 y2} {
+    lassign $::offset dx dy
+    set x1 [expr {$x1+$dx}]; set x2 [expr {$x2+$dx}]
+    set y1 [expr {$y1+$dy}]; set y2 [expr {$y2+$dy}]
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
 }
@@ -38,6 +45,9 @@ proc via {kind x1 y1 x2 y2} {
 }
 
 proc twinvia {kind x1 y1 x2 y2} {
+    lassign $::offset dx dy
+    set x1 [expr {$x1+$dx}]; set x2 [expr {$x2+$dx}]
+    set y1 [expr {$y1+$dy}]; set y2 [expr {$y2+$dy}]
     via $kind $x1 $y1 $x2 $y2
     via $kind [expr {-$x2}] $y1 [expr {-$x1}] $y2
 }
@@ -50,6 +60,9 @@ proc device {name type x y args} {
 
 # Device pair: NAME_p at x y and its mirror image NAME_n
 proc twindevice {name type x y args} {
+    lassign $::offset dx dy
+    set x [expr {$x+$dx}]
+    set y [expr {$y+$dy}]
     device ${name}_p $type $x $y {*}$args
     select cell ${name}_p
     lassign [box values] llx lly urx ury
@@ -61,6 +74,14 @@ proc twindevice {name type x y args} {
     select cell ${name}_n
     sideways
     select clear
+}
+
+# Dummy MIM pair of side size at x y, top plate joined to the bottom plate
+# contact strip on the right. Its plate is size+1.86 wide and size+0.4 high.
+proc twindummy {name x y size} {
+    twindevice $name sky130_fd_pr__cap_mim_m3_1 $x $y w $size l $size
+    set h [expr {$y+$size/2.0}]
+    twin metal4 [expr {$x+$size-0.5}] [expr {$h-1.25}] [expr {$x+$size+1.84}] [expr {$h+1.25}]
 }
 
 proc ptap {x1 y1 x2 y2} {
@@ -84,8 +105,9 @@ proc port {name layer x1 y1 x2 y2} {
 }
 
 # BAND COLUMN
-# Rows 0 and 8 hold dummy units. Bits are placed 2 1 2 0 2 1 2 from the
-# bottom, so each bit has its centroid on row 4.
+# Rows 0 and 8 hold dummy units, and a dummy column runs along the outer
+# side. Bits are placed 2 1 2 0 2 1 2 from the bottom, so each bit has its
+# centroid on row 4.
 set pitch 9.75
 set bits {- 2 1 2 0 2 1 2 -}
 set unit {w 8.15 l 8.15}
@@ -93,9 +115,14 @@ set count {0 0 0}
 for {set row 0} {$row < 9} {incr row} {
     set y [expr {$row*$pitch}]
     set bit [lindex $bits $row]
+    twindummy cbo$row -27.72 $y 8.15
+    if {$row < 8} {
+        twin metal3 -25.0 [expr {$y+8.0}] -21.0 [expr {$y+10.3}]
+    }
     if {$bit eq "-"} {
         twindevice cbd$row sky130_fd_pr__cap_mim_m3_1 -16.51 $y {*}$unit
         # dummy plates shorted and tied to vss
+        twin metal3 -18.0 [expr {$y+3.0}] -16.2 [expr {$y+5.0}]
         twin metal4 -8.5 [expr {$y+3.0}] -6.8 [expr {$y+5.5}]
         rect metal3 -7.0 [expr {$y+3.9}] 7.0 [expr {$y+4.5}]
         via via2 3.97 [expr {$y+4.02}] 4.33 [expr {$y+4.38}]
@@ -134,14 +161,16 @@ for {set row 0} {$row < 9} {incr row} {
     ptap -2.6 [expr {$sy+4.35}] 4.6 [expr {$sy+4.95}]
     via via1 4.0 [expr {$sy+4.49}] 4.3 [expr {$sy+4.81}]
 
-    # bias legs, one snake per side, joined to the plate outside its edge
+    # Bias legs lie under the dummy column. Each feed runs in met2 under its
+    # own plate and lands on the switch line, because the dummies leave no
+    # room for a met3 tab at the outer edge.
     twindevice rb$bit$k sky130_fd_pr__res_high_po_0p35 -34.02 [expr {$y+0.3}] w 0.35 l 7.56 nx 20 snake 1 guard 0
     twinvia mcon -18.25 [expr {$y+0.8}] -17.9 [expr {$y+1.2}]
     twin metal1 -18.31 [expr {$y+0.74}] -16.89 [expr {$y+1.26}]
-    twin metal3 -17.6 [expr {$y+0.3}] -16.4 [expr {$y+2.0}]
     twinvia via1 -17.35 [expr {$y+0.8}] -16.95 [expr {$y+1.2}]
-    twinvia via2 -17.35 [expr {$y+1.5}] -16.95 [expr {$y+1.9}]
-    twin metal2 -17.41 [expr {$y+0.74}] -16.89 [expr {$y+1.96}]
+    twin metal2 -17.41 [expr {$y+0.74}] -5.84 [expr {$y+1.26}]
+    twin metal2 -6.26 [expr {$y+0.74}] -5.84 [expr {$y+4.5}]
+    twinvia via2 -6.2 [expr {$y+4.12}] -5.9 [expr {$y+4.42}]
     twinvia mcon -34.02 [expr {$y+0.8}] -33.67 [expr {$y+1.2}]
     set bx [expr {-34.94-0.62*$bit}]
     twin metal1 [expr {$bx-0.2}] [expr {$y+0.74}] -33.61 [expr {$y+1.26}]
@@ -156,16 +185,21 @@ for {set bit 0} {$bit < 3} {incr bit} {
     set bx [expr {-34.94-0.62*$bit}]
     twin metal2 [expr {$bx-0.16}] 0 [expr {$bx+0.16}] 70
 }
-rect metal2 3.75 0 4.55 92
+rect metal2 3.75 0 4.55 89.0
 
 
 # VARACTOR ARRAY
 # Two columns of 20.5 um units: group b in the upper two rows, group c in
 # the lower left three, the 16.75 um group a unit in the last slot. Each
 # varactor lies under its own coupling units, so its gate wire is a via stack.
+# The array is drawn in its own frame, moved out and up by one unit so that
+# its dummy ring clears the band column and the channel.
 set outer -83.46
 set inner -59.86
 set big {w 20.5 l 20.5}
+set array {-15.02 22.1}
+set base -22.1
+set offset $array
 foreach row {2 3} {
     twindevice ccb${row}o sky130_fd_pr__cap_mim_m3_1 $outer [expr {22.1*$row}] {*}$big
     twindevice ccb${row}i sky130_fd_pr__cap_mim_m3_1 $inner [expr {22.1*$row}] {*}$big
@@ -248,12 +282,12 @@ twin locali -70.0 28.53 -65.57 28.87
 twinvia mcon -69.8 28.53 -65.77 28.87
 twin metal1 -88.9 28.45 -70.0 28.95
 
-# tune, bias and substrate lines along the outer edge
-twin metal2 -85.2 0 -84.8 56.3
-twin metal2 -86.0 0 -85.6 13.8
-twin metal2 -86.8 0 -86.4 45.6
-twin metal2 -87.6 0 -87.2 32.06
-twin metal2 -88.9 0 -87.9 60
+# tune, bias and substrate lines along the outer edge, under the ring
+twin metal2 -85.2 $base -84.8 56.3
+twin metal2 -86.0 $base -85.6 13.8
+twin metal2 -86.8 $base -86.4 45.6
+twin metal2 -87.6 $base -87.2 32.06
+twin metal2 -88.9 $base -87.9 88.4
 for {set y 0} {$y < 60} {incr y 12} {
     twin psubstratepdiff -88.9 $y -87.9 [expr {$y+10}]
     twin psubstratepcontact -88.77 [expr {$y+0.13}] -88.03 [expr {$y+9.87}]
@@ -262,24 +296,63 @@ for {set y 0} {$y < 60} {incr y 12} {
     twinvia via1 -88.6 [expr {$y+4.7}] -88.2 [expr {$y+5.3}]
 }
 
-# FIXED CAPACITORS AND TANK LINES
-set fixed 22.7
-twindevice cf sky130_fd_pr__cap_mim_m3_1 $outer 90.5 w $fixed l $fixed
-rect metal3 -83.0 89.6 83.0 90.8
-via via2 3.97 89.9 4.33 90.3
+# dummy ring, joined in met3 and tied to the vss line at the outer edge
+set columns [list [expr {$outer-23.6}] [expr {$inner+23.6}]]
+for {set row -1} {$row < 5} {incr row} {
+    set y [expr {22.1*$row}]
+    foreach x $columns side {o i} {
+        twindummy ccd$side[expr {$row+1}] $x $y 20.5
+        if {$row < 4} {
+            twin metal3 [expr {$x+6.0}] [expr {$y+20.0}] [expr {$x+10.0}] [expr {$y+23.0}]
+        }
+    }
+    if {$row == -1 || $row == 4} {
+        set end [expr {$row < 0 ? "b" : "t"}]
+        twindummy ccd${end}o $outer $y 20.5
+        twindummy ccd${end}i $inner $y 20.5
+        foreach x [list [expr {$outer-23.6}] $outer $inner] {
+            twin metal3 [expr {$x+21.5}] [expr {$y+8.0}] [expr {$x+24.5}] [expr {$y+12.0}]
+        }
+    }
+}
+foreach y {-1.2 87.2} {
+    twin metal3 -89.2 [expr {$y-0.3}] -87.6 [expr {$y+1.5}]
+    twinvia via2 -88.56 [expr {$y+0.44}] -88.24 [expr {$y+0.76}]
+}
 
 # Via4 can't sit over the top plate contacts, so the tank vias stand in
 # the gaps between units
-twinvia via4 -12.85 67.05 -11.65 68.25
 twinvia via4 -73.06 65.1 -71.86 66.3
 twinvia via4 -49.46 65.1 -48.26 66.3
-set top [expr {90.5+$fixed}]
-twin metal4 -72.0 [expr {$top-0.5}] -68.0 [expr {$top+3.5}]
-twinvia via4 -70.6 [expr {$top+1.7}] -69.4 [expr {$top+2.9}]
-twin metal5 -14.5 66.5 -10.0 86.0
-twin metal5 -92.0 80.0 -9.5 86.0
 twin metal5 -76.0 64.5 -45.0 86.0
-twin metal5 -80.0 80.0 -60.0 [expr {$top+3.5}]
+set offset {0 0}
+
+# ring joined to the band dummy column
+twin metal3 -29.2 3.0 -27.4 6.0
+
+# FIXED CAPACITOR AND TANK BUS
+# The fixed unit sits above the band column with a dummy of its own size
+# above it. Its bottom plates meet at the centre line, where they drop to
+# the vss line.
+set fixed 22.55
+set cfy 87.75
+set plate [expr {$fixed+1.86}]
+set high [expr {$fixed+0.4}]
+twindevice cf sky130_fd_pr__cap_mim_m3_1 [expr {-0.6-$plate}] $cfy w $fixed l $fixed
+twindummy cfd [expr {-0.6-$plate}] [expr {$cfy+$high+1.2}] $fixed
+rect metal3 -0.8 [expr {$cfy+0.3}] 0.8 [expr {$cfy+2.0}]
+rect metal3 -0.8 [expr {$cfy+$high+1.5}] 0.8 [expr {$cfy+$high+3.2}]
+twin metal3 -10.0 [expr {$cfy+$high-0.3}] -6.0 [expr {$cfy+$high+1.5}]
+rect metal2 -0.3 [expr {$cfy+0.65}] 4.55 [expr {$cfy+1.25}]
+via via2 -0.16 [expr {$cfy+0.79}] 0.16 [expr {$cfy+1.11}]
+
+# tank bus on met5, narrow where it crosses the dummy columns
+set busy 96.0
+twin metal4 [expr {-2.4-$plate}] [expr {$busy-0.2}] [expr {0.2-$plate}] [expr {$busy+2.2}]
+twinvia via4 [expr {-2.08-$plate}] [expr {$busy+0.4}] [expr {-0.88-$plate}] [expr {$busy+1.6}]
+twinvia via4 -12.85 67.05 -11.65 68.25
+twin metal5 -14.5 66.5 -10.0 [expr {$busy+2.0}]
+twin metal5 -122.08 $busy -10.0 [expr {$busy+2.0}]
 
 
 # CHANNEL
@@ -290,7 +363,7 @@ set nets {vss bias_local bias_low tune_local tune_low bias0 bias1 bias2
 set index 0
 foreach net $nets {
     set line($net) [expr {-2.2-0.9*$index}]
-    rect metal3 -92.0 [expr {$line($net)-0.2}] 89.5 [expr {$line($net)+0.2}]
+    rect metal3 -122.08 [expr {$line($net)-0.2}] 119.5 [expr {$line($net)+0.2}]
     incr index
 }
 
@@ -314,13 +387,15 @@ proc drop4 {net x y} {
 }
 
 # lines from above
+set shift [lindex $array 0]
 foreach {x net} {-85.0 tune_local -85.8 tune_low -86.6 bias_local -87.4 bias_low} {
+    set x [expr {$x+$shift}]
     rect metal2 [expr {$x-0.2}] 0.5 [expr {$x+0.2}] -0.5
     drop2 $net $x -0.5
     rect metal2 [expr {-$x-0.2}] 0.5 [expr {-$x+0.2}] -0.5
     drop2 $net [expr {-$x}] -0.5
 }
-foreach x {-88.4 88.4 4.15} {
+foreach x [list [expr {-88.4+$shift}] [expr {88.4-$shift}] 4.15] {
     rect metal2 [expr {$x-0.4}] 0.5 [expr {$x+0.4}] -0.5
     drop2 vss $x -0.5
 }
@@ -450,32 +525,40 @@ snake rtune 27.5 $resy 0p35 3.01 2 0.35 tune tune_local
 snake rbp 30.0 $resy 1p41 5.785 2 1.41 vdd bias_local
 
 # DECOUPLING
-# tune_local units sit beside the first rows, the tune_low unit below
-twindevice ct0 sky130_fd_pr__cap_mim_m3_1 $outer -41.0 w 20 l 20
-twindevice ct1 sky130_fd_pr__cap_mim_m3_1 $inner -41.0 w 20 l 20
-foreach x [list $outer $inner] {
-    twin metal4 [expr {$x+8.0}] -21.2 [expr {$x+11.0}] [expr {$line(tune_local)+0.22}]
-    twinvia via3 [expr {$x+9.0}] [expr {$line(tune_local)-0.16}] [expr {$x+9.32}] [expr {$line(tune_local)+0.16}]
-    twin metal4 [expr {$x+21.36}] -21.0 [expr {$x+21.84}] [expr {$line(vss)+0.3}]
-    twinvia via3 [expr {$x+21.44}] [expr {$line(vss)-0.16}] [expr {$x+21.76}] [expr {$line(vss)+0.16}]
+# The tune_local units are stacked beside the first rows with a dummy on
+# each side, the tune_low unit sits below with a dummy on each side.
+set x -99.02
+twindevice ct0 sky130_fd_pr__cap_mim_m3_1 $x -41.0 w 20 l 20
+twindevice ct1 sky130_fd_pr__cap_mim_m3_1 $x -62.6 w 20 l 20
+twin metal4 [expr {$x+8.0}] -61.0 [expr {$x+11.0}] [expr {$line(tune_local)+0.22}]
+twinvia via3 [expr {$x+9.0}] [expr {$line(tune_local)-0.16}] [expr {$x+9.32}] [expr {$line(tune_local)+0.16}]
+twin metal4 [expr {$x+21.36}] -62.5 [expr {$x+21.84}] [expr {$line(vss)+0.3}]
+twinvia via3 [expr {$x+21.44}] [expr {$line(vss)-0.16}] [expr {$x+21.76}] [expr {$line(vss)+0.16}]
+foreach y {-41.0 -62.6} side {0 1} {
+    twindummy ctdo$side [expr {$x-23.06}] $y 20
+    twindummy ctdi$side [expr {$x+23.06}] $y 20
+    twin metal3 [expr {$x-1.5}] [expr {$y+8.0}] [expr {$x+0.3}] [expr {$y+12.0}]
+    twin metal3 [expr {$x+21.56}] [expr {$y+8.0}] [expr {$x+23.36}] [expr {$y+12.0}]
 }
 device ctl sky130_fd_pr__cap_mim_m3_1 -8.93 -62.0 w 16 l 16
+twindummy ctld -27.99 -62.0 16
+twin metal3 -10.4 -56.0 -8.6 -52.0
 rect metal4 -3.0 -46.2 -1.0 [expr {$line(tune_low)+0.22}]
 via via3 -2.16 [expr {$line(tune_low)-0.16}] -1.84 [expr {$line(tune_low)+0.16}]
 rect metal4 8.43 -46.0 8.91 [expr {$line(vss)+0.3}]
 via via3 8.51 [expr {$line(vss)-0.16}] 8.83 [expr {$line(vss)+0.16}]
 
 # PORTS
-port tank_p metal5 -92.0 80.0 -90.0 86.0
-port tank_n metal5 90.0 80.0 92.0 86.0
-port tune metal3 -92.0 [expr {$line(tune)-0.2}] -91.0 [expr {$line(tune)+0.2}]
-port band\[2\] metal3 -92.0 [expr {$line(band2)-0.2}] -91.0 [expr {$line(band2)+0.2}]
-port band\[1\] metal3 -92.0 [expr {$line(band1)-0.2}] -91.0 [expr {$line(band1)+0.2}]
-port band\[0\] metal3 -92.0 [expr {$line(band0)-0.2}] -91.0 [expr {$line(band0)+0.2}]
-rect metal3 -92.0 -21.0 -90.0 -20.0
-port bias_v metal3 -92.0 -21.0 -90.0 -20.0
-port vdd metal3 -92.0 [expr {$line(vdd)-0.2}] -91.0 [expr {$line(vdd)+0.2}]
-port vss metal3 -92.0 [expr {$line(vss)-0.2}] -91.0 [expr {$line(vss)+0.2}]
+port tank_p metal5 -122.08 $busy -120.08 [expr {$busy+2.0}]
+port tank_n metal5 120.08 $busy 122.08 [expr {$busy+2.0}]
+port tune metal3 -122.08 [expr {$line(tune)-0.2}] -121.08 [expr {$line(tune)+0.2}]
+port band\[2\] metal3 -122.08 [expr {$line(band2)-0.2}] -121.08 [expr {$line(band2)+0.2}]
+port band\[1\] metal3 -122.08 [expr {$line(band1)-0.2}] -121.08 [expr {$line(band1)+0.2}]
+port band\[0\] metal3 -122.08 [expr {$line(band0)-0.2}] -121.08 [expr {$line(band0)+0.2}]
+rect metal3 -122.08 -19.3 -120.08 -18.9
+port bias_v metal3 -122.08 -19.3 -120.08 -18.9
+port vdd metal3 -122.08 [expr {$line(vdd)-0.2}] -121.08 [expr {$line(vdd)+0.2}]
+port vss metal3 -122.08 [expr {$line(vss)-0.2}] -121.08 [expr {$line(vss)+0.2}]
 
 save lq_bank
 gds write lq_bank.gds

@@ -510,11 +510,11 @@ C {devices/lab_pin.sym} 1100 3830 0 0 {name=l295 lab=tune_local}
 C {devices/lab_pin.sym} 1080 3800 0 0 {name=l296 lab=vss}
 T {tank isolation} 1120 3840 0 0 0.2 0.2 {}
 T {FIXED} 0 4200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4400 0 0 {name=CFP model=cap_mim_m3_1 W=22.7 L=22.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4400 0 0 {name=CFP model=cap_mim_m3_1 W=22.55 L=22.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 4370 0 0 {name=l297 lab=tank_p}
 C {devices/lab_pin.sym} 0 4430 0 0 {name=l298 lab=vss}
-T {fixed 22.7 um square, sets 2.44 GHz at code 4 and 0.9 V in the whole circuit (bank bench, extracted, tt: 1218 fF differential)} 20 4440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4400 0 0 {name=CFN model=cap_mim_m3_1 W=22.7 L=22.7 MF=1 spiceprefix=X}
+T {fixed 22.55 um square, sets 2.44 GHz at code 4 and 0.9 V in the whole circuit (bank bench, extracted, tt: 1218 fF differential)} 20 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4400 0 0 {name=CFN model=cap_mim_m3_1 W=22.55 L=22.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 4370 0 0 {name=l299 lab=tank_n}
 C {devices/lab_pin.sym} 400 4430 0 0 {name=l300 lab=vss}
-T {fixed 22.7 um square, sets 2.44 GHz at code 4 and 0.9 V in the whole circuit (bank bench, extracted, tt: 1218 fF differential)} 420 4440 0 0 0.2 0.2 {}
+T {fixed 22.55 um square, sets 2.44 GHz at code 4 and 0.9 V in the whole circuit (bank bench, extracted, tt: 1218 fF differential)} 420 4440 0 0 0.2 0.2 {}
