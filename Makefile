@@ -37,7 +37,7 @@ build/layout/%.gds: layout/%.tcl
 # The netlists that every bench of the macro simulates for the drawn cells.
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
-	signoff extract $(CONFIG) $*
+	signoff extract signoff/$*.toml
 	test -s $@
 
 # MERGED FINGERS
