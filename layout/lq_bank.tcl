@@ -358,8 +358,10 @@ twin metal5 -122.08 $busy -10.0 [expr {$busy+2.0}]
 # CHANNEL
 # One met3 line per net below the arrays. Lines from above land on them
 # in met2, devices below reach them in met2 (first row) or met4.
-set nets {vss bias_local bias_low tune_local tune_low bias0 bias1 bias2
-          gate0 gate1 gate2 vdd gate0_n gate1_n gate2_n band0 band1 band2 tune}
+# tune sits beside tune_local and away from the band lines: a tune step coupled through
+# 20 fF of line onto a band input lifted its inverter gate to 2.03 V at ff_cold
+set nets {vss bias_local bias_low tune tune_local tune_low bias0 bias1 bias2
+          gate0 gate1 gate2 vdd gate0_n gate1_n gate2_n band0 band1 band2}
 set index 0
 foreach net $nets {
     set line($net) [expr {-2.2-0.9*$index}]
