@@ -30,11 +30,13 @@ set centre [expr {$width / 2.0}]
 
 # tracks, y extents
 set top [expr {$finger + 0.13}]
-set gate_n [list [expr {$top + 0.67}] [expr {$top + 1.27}]]
-set drain_p [list [expr {$top - 0.92}] [expr {$top - 0.22}]]
-set source [list [expr {$top / 2.0 - 0.285}] [expr {$top / 2.0 + 0.415}]]
-set drain_n {0.35 1.05}
-set gate_p {-1.30 -0.70}
+# cs runs narrow and 1 um from both drain tracks, because capacitance on cs weakens the
+# coupling at the second harmonic
+set gate_n [list [expr {$top + 1.3}] [expr {$top + 1.9}]]
+set drain_p [list [expr {$top - 0.77}] [expr {$top - 0.17}]]
+set source [list [expr {$top / 2.0 - 0.2}] [expr {$top / 2.0 + 0.2}]]
+set drain_n {0.30 0.90}
+set gate_p {-1.70 -1.10}
 set left -3.6
 set right [expr {2 * $centre + 3.6}]
 
@@ -74,9 +76,9 @@ for {set u 0} {$u < $units} {incr u} {
             # dummy: source, drain and gate joined on met1 and taken to the well tap
             rect metal1 [expr {$x + 0.03}] 0.13 [expr {$x + 0.70}] [expr {$top + 0.39}]
             if {$u == 0} {
-                rect metal1 -1.0 1.0 [expr {$x + 0.03}] 2.0
+                rect metal1 -0.4 1.0 [expr {$x + 0.03}] 1.6
             } else {
-                rect metal1 [expr {$x + 0.70}] 1.0 [expr {$width + 1.0}] 2.0
+                rect metal1 [expr {$x + 0.70}] 1.0 [expr {$width + 0.4}] 1.6
             }
         }
         A {
@@ -95,9 +97,10 @@ for {set u 0} {$u < $units} {incr u} {
 }
 
 # TRACKS
-foreach track [list $gate_n $drain_p $source $drain_n $gate_p] {
+foreach track [list $gate_n $drain_p $drain_n $gate_p] {
     rect metal2 $left [lindex $track 0] $right [lindex $track 1]
 }
+rect metal2 -1.0 [lindex $source 0] [expr {$width + 1.0}] [lindex $source 1]
 
 # TANK VERTICALS
 # One far and one near vertical per net, so both nets carry the same metal
@@ -120,19 +123,27 @@ proc tap {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
     rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
 }
-set ring_left -1.6
-set ring_right [expr {$width + 1.6}]
-set ring_top [expr {[lindex $gate_n 1] + 1.0}]
-tap $ring_left -2.3 $ring_right -1.7
-tap $ring_left $ring_top $ring_right [expr {$ring_top + 0.6}]
-tap $ring_left -2.3 [expr {$ring_left + 0.6}] [expr {$ring_top + 0.6}]
-tap [expr {$ring_right - 0.6}] -2.3 $ring_right [expr {$ring_top + 0.6}]
+# The ring hugs the row so the p-well, whose junction to the deep n-well loads cs, stays
+# small. Its top and bottom sides carry no met1, so the gate stubs cross them.
+proc well_tap {x1 y1 x2 y2} {
+    rect psubstratepdiff $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect psubstratepcontact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+}
+set ring_left -1.0
+set ring_right [expr {$width + 1.0}]
+set ring_bottom -0.95
+set ring_top [expr {$top + 0.62}]
+well_tap $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.42}]
+well_tap $ring_left $ring_top $ring_right [expr {$ring_top + 0.42}]
+tap $ring_left $ring_bottom [expr {$ring_left + 0.6}] [expr {$ring_top + 0.42}]
+tap [expr {$ring_right - 0.6}] $ring_bottom $ring_right [expr {$ring_top + 0.42}]
 rect via1 $ring_left [lindex $source 0] [expr {$ring_left + 0.6}] [lindex $source 1]
 rect via1 [expr {$ring_right - 0.6}] [lindex $source 0] $ring_right [lindex $source 1]
 
 # DEEP N-WELL ON VDD
 # The kit's generator draws the n-well ring and its li tap around the box
-set deep [list [expr {$ring_left - 1.6}] -3.9 [expr {$ring_right + 1.6}] [expr {$ring_top + 2.2}]]
+set deep [list [expr {$ring_left - 1.6}] [expr {$ring_bottom - 1.6}] [expr {$ring_right + 1.6}] [expr {$ring_top + 2.0}]]
 box [lindex $deep 0]um [lindex $deep 1]um [lindex $deep 2]um [lindex $deep 3]um
 sky130::deep_nwell_draw
 set tap_y [expr {[lindex $deep 1] - 0.03}]
@@ -150,7 +161,7 @@ tap $x2 [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
 # PORTS
 pin tank_p metal3 [expr {$left + 1.2}] [lindex $gate_p 0] [expr {$left + 1.8}] [lindex $gate_p 1]
 pin tank_n metal3 $left [lindex $gate_n 0] [expr {$left + 0.6}] [lindex $gate_n 1]
-pin cs metal2 $left [lindex $source 0] [expr {$left + 0.6}] [lindex $source 1]
+pin cs metal2 -1.0 [lindex $source 0] -0.4 [lindex $source 1]
 pin vdd metal1 [expr {[lindex $deep 0] + 1.0}] [expr {$tap_y - 0.145}] [expr {[lindex $deep 0] + 1.6}] [expr {$tap_y + 0.145}]
 pin vss metal1 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] $x1 $y1
 
