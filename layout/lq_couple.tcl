@@ -3,8 +3,8 @@ file delete -force lq_couple.mag
 load lq_couple
 set instances {}
 
-# The I half is drawn below y = 0 and the Q half above it as its mirror image. The cell
-# is turned by a quarter turn at the end, so that I lies left of the vertical centre line.
+# The I half is drawn below y = 0 and the Q half above it. The cell is turned by a
+# quarter turn at the end, so that I lies left of the vertical centre line.
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -26,9 +26,14 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name FreeSans 0.3um 0 0 0 c $layer
 }
 
-# one via1 cut with its metal1 and metal2 around a centre
+# via pads with their metal around a centre; via1 is tall for the 0.23 um strips and
+# wide (via1_wide) for the 0.23 um gate bars
 proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via1_wide {x y} {
+    rect via1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
@@ -39,568 +44,543 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# TRACKS
-# Centres of the rails under the I devices, metal1 across the row. The Q rails mirror them.
-set gate_y -3.1
-# the gate_i line on metal3 sits 0.1 um nearer the centre to clear cs_i
-set gate_line_y -3.0
-set t1_y -3.8
-set t2_y -4.6
-set tap_y -5.31
-set rail_half 0.25
-
-# MOS ROW
-# Each unit is one 5 um finger. A units belong to the I device and take their gate
-# contact below, B units to the Q device with the contact above. S/D strips leave on
-# metal2 straight down (A) or up (B) to the rails of their own half.
-proc unit {name l kind x {centre 0}} {
-    if {$kind eq "A"} {
-        set top 0
-        set bottom 1
-        place $x [expr {$centre - 2.785}]
-    } else {
-        set top 1
-        set bottom 0
-        place $x [expr {-$centre - 2.785}]
-    }
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 5 l $l nf 1 guard 0 \
-        topc $top botc $bottom full_metal 1
-    lappend ::instances $name
+proc via4 {x y} {
+    rect via4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
 }
 
-# strip of an A unit down to a rail centre; a B unit gets the mirror image
-proc drop {kind xc yc} {
-    if {$kind eq "A"} {
-        set sign 1
-    } else {
-        set sign -1
-    }
-    set strip_via [expr {$sign * -2.185}]
-    set rail [expr {$sign * $yc}]
-    set y1 [expr {min($strip_via, $rail)}]
-    set y2 [expr {max($strip_via, $rail)}]
-    rect metal2 [expr {$xc - 0.13}] $y1 [expr {$xc + 0.13}] $y2
-    via1 $xc $strip_via
-    via1 $xc $rail
-}
-
-# pattern for n fingers a device: ABBA on the left half and BAAB on the right, which
-# is common-centroid and turns into itself with A and B exchanged under a half turn
-proc pattern {n} {
-    set units {}
-    for {set i 0} {$i < $n / 4} {incr i} {lappend units A B B A}
-    for {set i 0} {$i < $n / 4} {incr i} {lappend units B A A B}
-    return $units
-}
-
-# Draws one array from x0 with a dummy at each end. s_y and d_y are the rail centres of
-# an A unit's source and drain. Returns the x of the first and last gate pads and of the
-# right edge.
-proc mos_array {prefix l n x0 s_y d_y} {
-    global tap_y
-    if {$l < 0.26} {
-        set width 0.73
-        set pad_half 0.145
-        set pitch 1.3
-    } else {
-        set width 1.33
-        set pad_half 0.355
-        set pitch 1.9
-    }
-    set units [concat D [pattern $n] E]
-    set i 0
-    foreach kind $units {
-        set x [expr {$x0 + $i * $pitch}]
-        set left [expr {$x + 0.145}]
-        set right [expr {$x + $width - 0.145}]
-        set pad1 [expr {$x + $width / 2 - $pad_half}]
-        set pad2 [expr {$x + $width / 2 + $pad_half}]
-        switch $kind {
-            A {
-                unit ${prefix}$i $l A $x
-                rect metal1 $pad1 -2.9 $pad2 -2.505
-                drop A $left $s_y
-                drop A $right $d_y
-            }
-            B {
-                unit ${prefix}$i $l B $x
-                rect metal1 $pad1 2.505 $pad2 2.9
-                drop B $left $d_y
-                drop B $right $s_y
-            }
-            D {
-                # dummy, gate tied to its source strip, every terminal on vss
-                unit ${prefix}$i $l A $x
-                rect metal1 [expr {$x + 0.03}] -2.735 [expr {max($x + 0.26, $pad1 + 0.05)}] -2.345
-                drop A $left $tap_y
-                drop A $right $tap_y
-            }
-            E {
-                unit ${prefix}$i $l B $x
-                rect metal1 [expr {min($x + $width - 0.26, $pad2 - 0.05)}] 2.345 [expr {$x + $width - 0.03}] 2.735
-                drop B $left $tap_y
-                drop B $right $tap_y
-            }
-        }
-        incr i
-    }
-    set first [expr {$x0 + $pitch + $width / 2 - $pad_half}]
-    set last [expr {$x0 + ($i - 2) * $pitch + $width / 2 + $pad_half}]
-    return [list $first $last [expr {$x0 + ($i - 1) * $pitch + $width}]]
-}
-
-# MIM UNITS
-# A unit's cell is (s + 1.86) x (s + 0.4) um with its bottom plate contact on the right.
-# Q units are turned upside down so their contact strips meet their own rails.
-proc mim {name size x y flip} {
-    place $x $y
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size nx 1 ny 1
-    lappend ::instances $name
-    if {$flip eq "mirror"} {
-        select cell $name
-        upsidedown
-    } elseif {$flip eq "turn"} {
-        select cell $name
-        upsidedown
-        sideways
+proc flip {name how} {
+    select cell $name
+    foreach step $how {
+        $step
     }
     select clear
 }
 
+# MOS UNITS
+# One generator cell of nf fingers, 5 um each, centred on (x, y), with gate contacts at
+# both ends. The generator places its diffusion and poly, not its outline, at the box.
+# Strips keep their li full length, but metal1 only covers the fifth where via1 lands
+# (drain 100 and source 100 give full strips): "+20" is the bottom fifth, "-20" the top
+# one and 20 the middle. The even strips are the generator's drains. Short metal1 halves
+# the sidewall capacitance between neighbouring strips. Strip k (0 to nf) sits at strip_x; with an even nf the odd strips are the
+# inner ones, which neighbouring fingers share.
+proc pitch {l} {
+    if {$l < 0.26} {
+        return 0.48
+    }
+    return [expr {$l + 0.29}]
+}
+
+proc half_width {l nf} {
+    return [expr {$nf * [pitch $l] / 2 + 0.27}]
+}
+
+proc strip_x {l nf x k} {
+    return [expr {$x - $nf * [pitch $l] / 2 + $k * [pitch $l]}]
+}
+
+proc mos {name l nf x y {how {}} {drain 100} {source 100}} {
+    place [expr {$x - [half_width $l $nf] + 0.125}] [expr {$y - 2.94}]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 5 l $l nf $nf guard 0 \
+        topc 1 botc 1 full_metal 1 viadrn $drain viasrc $source
+    lappend ::instances $name
+    if {$how ne {}} {
+        flip $name $how
+    }
+}
+
+# dummy, every strip and gate under one metal1 plate
+proc mos_dummy {name l x y} {
+    mos $name $l 2 $x $y
+    set half [half_width $l 2]
+    rect metal1 [expr {$x - $half}] [expr {$y - 2.96}] [expr {$x + $half}] [expr {$y + 2.96}]
+}
+
+proc tap {x1 y1 x2 y2} {
+    rect psubstratepdiff $x1 $y1 $x2 $y2
+    rect psubstratepcontact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect locali $x1 $y1 $x2 $y2
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# MIM UNITS
+# A unit's cell is (s + 1.86) x (s + 0.4) um. Its top plate metal4 stops 0.395 um short
+# of the cell's top and bottom and leaves the right 1.86 um to the bottom plate contact
+# strip, which ends 0.06 um short. Turned units have the strip on the left.
+proc mim {name size x y {how {}}} {
+    place $x $y
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size nx 1 ny 1
+    lappend ::instances $name
+    if {$how ne {}} {
+        flip $name $how
+    }
+}
+
 # dummy: top plate joined to the bottom plate contact strip
-proc mim_dummy {name size x y flip} {
-    mim $name $size $x $y $flip
+proc mim_dummy {name size x y {how {}}} {
+    mim $name $size $x $y $how
     set y_mid [expr {$y + ($size + 0.4) / 2}]
-    if {$flip eq "turn"} {
+    if {[lsearch $how sideways] >= 0} {
         rect metal4 [expr {$x + 0.3}] [expr {$y_mid - 1}] [expr {$x + 2.2}] [expr {$y_mid + 1}]
     } else {
         rect metal4 [expr {$x + $size - 0.2}] [expr {$y_mid - 1}] [expr {$x + $size + 1.5}] [expr {$y_mid + 1}]
     }
 }
 
-# CELL FLOORPLAN
+# ARRAY GRID
 set gap 1.5
-set row_edge 5.3
+set row_edge 4.5
 
 set couple_size 16
 set couple_w [expr {$couple_size + 1.86}]
 set couple_h [expr {$couple_size + 0.4}]
 set couple_pitch [expr {$couple_w + $gap}]
 set couple_x1 [expr {5 * $couple_pitch + $couple_w}]
+set inner_row [expr {-$row_edge - $couple_h}]
+set outer_row [expr {$inner_row - $gap - $couple_h}]
 
-set tail_x0 [expr {$couple_x1 + 4}]
-set tail_pads [mos_array tail 0.75 20 $tail_x0 $tap_y $t1_y]
-set tail_x1 [lindex $tail_pads 2]
-
-set pair_x0 [expr {$tail_x1 + 4}]
-set pair_pads [mos_array pair 0.15 16 $pair_x0 $t1_y $t2_y]
-set pair_x1 [lindex $pair_pads 2]
-
-# CASCODES
-# XM3 below the centre line and XM4 above it as its mirror image, each a row of twenty
-# 5 um fingers with a dummy at each end. Each sits in a p-well on its own source inside a
-# deep n-well on vdd, because cs reaches 2.05 V at the ff_cold tank peaks and a body on
-# vss would put all of it across the drain junction. Sources are the left strips, drains
-# the right ones, on metal2 straps across the fingers.
-set cascode_y -10.0
-set cascode_riser [expr {$pair_x1 + 6.3}]
-set deep_x0 [expr {$pair_x1 + 7.8}]
-set cascode_x0 [expr {$deep_x0 + 2.7}]
-set cascode_count 22
-set cascode_x1 [expr {$cascode_x0 + ($cascode_count - 1) * 1.3 + 0.73}]
-set ring_x0 [expr {$cascode_x0 - 1.1}]
-set ring_x1 [expr {$cascode_x1 + 1.1}]
-set deep_x1 [expr {$ring_x1 + 1.6}]
-
-proc tap {x1 y1 x2 y2} {
-    pair psubstratepdiff $x1 $y1 $x2 $y2
-    pair locali $x1 $y1 $x2 $y2
-    pair psubstratepcontact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    pair metal1 $x1 $y1 $x2 $y2
-    pair mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+proc column {c} {
+    return [expr {$c * $::couple_pitch}]
 }
 
-for {set i 0} {$i < $cascode_count} {incr i} {
-    set x [expr {$cascode_x0 + $i * 1.3}]
-    unit cascode_i$i 0.15 A $x $cascode_y
-    unit cascode_q$i 0.15 B $x $cascode_y
-    set source [expr {$x + 0.145}]
-    set drain [expr {$x + 0.585}]
-    if {$i == 0 || $i == $cascode_count - 1} {
-        # dummy: gate to its source strip, both strips on the source strap
-        pair metal1 [expr {$x + 0.03}] [expr {$cascode_y - 2.735}] [expr {$x + 0.27}] [expr {$cascode_y - 2.345}]
-        set drain_strap 0
+# TAIL ROW
+# XM5 (A) and XM6 (B) in ABBA order, ten fingers a unit, l = 0.75, with a two-finger
+# dummy at each end. The even strips are vss, the inner odd ones the unit's
+# common-source node. Both vss straps run the length of the row in metal2.
+set tail_l 0.75
+set tail_nf 10
+set tail_half [half_width $tail_l $tail_nf]
+set tail_step [expr {2 * $tail_half + 1.0}]
+set tap_left 17.0
+set tail_dummy_left [expr {$tap_left + 0.6 + 0.3 + 1.185}]
+set tail_first [expr {$tail_dummy_left + 1.31 + 1.2 + $tail_half}]
+set tail_centres {}
+for {set i 0} {$i < 4} {incr i} {
+    lappend tail_centres [expr {$tail_first + $i * $tail_step}]
+}
+set tail_last [lindex $tail_centres 3]
+set tail_dummy_right [expr {$tail_last + $tail_half + 1.2 + 1.31}]
+
+tap $tap_left -2.5 [expr {$tap_left + 0.6}] 2.5
+rect metal1 $tap_left -2.96 [expr {$tail_dummy_left - 1.0}] 2.96
+mos_dummy tail_dummy_0 $tail_l $tail_dummy_left 0
+mos_dummy tail_dummy_1 $tail_l $tail_dummy_right 0
+
+set units {A B B A}
+for {set i 0} {$i < 4} {incr i} {
+    set x [lindex $tail_centres $i]
+    if {[lindex $units $i] eq "A"} {
+        set side -1
+        mos tail_$i $tail_l $tail_nf $x 0 {} +20 20
     } else {
-        pair metal1 [expr {$x + 0.22}] [expr {$cascode_y - 2.9}] [expr {$x + 0.51}] [expr {$cascode_y - 2.505}]
-        set drain_strap 1
+        set side 1
+        mos tail_$i $tail_l $tail_nf $x 0 upsidedown +20 20
     }
-    pair via1 [expr {$source - 0.13}] [expr {$cascode_y - 2.0}] [expr {$source + 0.13}] [expr {$cascode_y - 0.7}]
-    if {$drain_strap} {
-        pair via1 [expr {$drain - 0.13}] [expr {$cascode_y + 0.7}] [expr {$drain + 0.13}] [expr {$cascode_y + 2.0}]
+    for {set k 0} {$k <= $tail_nf} {incr k 2} {
+        via1 [strip_x $tail_l $tail_nf $x $k] [expr {$side * 2.2}]
+    }
+    for {set k 1} {$k < $tail_nf} {incr k 2} {
+        via1 [strip_x $tail_l $tail_nf $x $k] 0
+    }
+    rect metal2 [expr {[strip_x $tail_l $tail_nf $x 1] - 0.13}] -0.25 \
+        [expr {[strip_x $tail_l $tail_nf $x [expr {$tail_nf - 1}]] + 0.13}] 0.25
+}
+pair metal2 [expr {$tail_dummy_left - 1.31}] 1.95 [expr {$tail_dummy_right + 1.31}] 2.45
+
+# taps between the units, tied to the vss straps, so no diffusion is 15 um from one
+for {set i 0} {$i < 3} {incr i} {
+    set x [expr {[lindex $tail_centres $i] + $tail_step / 2}]
+    tap [expr {$x - 0.205}] -2.5 [expr {$x + 0.205}] 2.5
+    via1 $x 2.2
+    via1 $x -2.2
+}
+foreach x [list $tail_dummy_left $tail_dummy_right] {
+    foreach y {-2.2 2.2} {
+        via1 [expr {$x - 0.5}] $y
+        via1 [expr {$x + 0.5}] $y
+    }
+}
+
+# bias_c gate bars on both sides, joined through every poly finger
+set bias_x0 [expr {$tail_first - $tail_half + 0.4}]
+set bias_x1 [expr {$tail_last + $tail_half - 0.4}]
+pair metal1 $bias_x0 2.66 $bias_x1 2.89
+
+# PAIR ROW
+# XM1 (A) and XM2 (B) in ABBA order, eight fingers a unit. The even strips are the drain
+# (mid) and the inner odd ones the source (src). At l = 0.15 the fingers are contacted at
+# alternate ends, so a metal1 link on the right of each unit joins its two gate bars.
+set pair_l 0.15
+set pair_nf 8
+set pair_half [half_width $pair_l $pair_nf]
+set pair_step 4.8
+set tap_middle [expr {$tail_dummy_right + 1.185 + 0.3}]
+set pair_dummy_left [expr {$tap_middle + 0.6 + 0.3 + 0.625}]
+set pair_first [expr {$pair_dummy_left + 3.1}]
+set pair_centres {}
+for {set i 0} {$i < 4} {incr i} {
+    lappend pair_centres [expr {$pair_first + $i * $pair_step}]
+}
+set pair_last [lindex $pair_centres 3]
+set pair_dummy_right [expr {$pair_last + 3.4}]
+set tap_right [expr {$pair_dummy_right + 0.625 + 0.3}]
+
+tap $tap_middle -2.5 [expr {$tap_middle + 0.6}] 2.5
+rect metal1 [expr {$tail_dummy_right + 1.0}] -2.5 [expr {$pair_dummy_left - 0.5}] 2.5
+tap $tap_right -2.5 [expr {$tap_right + 0.6}] 2.5
+rect metal1 [expr {$pair_dummy_right + 0.5}] -2.96 [expr {$tap_right + 0.6}] 2.96
+mos_dummy pair_dummy_0 $pair_l $pair_dummy_left 0
+mos_dummy pair_dummy_1 $pair_l $pair_dummy_right 0
+
+for {set i 0} {$i < 4} {incr i} {
+    set x [lindex $pair_centres $i]
+    if {[lindex $units $i] eq "A"} {
+        set side -1
+        mos pair_$i $pair_l $pair_nf $x 0 {} +20 20
     } else {
-        pair via1 [expr {$drain - 0.13}] [expr {$cascode_y - 2.0}] [expr {$drain + 0.13}] [expr {$cascode_y - 0.7}]
+        set side 1
+        mos pair_$i $pair_l $pair_nf $x 0 upsidedown +20 20
+    }
+    for {set k 0} {$k <= $pair_nf} {incr k 2} {
+        via1 [strip_x $pair_l $pair_nf $x $k] [expr {$side * 2.2}]
+    }
+    for {set k 1} {$k < $pair_nf} {incr k 2} {
+        via1 [strip_x $pair_l $pair_nf $x $k] 0
+    }
+    rect metal2 [expr {[strip_x $pair_l $pair_nf $x 1] - 0.13}] -0.25 \
+        [expr {[strip_x $pair_l $pair_nf $x [expr {$pair_nf - 1}]] + 0.13}] 0.25
+
+    # gate bars, the link and its way up to the gate line
+    set link [expr {$x + 2.33}]
+    pair metal1 [expr {$x - 1.825}] 2.66 [expr {$link + 0.13}] 2.89
+    rect metal1 [expr {$link - 0.13}] -2.89 [expr {$link + 0.13}] 2.89
+    via1 $link [expr {$side * 1.45}]
+    rect metal2 [expr {$link - 0.2}] [expr {$side * 1.61}] [expr {$link + 0.2}] [expr {$side * 0.8}]
+    via2 $link [expr {$side * 1.0}]
+}
+
+# mid straps along the row and out to the cascodes, gate lines beside them on metal3
+set cascode_x 123.8
+set mid_end [expr {$cascode_x - 5.25}]
+pair metal2 [expr {[strip_x $pair_l $pair_nf $pair_first 0] - 0.13}] 1.95 $mid_end 2.45
+set gate_end 194.3
+pair metal3 [expr {$pair_first + 2.13}] 0.75 $gate_end 1.25
+
+# SOURCE STUBS
+# Each unit's source strap goes up through via2 and via3 and drops on metal4 onto the top
+# plate of the coupling unit beside it: A units onto XC3 below, B units onto XC4 above.
+# x is kept where the drop meets a top plate and clears the crossings.
+proc stub {x side} {
+    via2 $x 0
+    rect metal3 [expr {$x - 0.2}] -0.2 [expr {$x + 0.8}] 0.2
+    via3 [expr {$x + 0.6}] 0
+    set reach [expr {$side * ($::row_edge + 0.7)}]
+    rect metal4 [expr {$x + 0.35}] [expr {min(0, $reach)}] [expr {$x + 0.85}] [expr {max(0, $reach)}]
+}
+
+foreach x $tail_centres kind $units {
+    if {$kind eq "A"} {
+        stub [expr {$x - 0.6}] -1
+    } else {
+        stub [expr {$x + 1.4}] 1
     }
 }
-
-# straps: mid on the lower half, cs on the upper half
-pair metal2 $ring_x0 [expr {$cascode_y - 2.1}] $ring_x1 [expr {$cascode_y - 0.6}]
-pair metal2 [expr {$cascode_x0 - 0.2}] [expr {$cascode_y + 0.6}] [expr {$cascode_x1 + 0.2}] [expr {$cascode_y + 2.1}]
-
-# gate line, out on metal2 under the left side of the ring to the cascode_gate riser
-set last_pad [expr {$cascode_x0 + ($cascode_count - 2) * 1.3 + 0.51}]
-pair metal1 [expr {$cascode_x0 - 0.1}] [expr {$cascode_y - 3.3}] $last_pad [expr {$cascode_y - 2.9}]
-pair metal2 [expr {$cascode_riser - 0.2}] [expr {$cascode_y - 3.3}] [expr {$cascode_x0 + 0.25}] [expr {$cascode_y - 2.9}]
-foreach side {1 -1} {
-    via1 [expr {$cascode_x0 + 0.1}] [expr {$side * ($cascode_y - 3.1)}]
+foreach x $pair_centres kind $units {
+    if {$kind eq "A"} {
+        stub [expr {$x + 0.6}] -1
+    } else {
+        stub [expr {$x - 0.4}] 1
+    }
 }
-
-# p-well ring on the source, joined to the mid strap at both sides
-set ring_y0 [expr {$cascode_y - 4.2}]
-set ring_y1 [expr {$cascode_y + 3.8}]
-tap $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + 0.6}]
-tap $ring_x0 [expr {$ring_y1 - 0.6}] $ring_x1 $ring_y1
-tap $ring_x0 $ring_y0 [expr {$ring_x0 + 0.6}] $ring_y1
-tap [expr {$ring_x1 - 0.6}] $ring_y0 $ring_x1 $ring_y1
-pair via1 $ring_x0 [expr {$cascode_y - 2.0}] [expr {$ring_x0 + 0.6}] [expr {$cascode_y - 0.7}]
-pair via1 [expr {$ring_x1 - 0.6}] [expr {$cascode_y - 2.0}] $ring_x1 [expr {$cascode_y - 0.7}]
-
-# deep n-wells; the kit's generator paints the n-well ring and its li tap
-set deep_y0 [expr {$ring_y0 - 1.6}]
-set deep_y1 [expr {$ring_y1 + 1.6}]
-box ${deep_x0}um ${deep_y0}um ${deep_x1}um ${deep_y1}um
-sky130::deep_nwell_draw
-box ${deep_x0}um [expr {-$deep_y1}]um ${deep_x1}um [expr {-$deep_y0}]um
-sky130::deep_nwell_draw
-
-# n-well tap on vdd along the right side, clear of the vss strap
-set well_tap_x [expr {$deep_x1 + 0.03}]
-pair metal1 [expr {$well_tap_x - 0.2}] [expr {$deep_y0 + 1.0}] [expr {$well_tap_x + 0.2}] [expr {$ring_y1 - 0.3}]
-pair mcon [expr {$well_tap_x - 0.085}] [expr {$deep_y0 + 1.1}] [expr {$well_tap_x + 0.085}] [expr {$ring_y1 - 0.4}]
-pair via1 [expr {$well_tap_x - 0.13}] [expr {$deep_y0 + 1.1}] [expr {$well_tap_x + 0.13}] [expr {$ring_y1 - 0.4}]
-
-# risers on metal3: mid down from the pair, cs up to the gate array line
-set mid_x [expr {$cascode_x0 + 7.15}]
-set cs_x [expr {$cascode_x0 + 20.35}]
-pair metal3 [expr {$mid_x - 0.25}] [expr {$cascode_y - 1.6}] [expr {$mid_x + 0.25}] [expr {$t2_y + $rail_half}]
-pair metal3 [expr {$cs_x - 0.25}] [expr {$cascode_y + 1.1}] [expr {$cs_x + 0.25}] [expr {$t1_y + $rail_half}]
-foreach side {1 -1} {
-    via2 $mid_x [expr {$side * ($cascode_y - 1.35)}]
-    via2 $cs_x [expr {$side * ($cascode_y + 1.35)}]
-}
-
-set gate_size 17
-set gate_w [expr {$gate_size + 1.86}]
-set gate_h [expr {$gate_size + 0.4}]
-set gate_pitch [expr {$gate_w + $gap}]
-set gate_x0 [expr {$deep_x1 + 4.0}]
-set gate_x1 [expr {$gate_x0 + 2 * $gate_pitch + $gate_w}]
-
-# RAILS
-set lo [expr {-$rail_half}]
-set hi $rail_half
-
-# src_i, from the coupling array through the tails to the pair
-pair metal1 [expr {$couple_x1 + 1.2}] [expr {$t1_y + $lo}] [expr {$pair_x1 - 0.2}] [expr {$t1_y + $hi}]
-# mid_i, pair out to metal3 and on to the cascode riser
-pair metal1 [expr {$pair_x0 + 0.2}] [expr {$t2_y + $lo}] [expr {$pair_x1 + 5.0}] [expr {$t2_y + $hi}]
-pair metal2 [expr {$pair_x1 + 4.5}] [expr {$t2_y - 0.2}] [expr {$pair_x1 + 5.6}] [expr {$t2_y + 0.2}]
-pair metal3 [expr {$pair_x1 + 5.05}] [expr {$t2_y + $lo}] [expr {$mid_x + 0.25}] [expr {$t2_y + $hi}]
-foreach side {1 -1} {
-    via1 [expr {$pair_x1 + 4.7}] [expr {$side * $t2_y}]
-    via2 [expr {$pair_x1 + 5.3}] [expr {$side * $t2_y}]
-}
-
-# gate lines: bias_c and gate_i
-pair metal1 [expr {$couple_x1 + 2.6}] -3.3 [lindex $tail_pads 1] -2.9
-pair metal1 [lindex $pair_pads 0] -3.3 [expr {$pair_x1 + 1.2}] -2.9
-
-# SUBSTRATE TAPS
-# p-tap along each side of the row, strapped in metal1 as vss
-set tap_x0 [expr {$couple_x1 - 1.5}]
-set tap_x1 [expr {$gate_x0 + $gate_size + 1.5}]
-pair psubstratepdiff [expr {$tail_x0 - 0.5}] -6.55 [expr {$pair_x1 + 0.5}] -5.95
-pair psubstratepcontact [expr {$tail_x0 - 0.38}] -6.43 [expr {$pair_x1 + 0.38}] -6.07
-pair locali [expr {$tail_x0 - 0.5}] -6.55 [expr {$pair_x1 + 0.5}] -5.5
-pair metal1 $tap_x0 -5.9 $tap_x1 -5.15
-pair mcon [expr {$tail_x0 - 0.4}] -5.85 [expr {$pair_x1 + 0.4}] -5.55
-
-# the two straps meet across the row between the tails and the pair
-set strap_x [expr {$tail_x1 + 1.0}]
-rect metal2 [expr {$strap_x - 0.13}] $tap_y [expr {$strap_x + 0.13}] [expr {-$tap_y}]
-via1 $strap_x $tap_y
-via1 $strap_x [expr {-$tap_y}]
 
 # COUPLING ARRAY
-# Four 16 um units of XC3 below the centre line and four of XC4 above it, turned by
-# half a turn, inside a ring of dummies. src_i runs on metal3 below the centre line and
-# src_q above it. The contact strips cross the gap to the far line.
-set rows [list \
-    [list [expr {-$row_edge - 2 * $couple_h - $gap}] none] \
-    [list [expr {-$row_edge - $couple_h}] none] \
-    [list $row_edge turn] \
-    [list [expr {$row_edge + $couple_h + $gap}] turn]]
-for {set r 0} {$r < 4} {incr r} {
-    set y [lindex $rows $r 0]
-    set flip [lindex $rows $r 1]
-    for {set c 0} {$c < 6} {incr c} {
-        set x [expr {$c * $couple_pitch}]
-        if {$r == 0 || $r == 3 || $c == 0 || $c == 5} {
-            mim_dummy couple_dummy_${r}_$c $couple_size $x $y $flip
-        } else {
-            mim couple_${r}_$c $couple_size $x $y $flip
-        }
-    }
-}
-
-pair metal3 0 [expr {$t1_y + $lo}] [expr {$couple_x1 + 0.6}] [expr {$t1_y + $hi}]
-for {set c 1} {$c < 5} {incr c} {
-    set x [expr {$c * $couple_pitch}]
-    # XC3 top plate to src_i, its strip to src_q
-    set top_x [expr {$x + $couple_size / 2}]
-    rect metal4 [expr {$top_x - 0.25}] [expr {-$row_edge - 0.6}] [expr {$top_x + 0.25}] [expr {$t1_y + 0.25}]
-    via3 $top_x $t1_y
-    set strip_x [expr {$x + $couple_size + 1.6}]
-    rect metal4 [expr {$strip_x - 0.24}] [expr {-$row_edge - 0.1}] [expr {$strip_x + 0.24}] [expr {-$t1_y + 0.25}]
-    via3 $strip_x [expr {-$t1_y}]
-    # XC4, the same turned by half a turn
-    set x [expr {(5 - $c) * $couple_pitch}]
-    set top_x [expr {$x + $couple_w - $couple_size / 2}]
-    rect metal4 [expr {$top_x - 0.25}] [expr {-$t1_y - 0.25}] [expr {$top_x + 0.25}] [expr {$row_edge + 0.6}]
-    via3 $top_x [expr {-$t1_y}]
-    set strip_x [expr {$x + $couple_w - $couple_size - 1.6}]
-    rect metal4 [expr {$strip_x - 0.24}] [expr {$t1_y - 0.25}] [expr {$strip_x + 0.24}] [expr {$row_edge + 0.1}]
-    via3 $strip_x $t1_y
-}
-
-# src lines down to the row rails
-pair metal2 [expr {$couple_x1 + 0.1}] [expr {$t1_y - 0.2}] [expr {$couple_x1 + 1.6}] [expr {$t1_y + 0.2}]
-foreach side {1 -1} {
-    via2 [expr {$couple_x1 + 0.3}] [expr {$side * $t1_y}]
-    via1 [expr {$couple_x1 + 1.4}] [expr {$side * $t1_y}]
-}
-
-# dummy rings, bottom plates joined and tied to the vss strap
-proc ring_ties {x0 pitch w h columns rows_y} {
-    foreach y $rows_y {
-        for {set c 0} {$c < $columns - 1} {incr c} {
-            set x [expr {$x0 + $c * $pitch + $w}]
-            pair metal3 [expr {$x - 0.5}] [expr {$y + 2}] [expr {$x + 2}] [expr {$y + 4}]
-        }
-    }
-}
-set bottom_row [expr {-$row_edge - 2 * $couple_h - $gap}]
-set side_row [expr {-$row_edge - $couple_h}]
-ring_ties 0 $couple_pitch $couple_w $couple_h 6 [list $bottom_row]
-foreach c {0 5} {
-    set x [expr {$c * $couple_pitch + 2}]
-    pair metal3 $x [expr {$bottom_row + $couple_h - 0.5}] [expr {$x + 2}] [expr {$side_row + 0.5}]
-}
-pair metal3 [expr {$couple_x1 - 0.5}] [expr {$tap_y - 0.3}] [expr {$couple_x1 + 0.6}] [expr {$tap_y + 0.3}]
-pair metal2 $couple_x1 [expr {$tap_y - 0.3}] [expr {$couple_x1 + 1.2}] [expr {$tap_y + 0.3}]
-foreach side {1 -1} {
-    via2 [expr {$couple_x1 + 0.3}] [expr {$side * $tap_y}]
-    via1 [expr {$couple_x1 + 1.0}] [expr {$side * $tap_y}]
-}
-
-# GATE ARRAY
-# XC1 below the centre line and XC2 above as its mirror image, in a ring of dummies.
-set gate_rows [list \
-    [list [expr {-$row_edge - 2 * $gate_h - $gap}] none] \
-    [list [expr {-$row_edge - $gate_h}] none] \
-    [list $row_edge mirror] \
-    [list [expr {$row_edge + $gate_h + $gap}] mirror]]
-for {set r 0} {$r < 4} {incr r} {
-    set y [lindex $gate_rows $r 0]
-    set flip [lindex $gate_rows $r 1]
-    for {set c 0} {$c < 3} {incr c} {
-        set x [expr {$gate_x0 + $c * $gate_pitch}]
-        if {$r == 1 && $c == 1} {
-            mim gate_i $gate_size $x $y $flip
-        } elseif {$r == 2 && $c == 1} {
-            mim gate_q $gate_size $x $y $flip
-        } else {
-            mim_dummy gate_dummy_${r}_$c $gate_size $x $y $flip
-        }
-    }
-}
-
-# cs_i and gate_i on metal3 through the centre gap
-set x [expr {$gate_x0 + $gate_pitch}]
-pair metal3 [expr {$cs_x - 0.25}] [expr {$t1_y + $lo}] $gate_x1 [expr {$t1_y + $hi}]
-pair metal3 [expr {$pair_x1 + 1.4}] -3.2 [expr {$x + $gate_size + 1.6 + 0.25}] -2.8
-set top_x [expr {$x + $gate_size / 2.0}]
-pair metal4 [expr {$top_x - 0.25}] [expr {-$row_edge - 0.6}] [expr {$top_x + 0.25}] [expr {$t1_y + 0.25}]
-set strip_x [expr {$x + $gate_size + 1.6}]
-pair metal4 [expr {$strip_x - 0.24}] [expr {-$row_edge - 0.1}] [expr {$strip_x + 0.24}] -2.8
-foreach side {1 -1} {
-    via3 $top_x [expr {$side * $t1_y}]
-    via3 $strip_x [expr {$side * $gate_line_y}]
-}
-
-# gate_i from the pair up to metal3
-pair metal2 [expr {$pair_x1 + 0.7}] -3.3 [expr {$pair_x1 + 2.0}] -2.8
-foreach side {1 -1} {
-    via1 [expr {$pair_x1 + 0.9}] [expr {$side * $gate_y}]
-    via2 [expr {$pair_x1 + 1.7}] [expr {$side * $gate_line_y}]
-}
-
-set bottom_row [expr {-$row_edge - 2 * $gate_h - $gap}]
-set side_row [expr {-$row_edge - $gate_h}]
-ring_ties $gate_x0 $gate_pitch $gate_w $gate_h 3 [list $bottom_row]
-foreach c {0 2} {
-    set x [expr {$gate_x0 + $c * $gate_pitch + 2}]
-    pair metal3 $x [expr {$bottom_row + $gate_h - 0.5}] [expr {$x + 2}] [expr {$side_row + 0.5}]
-}
-set tie_x [expr {$gate_x0 + $gate_size + 0.55}]
-pair metal2 [expr {$tie_x - 0.3}] [expr {$tap_y - 0.3}] [expr {$tie_x + 0.9}] [expr {$tap_y + 0.3}]
-foreach side {1 -1} {
-    via2 $tie_x [expr {$side * $tap_y}]
-    via1 [expr {$tie_x + 0.7}] [expr {$side * $tap_y}]
-}
-
-# BIAS_C
-# The tail gate lines meet on a metal2 riser in the gap left of the tails.
-set bias_x [expr {$couple_x1 + 2.9}]
-rect metal2 [expr {$bias_x - 0.2}] [expr {$gate_y - 0.16}] [expr {$bias_x + 0.2}] [expr {-$gate_y + 0.16}]
-via1 $bias_x $gate_y
-via1 $bias_x [expr {-$gate_y}]
-
-# BIAS DIVIDER
-# Two metal2 buses run under the row on each side, cascode_gate nearer the row and
-# gate_bias outside it. Resistor tops sit at res_top.
-set cascode_bus -7.6
-set bias_bus -8.4
-set res_top -9.0
-set bus_x0 [expr {$tail_x0 + 2}]
-set gate_bias_x [expr {$tail_x1 + 2}]
-set cascode_x $cascode_riser
-pair metal2 $bus_x0 [expr {$cascode_bus - 0.2}] [expr {$cascode_x + 0.2}] [expr {$cascode_bus + 0.2}]
-pair metal2 $bus_x0 [expr {$bias_bus - 0.2}] [expr {$pair_x1 + 4.6}] [expr {$bias_bus + 0.2}]
-
-# cascode_gate riser through the row, between the two gate exits
-rect metal2 [expr {$cascode_x - 0.2}] [expr {$cascode_y - 3.3}] [expr {$cascode_x + 0.2}] [expr {-$cascode_y + 3.3}]
-
-# gate_bias crossing of the row in the gap between the tails and the pair
-rect metal3 [expr {$gate_bias_x - 0.25}] [expr {$bias_bus - 0.25}] [expr {$gate_bias_x + 0.25}] [expr {-$bias_bus + 0.25}]
-via2 $gate_bias_x $bias_bus
-via2 $gate_bias_x [expr {-$bias_bus}]
-
-proc resistor {name l x top flip} {
-    set height [expr {$l + 4.16}]
-    if {$flip} {
-        place $x [expr {-$top}]
+# XC3 in the four inner units below the rows and XC4 turned by half a turn above them,
+# inside a ring of dummies. XC3's top plates and XC4's bottom plates are src_i. The top
+# plates of each row are strapped on metal5 over the units, the bottom plates by metal3
+# bridges, and each net crosses the rows once on metal4.
+for {set c 0} {$c < 6} {incr c} {
+    set x [column $c]
+    if {$c == 0 || $c == 5} {
+        mim_dummy couple_dummy_i$c $couple_size $x $inner_row
+        mim_dummy couple_dummy_q$c $couple_size $x $row_edge {upsidedown sideways}
     } else {
-        place $x [expr {$top - $height}]
+        mim couple_i$c $couple_size $x $inner_row
+        mim couple_q$c $couple_size $x $row_edge {upsidedown sideways}
     }
+    mim_dummy couple_dummy_bottom$c $couple_size $x $outer_row
+    mim_dummy couple_dummy_top$c $couple_size $x [expr {$row_edge + $couple_h + $gap}] {upsidedown sideways}
+}
+
+# Via4 may not sit on the generator's via3, so each top plate gets a metal4 tab into the
+# gap on its outer side, and a metal5 riser from the strap meets it there.
+set plate_y [expr {$inner_row + $couple_h / 2}]
+set tab_y [expr {$inner_row - 0.45}]
+pair metal5 [expr {[column 1] + 1.0}] [expr {$plate_y - 0.8}] [expr {[column 4] + 15.0}] [expr {$plate_y + 0.8}]
+for {set c 1} {$c < 5} {incr c} {
+    foreach x [list [expr {[column $c] + 8.0}] [expr {[column $c] + 9.86}]] side {-1 1} {
+        set y [expr {-$side * $tab_y}]
+        rect metal4 [expr {$x - 0.8}] [expr {$y - 1.35 * $side}] [expr {$x + 0.8}] [expr {$y + 0.79 * $side}]
+        rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+        rect metal5 [expr {$x - 0.8}] [expr {$y + 0.8 * $side}] [expr {$x + 0.8}] [expr {-$side * ($plate_y - 0.8)}]
+    }
+    if {$c < 4} {
+        pair metal3 [expr {[column $c] + $couple_w - 0.1}] [expr {$plate_y - 2}] [expr {[column [expr {$c + 1}]] + 0.1}] [expr {$plate_y + 2}]
+    }
+}
+
+# crossings: XC3's strip in column 2 up to XC4's top plate (src_q), and XC4's strip in
+# column 3 down to XC3's top plate (src_i)
+set cross_q [expr {[column 2] + 16.95}]
+rect metal4 $cross_q [expr {-$row_edge - 0.3}] [expr {$cross_q + 0.96}] [expr {$row_edge + 0.7}]
+set cross_i [expr {2 * ($couple_x1 / 2) - $cross_q - 0.96}]
+rect metal4 $cross_i [expr {-$row_edge - 0.7}] [expr {$cross_i + 0.96}] [expr {$row_edge + 0.3}]
+
+# dummy ring on metal3 to vss
+for {set c 0} {$c < 5} {incr c} {
+    pair metal3 [expr {[column $c] + $couple_w - 0.1}] [expr {$outer_row + 2}] [expr {[column [expr {$c + 1}]] + 0.1}] [expr {$outer_row + 4}]
+}
+foreach c {0 5} {
+    set x [expr {[column $c] + 2}]
+    pair metal3 $x [expr {$inner_row - $gap - 0.1}] [expr {$x + 2}] [expr {$inner_row + 0.1}]
+}
+
+# ring to the row's taps at both ends, each tie turned away from the active units
+foreach x [list [expr {$tap_left + 0.3}] [expr {$tap_right + 0.3}]] dir {-1 1} {
+    pair metal1 [expr {$x - 0.3}] -3.85 [expr {$x + 0.3}] -2.4
+    pair metal2 [expr {$x - 0.3 * $dir}] -3.85 [expr {$x + 1.1 * $dir}] -3.35
+    foreach side {-1 1} {
+        via1_wide $x [expr {$side * 3.6}]
+        via2 [expr {$x + 0.8 * $dir}] [expr {$side * 3.6}]
+    }
+    pair metal3 [expr {$x + 0.5 * $dir}] [expr {-$row_edge - 0.3}] [expr {$x + 1.2 * $dir}] -3.35
+}
+
+# CASCODES
+# XM3 below the centre line and XM4 above it as its mirror image, twenty fingers in one
+# cell with mid on the inner strips. Each sits in its own p-well on mid inside a deep
+# n-well on vdd, because cs reaches 2.05 V at the ff_cold tank peaks and a body on vss
+# would put all of it across the drain junction. They have no dummies: a dummy's
+# diffusion would load mid, and the two cascodes are drawn alike, so an end effect is
+# common to I and Q.
+set cascode_l 0.15
+set cascode_nf 20
+set cascode_y -7.2
+mos cascode_i $cascode_l $cascode_nf $cascode_x $cascode_y {} +20 -20
+mos cascode_q $cascode_l $cascode_nf $cascode_x [expr {-$cascode_y}] upsidedown +20 -20
+
+for {set k 0} {$k <= $cascode_nf} {incr k} {
+    set xs [strip_x $cascode_l $cascode_nf $cascode_x $k]
+    if {$k % 2} {
+        pair via1 [expr {$xs - 0.13}] [expr {$cascode_y + 2.04}] [expr {$xs + 0.13}] [expr {$cascode_y + 2.36}]
+    } else {
+        pair via1 [expr {$xs - 0.13}] [expr {$cascode_y - 2.36}] [expr {$xs + 0.13}] [expr {$cascode_y - 2.04}]
+    }
+}
+set cascode_half [half_width $cascode_l $cascode_nf]
+set body_x [expr {$cascode_x - 4.945 - 0.3 - 0.5}]
+
+# mid strap, body tap on the left and the mid line down to it
+pair metal2 $body_x [expr {$cascode_y + 1.95}] [expr {$cascode_x + 4.45}] [expr {$cascode_y + 2.45}]
+pair psubstratepdiff $body_x [expr {$cascode_y - 2.5}] [expr {$body_x + 0.5}] [expr {$cascode_y + 2.5}]
+pair psubstratepcontact [expr {$body_x + 0.12}] [expr {$cascode_y - 2.38}] [expr {$body_x + 0.38}] [expr {$cascode_y + 2.38}]
+pair locali $body_x [expr {$cascode_y - 2.5}] [expr {$body_x + 0.5}] [expr {$cascode_y + 2.5}]
+pair mcon [expr {$body_x + 0.12}] [expr {$cascode_y - 2.38}] [expr {$body_x + 0.38}] [expr {$cascode_y + 2.38}]
+pair metal1 $body_x [expr {$cascode_y - 2.5}] [expr {$body_x + 0.5}] [expr {$cascode_y + 2.5}]
+pair via1 [expr {$body_x + 0.12}] [expr {$cascode_y + 1.84}] [expr {$body_x + 0.38}] [expr {$cascode_y + 2.16}]
+pair metal2 [expr {$mid_end - 0.5}] [expr {$cascode_y + 1.95}] $mid_end -1.95
+
+# gate bars joined on the right, cascode_gate out on metal2
+set cascode_link [expr {$cascode_x + 5.25}]
+pair metal1 [expr {$cascode_x - 4.705}] [expr {$cascode_y + 2.66}] [expr {$cascode_link + 0.13}] [expr {$cascode_y + 2.89}]
+pair metal1 [expr {$cascode_x - 4.705}] [expr {$cascode_y - 2.89}] [expr {$cascode_link + 0.13}] [expr {$cascode_y - 2.66}]
+pair metal1 [expr {$cascode_link - 0.13}] [expr {$cascode_y - 2.89}] [expr {$cascode_link + 0.13}] [expr {$cascode_y + 2.89}]
+pair via1 [expr {$cascode_link - 0.13}] [expr {$cascode_y - 0.16}] [expr {$cascode_link + 0.13}] [expr {$cascode_y + 0.16}]
+
+# cs strap, out to the right on metal3
+set cs_via [expr {$cascode_x + 5.9}]
+pair metal2 [expr {$cascode_x - 4.93}] [expr {$cascode_y - 2.45}] [expr {$cs_via + 0.2}] [expr {$cascode_y - 1.95}]
+foreach side {1 -1} {
+    via2 $cs_via [expr {$side * ($cascode_y - 2.2)}]
+}
+
+# p-well and deep n-well; the kit's generator paints the n-well ring and its li tap
+set well_x0 [expr {$body_x - 0.34 - 1.03}]
+set well_x1 [expr {$cascode_x + 4.945 + 0.34 + 1.03}]
+set well_y0 [expr {$cascode_y - 3.0 - 1.03}]
+set well_y1 [expr {$cascode_y + 3.0 + 1.03}]
+box ${well_x0}um ${well_y0}um ${well_x1}um ${well_y1}um
+sky130::deep_nwell_draw
+box ${well_x0}um [expr {-$well_y1}]um ${well_x1}um [expr {-$well_y0}]um
+sky130::deep_nwell_draw
+
+# vdd on the far side of each n-well ring
+set vdd_y [expr {$well_y0 - 0.03}]
+pair metal1 [expr {$well_x0 + 1.0}] [expr {$vdd_y - 0.2}] [expr {$well_x1 - 1.0}] [expr {$vdd_y + 0.2}]
+pair mcon [expr {$well_x0 + 1.1}] [expr {$vdd_y - 0.085}] [expr {$well_x1 - 1.1}] [expr {$vdd_y + 0.085}]
+pair via1 [expr {$well_x0 + 1.1}] [expr {$vdd_y - 0.13}] [expr {$well_x1 - 1.1}] [expr {$vdd_y + 0.13}]
+
+# DECOUPLING
+# C5 (gate_bias) below the I cascode and C6 (cascode_gate) above the Q cascode, bottom
+# plates on vss. Each top plate is reached from the edge that faces the centre line.
+set decap_size 20
+set decap_x [expr {$well_x0 - 0.4}]
+set decap_y 14.5
+mim decap_bias $decap_size $decap_x [expr {-$decap_y - $decap_size - 0.4}]
+mim decap_cascode $decap_size $decap_x $decap_y upsidedown
+set gate_bias_y -12.6
+set decap_tab [expr {$decap_x + 10}]
+foreach side {-1 1} {
+    rect metal4 [expr {$decap_tab - 0.25}] [expr {$side * ($decap_y + 0.7)}] [expr {$decap_tab + 0.25}] [expr {$side * 12.35}]
+    via3 $decap_tab [expr {$side * 12.6}]
+}
+
+# RESISTORS
+# Cells stand upright, placed by their poly; a terminal's metal1 runs from 0.23 to
+# 2.335 um inside the cell's end. R1 and R2 hang from the gate lines, R4, R5 and R3 stand below the I cascode.
+proc resistor {name l x top} {
+    place [expr {$x - 0.175}] [expr {$top - $l - 4.36}]
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $l nx 1 guard 0
     lappend ::instances $name
 }
 
-# gate resistors under the gate_i riser, one on each side
-set gate_res_x [expr {$pair_x1 + 3.0}]
-resistor gate_res_i 11 $gate_res_x $res_top 0
-resistor gate_res_q 11 $gate_res_x $res_top 1
-set term_x [expr {$gate_res_x + 0.175}]
-set gate_res_bottom [expr {$res_top - 15.16}]
-pair metal3 [expr {$term_x - 0.25}] [expr {$res_top - 1.4}] [expr {$term_x + 0.25}] -2.8
-pair metal3 [expr {$pair_x1 + 1.4}] -3.2 [expr {$term_x + 0.25}] -2.8
-pair metal2 [expr {$term_x - 0.25}] [expr {$res_top - 1.4}] [expr {$term_x + 0.25}] [expr {$res_top - 0.6}]
-# the foot jogs right to clear the head's via stack
-pair metal2 [expr {$term_x - 0.13}] [expr {$gate_res_bottom + 0.6}] [expr {$term_x + 1.2}] [expr {$gate_res_bottom + 1.4}]
-pair metal2 [expr {$term_x + 0.8}] [expr {$gate_res_bottom + 0.6}] [expr {$term_x + 1.2}] $bias_bus
-foreach side {1 -1} {
-    via1 $term_x [expr {$side * ($res_top - 1.0)}]
-    via2 $term_x [expr {$side * ($res_top - 1.0)}]
-    via1 $term_x [expr {$side * ($gate_res_bottom + 1.0)}]
+set gate_res_x 140.5
+set gate_res_l 11
+resistor gate_res_i $gate_res_l $gate_res_x -2.6
+resistor gate_res_q $gate_res_l $gate_res_x [expr {2.6 + $gate_res_l + 4.56}]
+set gate_res_far [expr {2.6 + $gate_res_l + 4.56 - 1.4}]
+set bias_spine 142.1
+foreach side {-1 1} {
+    # near end to the gate line
+    via1 $gate_res_x [expr {$side * 3.2}]
+    rect metal2 [expr {$gate_res_x - 0.2}] [expr {$side * 3.4}] [expr {$gate_res_x + 0.2}] [expr {$side * 0.8}]
+    via2 $gate_res_x [expr {$side * 1.0}]
+    # far end to the gate_bias spine
+    set y [expr {$side * $gate_res_far}]
+    via1 $gate_res_x $y
+    rect metal2 [expr {$gate_res_x - 0.13}] [expr {$y - 0.2}] [expr {$bias_spine - 0.4}] [expr {$y + 0.2}]
+    via2 [expr {$bias_spine - 0.6}] $y
+    rect metal3 [expr {$bias_spine - 0.8}] [expr {$y - 0.2}] [expr {$bias_spine + 0.2}] [expr {$y + 0.2}]
+    via3 $bias_spine $y
+}
+rect metal4 [expr {$bias_spine - 0.25}] [expr {-$gate_res_far - 0.25}] [expr {$bias_spine + 0.25}] [expr {$gate_res_far + 0.25}]
+via3 $bias_spine $gate_bias_y
+
+# divider: R3 vdd to cascode_gate, R5 cascode_gate to gate_bias, R4 gate_bias to vss
+set divider_mid_x 147.5
+set divider_top_x 150.5
+set divider_bottom_x 144.5
+resistor divider_mid 3.05 $divider_mid_x -6.3
+resistor divider_top 2.3 $divider_top_x -6.3
+resistor divider_bottom 19.65 $divider_bottom_x -11.0
+foreach x [list $divider_mid_x $divider_top_x] {
+    via1 $x $cascode_y
+}
+foreach x [list $divider_mid_x $divider_bottom_x] {
+    via1 $x -12.3
+    rect metal2 [expr {$x - 0.2}] -13.0 [expr {$x + 0.2}] -12.14
+    via2 $x -12.8
+}
+rect metal3 [expr {$decap_tab - 0.25}] [expr {$gate_bias_y - 0.25}] [expr {$divider_mid_x + 0.2}] [expr {$gate_bias_y + 0.25}]
+
+# CASCODE_GATE
+# Both cascode links out on metal2, joined by a riser beside the n-wells that also meets C6.
+set cascode_riser 134.0
+rect metal2 $cascode_link [expr {$cascode_y - 0.25}] [expr {$divider_top_x + 0.2}] [expr {$cascode_y + 0.25}]
+rect metal2 $cascode_link [expr {-$cascode_y - 0.25}] [expr {$cascode_riser + 0.25}] [expr {-$cascode_y + 0.25}]
+rect metal2 [expr {$cascode_riser - 0.25}] [expr {$cascode_y - 0.25}] [expr {$cascode_riser + 0.25}] 12.05
+via2 $cascode_riser 11.85
+rect metal3 [expr {$decap_tab - 0.25}] 12.35 [expr {$cascode_riser + 0.2}] 12.85
+rect metal3 [expr {$cascode_riser - 0.2}] 11.65 [expr {$cascode_riser + 0.2}] 12.85
+
+# VDD
+# The I ring's strip runs on to R3. The Q ring's strip joins it on a metal4 riser.
+set vdd_riser 131.8
+rect metal2 [expr {$well_x0 + 1.1}] [expr {$vdd_y - 0.2}] [expr {$divider_top_x + 0.2}] [expr {$vdd_y + 0.2}]
+rect metal2 [expr {$well_x0 + 1.1}] [expr {-$vdd_y - 0.2}] [expr {$vdd_riser - 0.4}] [expr {-$vdd_y + 0.2}]
+foreach side {-1 1} {
+    set y [expr {$side * -$vdd_y}]
+    via2 [expr {$vdd_riser - 0.6}] $y
+    rect metal3 [expr {$vdd_riser - 0.8}] [expr {$y - 0.2}] [expr {$vdd_riser + 0.2}] [expr {$y + 0.2}]
+    via3 $vdd_riser $y
+}
+rect metal4 [expr {$vdd_riser - 0.25}] [expr {$vdd_y - 0.2}] [expr {$vdd_riser + 0.25}] [expr {-$vdd_y + 0.2}]
+via1 $divider_top_x $vdd_y
+
+# GATE ARRAY
+# XC1 below the centre line and XC2 above as its mirror image, in a ring of dummies.
+# cs comes in on metal3 to the top plate, and the gate line meets the bottom plate strip.
+set gate_size 17
+set gate_w [expr {$gate_size + 1.86}]
+set gate_h [expr {$gate_size + 0.4}]
+set gate_pitch [expr {$gate_w + $gap}]
+set gate_x0 155.0
+set gate_x1 [expr {$gate_x0 + 2 * $gate_pitch + $gate_w}]
+set gate_inner [expr {-$row_edge - $gate_h}]
+set gate_outer [expr {$gate_inner - $gap - $gate_h}]
+for {set c 0} {$c < 3} {incr c} {
+    set x [expr {$gate_x0 + $c * $gate_pitch}]
+    if {$c == 1} {
+        mim gate_i $gate_size $x $gate_inner
+        mim gate_q $gate_size $x $row_edge upsidedown
+    } else {
+        mim_dummy gate_dummy_i$c $gate_size $x $gate_inner
+        mim_dummy gate_dummy_q$c $gate_size $x $row_edge upsidedown
+    }
+    mim_dummy gate_dummy_bottom$c $gate_size $x $gate_outer
+    mim_dummy gate_dummy_top$c $gate_size $x [expr {$row_edge + $gate_h + $gap}] upsidedown
 }
 
-# divider below the row: R3 vdd to cascode_gate, R5 cascode_gate to gate_bias, R4
-# gate_bias to vss
-set decap_x [expr {$tail_x0 + 2}]
-set decap_w 21.86
-set r3_x [expr {$decap_x + $decap_w + 3}]
-set r5_x [expr {$r3_x + 3}]
-set r4_x [expr {$r5_x + 3}]
-resistor divider_top 2.3 $r3_x $res_top 0
-resistor divider_mid 3.05 $r5_x $res_top 0
-resistor divider_bottom 19.65 $r4_x $res_top 0
-foreach {x bus} [list $r3_x $cascode_bus $r5_x $cascode_bus $r4_x $bias_bus] {
-    set xc [expr {$x + 0.175}]
-    rect metal1 [expr {$xc - 0.125}] [expr {$bus - 0.16}] [expr {$xc + 0.125}] [expr {$res_top - 0.5}]
-    via1 $xc $bus
+set cs_turn 152.5
+set gate_centre [expr {$gate_x0 + $gate_pitch}]
+set cs_tab [expr {$gate_centre + $gate_size / 2.0}]
+set gate_strip [expr {$gate_centre + $gate_size + 1.6}]
+pair metal3 $cs_via [expr {$cascode_y - 2.45}] [expr {$cs_turn + 0.25}] [expr {$cascode_y - 1.95}]
+pair metal3 [expr {$cs_turn - 0.25}] [expr {$cascode_y - 2.45}] [expr {$cs_turn + 0.25}] -2.75
+pair metal3 [expr {$cs_turn - 0.25}] -3.25 [expr {$cs_tab + 0.25}] -2.75
+pair metal4 [expr {$cs_tab - 0.25}] [expr {-$row_edge - 0.7}] [expr {$cs_tab + 0.25}] -2.8
+pair metal4 [expr {$gate_strip - 0.25}] [expr {-$row_edge - 0.45}] [expr {$gate_strip + 0.25}] -0.8
+foreach side {-1 1} {
+    via3 $cs_tab [expr {$side * 3.0}]
+    via3 $gate_strip [expr {$side * 1.0}]
 }
-set r5_bottom [expr {$res_top - 3.05 - 4.16}]
-set xc [expr {$r5_x + 0.175}]
-rect metal2 [expr {$xc - 0.13}] [expr {$r5_bottom + 0.6}] [expr {$xc + 0.13}] $bias_bus
-via1 $xc [expr {$r5_bottom + 1.0}]
 
-# vdd on the foot of R3
-set r3_bottom [expr {$res_top - 2.3 - 4.16}]
-set xc [expr {$r3_x + 0.175}]
-rect metal2 [expr {$xc - 0.25}] [expr {$r3_bottom - 3.0}] [expr {$xc + 0.25}] [expr {$r3_bottom + 1.2}]
-via1 $xc [expr {$r3_bottom + 1.0}]
-set vdd_box [list [expr {$xc - 0.25}] [expr {$r3_bottom - 3.0}] [expr {$xc + 0.25}] [expr {$r3_bottom - 2.0}]]
-
-# vdd on metal3 below the I cascode, up a metal2 riser over both n-well taps
-set vdd_y [expr {$r3_bottom - 2.5}]
-rect metal3 [expr {$xc - 0.25}] [expr {$vdd_y - 0.25}] [expr {$well_tap_x + 0.25}] [expr {$vdd_y + 0.25}]
-via2 $xc $vdd_y
-via2 $well_tap_x $vdd_y
-rect metal2 [expr {$well_tap_x - 0.25}] [expr {$vdd_y - 0.25}] [expr {$well_tap_x + 0.25}] [expr {-$deep_y0 - 1.0}]
-
-# DECOUPLING
-# C5 (gate_bias) below the row and C6 (cascode_gate) above it, bottom plates on vss.
-set decap_top -14.6
-mim decap_bias 20 $decap_x [expr {$decap_top - 20.4}] none
-mim decap_cascode 20 $decap_x [expr {-$decap_top}] mirror
-set plate_x [expr {$decap_x + 10}]
-rect metal4 [expr {$plate_x - 0.25}] [expr {$decap_top - 0.6}] [expr {$plate_x + 0.25}] [expr {$bias_bus + 0.25}]
-rect metal3 [expr {$plate_x - 0.25}] [expr {$bias_bus - 0.25}] [expr {$plate_x + 1.05}] [expr {$bias_bus + 0.25}]
-via3 $plate_x $bias_bus
-via2 [expr {$plate_x + 0.8}] $bias_bus
-# C6 reaches past the Q gate_bias bus to the Q cascode_gate bus
-rect metal4 [expr {$plate_x - 0.25}] [expr {-$cascode_bus - 0.25}] [expr {$plate_x + 0.25}] [expr {-$decap_top + 0.6}]
-rect metal3 [expr {$plate_x - 0.25}] [expr {-$cascode_bus - 0.25}] [expr {$plate_x + 1.05}] [expr {-$cascode_bus + 0.25}]
-via3 $plate_x [expr {-$cascode_bus}]
-via2 [expr {$plate_x + 0.8}] [expr {-$cascode_bus}]
-
-# decap bottom plates up to the vss strap, and R4 foot to the bottom plate
-set vss_x [expr {$decap_x + 3}]
-pair metal3 [expr {$vss_x - 0.25}] [expr {$decap_top - 0.5}] [expr {$vss_x + 0.25}] [expr {$tap_y + 0.25}]
-pair metal2 [expr {$vss_x - 0.3}] [expr {$tap_y - 0.3}] [expr {$vss_x + 0.9}] [expr {$tap_y + 0.3}]
-foreach side {1 -1} {
-    via2 $vss_x [expr {$side * $tap_y}]
-    via1 [expr {$vss_x + 0.7}] [expr {$side * $tap_y}]
+# gate ring on metal3
+for {set c 0} {$c < 2} {incr c} {
+    set x [expr {$gate_x0 + $c * $gate_pitch + $gate_w}]
+    pair metal3 [expr {$x - 0.1}] [expr {$gate_outer + 2}] [expr {$x + $gap + 0.1}] [expr {$gate_outer + 4}]
 }
-set r4_bottom [expr {$res_top - 19.65 - 4.16}]
-set xc [expr {$r4_x + 0.175}]
-rect metal2 [expr {$xc - 0.13}] [expr {$r4_bottom + 0.6}] [expr {$xc + 0.9}] [expr {$r4_bottom + 1.4}]
-via1 $xc [expr {$r4_bottom + 1.0}]
-rect metal3 [expr {$decap_x + $decap_w - 2}] [expr {$r4_bottom + 0.6}] [expr {$xc + 0.9}] [expr {$r4_bottom + 1.4}]
-via2 [expr {$xc + 0.6}] [expr {$r4_bottom + 1.0}]
+foreach c {0 2} {
+    set x [expr {$gate_x0 + $c * $gate_pitch + 2}]
+    pair metal3 $x [expr {$gate_inner - $gap - 0.1}] [expr {$x + 2}] [expr {$gate_inner + 0.1}]
+}
+
+# VSS
+# A metal3 bus along each long side meets both dummy rings, C5 and C6 and the foot of R4.
+set bus_y -42.8
+pair metal3 0 $bus_y $gate_x1 [expr {$bus_y + 0.8}]
+pair metal3 2 [expr {$bus_y + 0.5}] 4 [expr {$outer_row + 0.1}]
+pair metal3 [expr {$gate_x0 + 2}] [expr {$bus_y + 0.5}] [expr {$gate_x0 + 4}] [expr {$gate_outer + 0.1}]
+pair metal3 [expr {$decap_x + 1}] [expr {$bus_y + 0.5}] [expr {$decap_x + 3}] [expr {-$decap_y - $decap_size - 0.3}]
+set r4_foot [expr {-11.0 - 19.65 - 4.56 + 1.2}]
+via1 $divider_bottom_x $r4_foot
+rect metal2 [expr {$divider_bottom_x - 0.2}] [expr {$bus_y + 0.2}] [expr {$divider_bottom_x + 0.2}] [expr {$r4_foot + 0.2}]
+via2 $divider_bottom_x [expr {$bus_y + 0.4}]
+
+# BIAS_C
+# The lower gate bar leaves on metal2 under the tail dummy to the cell edge.
+set bias_via [expr {$bias_x0 + 0.2}]
+via1_wide $bias_via -2.775
+rect metal2 0 -2.905 [expr {$bias_via + 0.16}] -2.645
 
 # PORTS
-tag cs_i metal3 [expr {$gate_x1 - 1}] [expr {$t1_y + $lo}] $gate_x1 [expr {$t1_y + $hi}]
-tag cs_q metal3 [expr {$gate_x1 - 1}] [expr {-$t1_y + $lo}] $gate_x1 [expr {-$t1_y + $hi}]
-tag bias_c metal2 [expr {$bias_x - 0.2}] -0.5 [expr {$bias_x + 0.2}] 0.5
-rect metal2 [expr {$bias_x - 1.3}] -0.5 [expr {$bias_x - 0.8}] 0.5
-tag bias_v metal2 [expr {$bias_x - 1.3}] -0.5 [expr {$bias_x - 0.8}] 0.5
-tag vdd metal2 {*}$vdd_box
-tag vss metal1 [expr {$tail_x0}] -5.9 [expr {$tail_x0 + 2}] -5.15
-
-# TURN
-# A quarter turn clockwise puts the I half on the left, and the move brings the lower
-# left corner to the origin. Instances must be selected by name, since select area
-# takes only paint and labels here.
-set half_height [expr {$row_edge + 2 * $gate_h + $gap}]
-box -1um -50um [format %.3fum [expr {$gate_x1 + 1}]] 50um
-select area *,labels
-foreach name $instances {
-    select more cell $name
-}
-clockwise 90
-move n [format %.3fum $half_height]
-select clear
+tag cs_i metal3 [expr {$cs_turn - 0.25}] -3.25 [expr {$cs_turn + 0.75}] -2.75
+tag cs_q metal3 [expr {$cs_turn - 0.25}] 2.75 [expr {$cs_turn + 0.75}] 3.25
+tag bias_c metal2 0 -2.905 1 -2.645
+rect metal2 0 -0.25 1 0.25
+tag bias_v metal2 0 -0.25 1 0.25
+tag vdd metal2 [expr {$divider_top_x - 1.2}] [expr {$vdd_y - 0.2}] [expr {$divider_top_x - 0.2}] [expr {$vdd_y + 0.2}]
+tag vss metal3 0 $bus_y 2 [expr {$bus_y + 0.8}]
 
 # WRITE
 save lq_couple

@@ -7,36 +7,36 @@ E {}
 T {COUPLING PAIR} -160 -260 0 0 0.4 0.4 {}
 T {80/0.15: 2 mA each, gm for a pull-in time constant of 9 ns at tt and 16 ns at ss_hot} -20 -120 0 0 0.2 0.2 {}
 T {source-coupled only at the second harmonic, through the MIM below, so the DC split is set by the two tail mirrors and not by the pair threshold mismatch. Each gate follows its own core's cs; the crossed forms settled in phase} -20 -95 0 0 0.2 0.2 {}
-T {body on vss, since the cascodes hold mid to about 1.6 V even with the tails off and cs at 2.05 V. Body effect lowers src_i and src_q by about 60 mV against a body on source, to 0.41 V at tt and 0.30 V at ss_cold (operating point with cs at 0.97 V, schematic). One 5 um finger per drawn unit, so the junction sizes are those of separate fingers} -20 -70 0 0 0.2 0.2 {}
+T {body on vss, since the cascodes hold mid to about 1.6 V even with the tails off and cs at 2.05 V. Body effect lowers src_i and src_q by about 60 mV against a body on source, to 0.41 V at tt and 0.30 V at ss_cold (operating point with cs at 0.97 V, schematic). Drawn as two eight-finger units, src on the inner strips that neighbouring fingers share, and the junction sizes are those of the drawn strips} -20 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
-ad=23.2 pd=169.28
-as=23.2 ps=169.28
+ad=16.1 pd=106.44
+as=13.2 ps=85.28
 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=lM1d lab=mid_i}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lM1g lab=gate_i}
 C {devices/lab_pin.sym} 20 30 0 0 {name=lM1s lab=src_i}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lM1b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
-ad=23.2 pd=169.28
-as=23.2 ps=169.28
+ad=16.1 pd=106.44
+as=13.2 ps=85.28
 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=lM2d lab=mid_q}
 C {devices/lab_pin.sym} 280 0 0 0 {name=lM2g lab=gate_q}
 C {devices/lab_pin.sym} 320 30 0 0 {name=lM2s lab=src_q}
 C {devices/lab_pin.sym} 320 0 0 0 {name=lM2b lab=vss}
 T {COUPLING TAILS} -160 300 0 0 0.4 0.4 {}
-T {one 2 mA tail per half, 20 fingers of 5/0.75 against the 2-finger 200 uA bias diode, matched as the core tails} -20 440 0 0 0.2 0.2 {}
+T {one 2 mA tail per half, 20 fingers of 5/0.75 against the 2-finger 200 uA bias diode, matched as the core tails. Two ten-finger units each, with src on the shared inner strips} -20 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M5 L=0.75 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
-ad=29 pd=211.6
-as=29 ps=211.6
+ad=14.5 pd=105.8
+as=17.4 ps=126.96
 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 370 0 0 {name=lM5d lab=src_i}
 C {devices/lab_pin.sym} -20 400 0 0 {name=lM5g lab=bias_c}
 C {devices/lab_pin.sym} 20 430 0 0 {name=lM5s lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=lM5b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M6 L=0.75 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
-ad=29 pd=211.6
-as=29 ps=211.6
+ad=14.5 pd=105.8
+as=17.4 ps=126.96
 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 370 0 0 {name=lM6d lab=src_q}
 C {devices/lab_pin.sym} 280 400 0 0 {name=lM6g lab=bias_c}
@@ -51,18 +51,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=C4 model=cap_mim_m3_1 W=16 L
 C {devices/lab_pin.sym} 700 370 0 0 {name=lC4a lab=src_q}
 C {devices/lab_pin.sym} 700 430 0 0 {name=lC4b lab=src_i}
 T {CASCODES} 560 -260 0 0 0.4 0.4 {}
-T {body on its own source, in a p-well inside a deep n-well on vdd. cs reaches about 2.05 V at the ff_cold tank peaks (Design failures, Tail and coupling devices above 1.95 V), and a body on vss put all of it across the drain junction, over the 1.95 V stress limit. Gate at 0.89 vdd keeps them saturated: in triode, with the gate at vdd, their threshold mismatch moved the phase of the coupling current by 0.065 deg per sigma. Without body effect mid sits 80 mV higher, 0.74 V at tt with cs at 0.97 V, which leaves the cascode 0.23 V of drain-source voltage against a vdsat of 0.12 V and the pair 0.32 V (operating point, schematic)} 540 -120 0 0 0.2 0.2 {}
+T {body on its own source, in a p-well inside a deep n-well on vdd. cs reaches about 2.05 V at the ff_cold tank peaks (Design failures, Tail and coupling devices above 1.95 V), and a body on vss put all of it across the drain junction, over the 1.95 V stress limit. Gate at 0.89 vdd keeps them saturated: in triode, with the gate at vdd, their threshold mismatch moved the phase of the coupling current by 0.065 deg per sigma. Without body effect mid sits 80 mV higher, 0.74 V at tt with cs at 0.97 V, which leaves the cascode 0.23 V of drain-source voltage against a vdsat of 0.12 V and the pair 0.32 V (operating point, schematic). One twenty-finger cell each, mid on the shared inner strips} 540 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
-ad=29 pd=211.6
-as=29 ps=211.6
+ad=17.95 pd=117.18
+as=16.5 ps=106.6
 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=lM3d lab=cs_i}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lM3g lab=cascode_gate}
 C {devices/lab_pin.sym} 620 30 0 0 {name=lM3s lab=mid_i}
 C {devices/lab_pin.sym} 620 0 0 0 {name=lM3b lab=mid_i}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
-ad=29 pd=211.6
-as=29 ps=211.6
+ad=17.95 pd=117.18
+as=16.5 ps=106.6
 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=lM4d lab=cs_q}
 C {devices/lab_pin.sym} 880 0 0 0 {name=lM4g lab=cascode_gate}
