@@ -44,10 +44,6 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-proc via4 {x y} {
-    rect via4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-}
-
 proc flip {name how} {
     select cell $name
     foreach step $how {
@@ -59,11 +55,11 @@ proc flip {name how} {
 # MOS UNITS
 # One generator cell of nf fingers, 5 um each, centred on (x, y), with gate contacts at
 # both ends. The generator places its diffusion and poly, not its outline, at the box.
-# Strips keep their li full length, but metal1 only covers the fifth where via1 lands
-# (drain 100 and source 100 give full strips): "+20" is the bottom fifth, "-20" the top
-# one and 20 the middle. The even strips are the generator's drains. Short metal1 halves
-# the sidewall capacitance between neighbouring strips. Strip k (0 to nf) sits at strip_x; with an even nf the odd strips are the
-# inner ones, which neighbouring fingers share.
+# Strip k (0 to nf) sits at strip_x. With an even nf the odd strips are the inner ones,
+# which neighbouring fingers share, and the even strips are the generator's drains.
+# Strips keep their li full length, but metal1 only covers the fifth where via1 lands:
+# "+20" is the bottom fifth, "-20" the top one and 20 the middle (100 gives full strips).
+# Short metal1 halves the sidewall capacitance between neighbouring strips.
 proc pitch {l} {
     if {$l < 0.26} {
         return 0.48
@@ -260,12 +256,10 @@ for {set i 0} {$i < 4} {incr i} {
     via2 $link [expr {$side * 1.0}]
 }
 
-# mid straps along the row and out to the cascodes, gate lines beside them on metal3
-set cascode_x 123.8
+# mid straps along the row and out to the cascodes past the ring
+set cascode_x [expr {$couple_x1 + 9.14}]
 set mid_end [expr {$cascode_x - 5.25}]
 pair metal2 [expr {[strip_x $pair_l $pair_nf $pair_first 0] - 0.13}] 1.95 $mid_end 2.45
-set gate_end 194.3
-pair metal3 [expr {$pair_first + 2.13}] 0.75 $gate_end 1.25
 
 # SOURCE STUBS
 # Each unit's source strap goes up through via2 and via3 and drops on metal4 onto the top
@@ -535,6 +529,7 @@ set cs_turn 152.5
 set gate_centre [expr {$gate_x0 + $gate_pitch}]
 set cs_tab [expr {$gate_centre + $gate_size / 2.0}]
 set gate_strip [expr {$gate_centre + $gate_size + 1.6}]
+pair metal3 [expr {$pair_first + 2.13}] 0.75 [expr {$gate_strip + 0.25}] 1.25
 pair metal3 $cs_via [expr {$cascode_y - 2.45}] [expr {$cs_turn + 0.25}] [expr {$cascode_y - 1.95}]
 pair metal3 [expr {$cs_turn - 0.25}] [expr {$cascode_y - 2.45}] [expr {$cs_turn + 0.25}] -2.75
 pair metal3 [expr {$cs_turn - 0.25}] -3.25 [expr {$cs_tab + 0.25}] -2.75
@@ -581,6 +576,19 @@ rect metal2 0 -0.25 1 0.25
 tag bias_v metal2 0 -0.25 1 0.25
 tag vdd metal2 [expr {$divider_top_x - 1.2}] [expr {$vdd_y - 0.2}] [expr {$divider_top_x - 0.2}] [expr {$vdd_y + 0.2}]
 tag vss metal3 0 $bus_y 2 [expr {$bus_y + 0.8}]
+
+# TURN
+# A quarter turn clockwise about the lower left corner puts the I half on the left, and
+# the move brings that corner back to the origin. Instances must be selected by name,
+# since select area takes only paint and labels here.
+box -1um [format %.3fum [expr {$bus_y - 1}]] [format %.3fum [expr {$gate_x1 + 1}]] [format %.3fum [expr {1 - $bus_y}]]
+select area *,labels
+foreach name $instances {
+    select more cell $name
+}
+clockwise 90
+move n [format %.3fum [expr {-$bus_y}]]
+select clear
 
 # WRITE
 save lq_couple
