@@ -327,7 +327,7 @@ for {set c 1} {$c < 5} {incr c} {
 # column 3 down to XC3's top plate (src_i)
 set cross_q [expr {[column 2] + 16.95}]
 rect metal4 $cross_q [expr {-$row_edge - 0.3}] [expr {$cross_q + 0.96}] [expr {$row_edge + 0.7}]
-set cross_i [expr {2 * ($couple_x1 / 2) - $cross_q - 0.96}]
+set cross_i [expr {$couple_x1 - $cross_q - 0.96}]
 rect metal4 $cross_i [expr {-$row_edge - 0.7}] [expr {$cross_i + 0.96}] [expr {$row_edge + 0.3}]
 
 # dummy ring on metal3 to vss
