@@ -301,3 +301,93 @@ because the pfet_01v8 threshold is near 1.0 V. A down-shifted tune with a gate l
 
 Fix: bias_local comes from a pfet diode fed from vdd (1.145 V at tt, about 0.25 kohm), which
 also follows the varactor threshold, and bias_low from an nfet follower below it.
+
+The entries below were met while drawing the core and simulating it extracted. Their runs are
+extracted runs at tt unless stated.
+
+Pair transconductance below the block row
+-----------------------------------------
+
+The pair bench (one device at balance and 2 mA, drains at vdd) read 9.8 mS at ss_hot for the
+30/0.15 pair, against 16 mS.
+
+Cause: at 2 mA a 30 um device runs in strong inversion, where gm/Id is about 5.
+
+Fix: the pair is 80/0.15 in 20 fingers, 18.4 mS at ss_hot. The extra gate and drain
+capacitance lowered the frequency, which the fixed bank capacitor took back.
+
+Coupling pair bodies moved to vss
+---------------------------------
+
+Drawing the coupling pair without deep n-wells put every body on vss, and the cascode drains
+would then have seen the 2.05 V common-source peak against the body.
+
+Fix: each coupling cascode sits in a deep n-well of its own with its body on mid. The
+coupling devices and their tails keep their bodies on vss, where their drains stay near
+1.1 V, so they stay interdigitated between I and Q.
+
+Frequency 7% low on extraction
+------------------------------
+
+With the pair, tails, bank and trim extracted the macro ran at 2.274 GHz at band code 4 and
+0.9 V tune, against 2.435 GHz on the schematic.
+
+Cause: Magic extracts a metal 4 to metal 3 fringe around every MIM (about 0.45 fF/um), which
+added about 138 fF of differential capacitance in the bank alone, and the pair and trim added
+their own wiring.
+
+Fix: the fixed bank capacitor went from 26.75 to 22.55 um a side, sized with the bank bench
+on the extracted cell (1218 fF at code 4). The macro runs at 2.429 GHz at code 4.
+
+Old cell view drawn over
+------------------------
+
+A layout script edited in place gave a GDS that still held the old devices, and a variable
+slip in the coupling script went unnoticed for one revision.
+
+Cause: each script loads its cell by name, and Magic read back the CELL.mag left in
+build/layout by the previous run and drew over it.
+
+Fix: the Makefile removes build/layout/CELL.mag before it runs the script.
+
+Whole-circuit runs four times slower
+------------------------------------
+
+A 335 ns qvco run took 7 minutes on the extracted netlist against 105 s on the schematic,
+with the same number of time points.
+
+Cause: Magic writes every finger as a transistor of its own, about 840 MOSFETs in the macro
+against 185.
+
+Fix: luar_quad.merge folds parallel fingers into one device and drops shorted dummies, and the
+benches simulate that netlist (2 min 16 s).
+
+Band input lifted to 2.03 V at ff_cold
+--------------------------------------
+
+device_stress_band read 2.033 V at ff_cold, between the band[2] pin and vss.
+
+Cause: in the bank's channel the tune line ran beside band[2] for 180 um (20 fF), and each tune
+step of the band bench kicked band[2], driven through 1 kohm, above vdd.
+
+Fix: tune moved beside tune_local, so no band line has a tune neighbour.
+
+Pull-in time constant doubled on extraction
+-------------------------------------------
+
+The quadrature pull-in time constant rose from 7.7 ns (schematic) to 16.6 ns with the five
+cells extracted, and to 29.8 ns at tt and 110 ns at ff_cold once the fixed capacitor had put
+the frequency back at 2.43 GHz. It rises steeply with frequency (22.9, 29.8 and 68 ns at
+band codes 5, 4 and 2).
+
+Cause: capacitance on the common-source nodes. Runs with one group of parasitics removed at a
+time gave 20.2 ns without the pair's p-well junction on cs (70 fF), 20.0 ns without the
+drain-to-cs coupling inside the pair (82 fF), 13.6 ns (at 2.27 GHz) without the coupling
+pair's source wiring, and 14.2 ns without its mid wiring. Extra tank capacitance to ground,
+more coupling current, a wider coupling pair, a larger gate MIM and a low-value gate bias
+resistor did not help.
+
+Fix, in part: the coupling pair was redrawn with shared source strips and the coupling MIMs
+next to the rows (src wiring 112 to 58 fF, mid 130 to 36 fF), and the pair's p-well ring and
+cs track were tightened (cs to vdd 70 to 47 fF). The time constant now reads 16.9, 11.8, 19.0
+and 27.7 ns at tt, ss_cold, ss_hot and ff_cold. It stays on the open list.

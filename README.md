@@ -15,6 +15,11 @@ two sources joined by MIM, and each gate is driven from its own core's common-so
 The cross-coupled forms that the specification names settled in phase or ran away at the
 corners in our runs (doc/failures.rst), so this departure is on the open list for review.
 
+The cores, tails, coupling pair, band banks and trim are drawn in Magic (layout/, one script
+a cell), pass DRC and LVS, and every bench of the macro simulates them from their extraction.
+The inductors, the bias block and the buffers stay schematic. doc/layout.rst describes the
+drawn cells and what extraction moved.
+
 ```
               vdd                                      vdd
                |  centre tap                            |  centre tap
@@ -94,8 +99,9 @@ on 8 cores in a clean clone.
 
 ## Getting started
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice and the sign-off command
-`signoff`, which judges every row of the specification. Only a run whose last line reads
+The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, Magic, KLayout with its Python
+module (`$PYTHON_EXE`, for the layout plots), ngspice and the sign-off command `signoff`, which
+judges every row of the specification and runs DRC, LVS (Magic and Netgen) and extraction. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
 list of open items in `signoff/pending`.
 
@@ -104,7 +110,8 @@ corner, printing its figures) is:
 
     make qvco
 
-and the tests (the Python tests, then `signoff run` on every configuration in `signoff/`) are:
+and the tests (the Python tests, then `signoff run` on the five drawn cells' configurations and
+on the macro's) are:
 
     make test
 
@@ -119,17 +126,19 @@ Longer records are make targets, run outside CI, whose results are in doc/:
 | `make near_in_phase` | qvco at ss_hot with the cores started 0.01 degree from in phase |
 | `make coupling_off` | the whole circuit with the coupling pair off, its phase every 10 ns |
 | `make bank_cv` | large-signal capacitance and Q of the bank and trim cells at tt |
+| `make layout_png` | doc/layout_CELL.png of the five drawn cells, from build/layout |
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells, netlisted into build/xschem by the Makefile |
+| layout/ | Magic scripts of the five drawn cells, run into build/layout by the Makefile |
 | spice/ | hand-written levels: lq_inductor and the macro luar_quad |
-| benches/ | ngspice decks: qvco (whole circuit), buffer_loop, buffer_start, buffer_match, couple_split, bank_cv |
-| luar_quad/ | measurement, band pick, trim search, command benches, offset runs and the stress cards |
+| benches/ | ngspice decks: qvco (whole circuit), buffer_loop, buffer_start, buffer_match, couple_split, bank_cv, and one block bench per drawn cell (lq_pair, lq_tails, lq_couple, lq_bank, lq_trim) |
+| luar_quad/ | measurement, band pick, trim search, command benches, offset runs, the stress cards and the finger merge of the extracted cells |
 | trim/ | stored band and trim codes, written by make trim |
 | records/ | the corner crossing configuration, run by make crossings |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the macro's sign-off configuration with the locked limits, one analog configuration per drawn cell, and the open items |
 | tests/ | Python tests and the planted faults |
-| doc/ | design review, mismatch and trim, design failures |
+| doc/ | design review, mismatch and trim, drawn core with its layout plots and their script, design failures |
