@@ -72,7 +72,7 @@ trim: all
 	rm -rf build/trim
 	# The search prints no imbalance or sequence, so signoff sim reports those rows unmeasured and
 	# exits 1; the merge below fails unless every seed stored its result.
-	-signoff sim $(CONFIG) trimmed -D trimmed_mode=search -j 6 --out build/trim/signoff
+	-signoff sim $(CONFIG) trimmed -D trimmed_mode=search -j 8 --out build/trim/signoff
 	$(PYTHON) -m luar_quad.run merge --seeds 10
 
 # UNTRIMMED SPREAD

@@ -27,11 +27,14 @@ BAND_STIMULUS = {"tune_a": 0.2, "tune_b": 1.6, "tune_c": 1.6, "t_b": "115n", "t_
 BAND_WINDOWS_NS = ((95.0, 115.0), (155.0, 175.0))
 
 # TRIMMED RUNS
-# one run at each tune, each long enough for start-up, five pull-in time constants and the
-# window. A tune step inside one run moves every varactor gate of a bank together, and the I/Q
-# difference of their 20 ns recovery holds e off its final value for over 100 ns.
+# One run at each tune, each long enough for start-up, five pull-in time constants and the
+# window. On the extracted core the time constant reaches 22 ns at tt under mismatch, and
+# seeds 5 and 8 at code 8 needed 283 and 293 ns before their window, so 200 and 280 ns were
+# too short. A tune step inside one run moves every varactor gate of a bank
+# together, and the I/Q difference of their 20 ns recovery holds e off its final value for
+# over 100 ns.
 TRIM_TUNES = (0.9, 0.2, 1.6)
-TRIM_STOP = "200n"
+TRIM_STOP = "360n"
 UNTRIMMED_BAND = 4
 UNTRIMMED_TRIM = 8
 

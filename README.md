@@ -85,6 +85,21 @@ Run times: one 335 ns qvco run at tt takes 108 s on one core, measured with
 250 ns). The whole of `.ci/run` took 10 minutes of wall time and 55 core-minutes (user time)
 on 8 cores in a clean clone.
 
+## Drawn cells
+
+| Cell | Size (um) | Area (um2) | Block row, worst corner on the extracted cell |
+|---|---|---|---|
+| lq_pair | 54.3 x 12.6 | 681 | pair_gm 18.4 mS at ss_hot (at least 16 mS) |
+| lq_tails | 78.2 x 49.7 | 3,890 | tail_matching 0.34% in the worst of 10 samples (at most 1.0%) |
+| lq_couple | 85.6 x 214.6 | 18,368 | coupling_symmetry 0.053 deg at ff_cold (at most 0.2 deg) |
+| lq_bank | 244.2 x 197.4 | 48,209 | bank_steps 0.84% at ff_cold (at most 10%) |
+| lq_trim | 235.7 x 76.1 | 17,933 | trim_steps 1.84% at ff_cold (at most 20%) |
+
+Each cell has its own configuration of kind analog in signoff/ (DRC, LVS, extraction and its
+block row at the four corners), and `signoff run signoff/lq_pair.toml` also plants the layout
+fault (two crossed drains in the pair), which LVS catches. The macro uses two of each of
+lq_pair, lq_bank and lq_trim.
+
 ## Pins
 
 | Pin | Direction | Function |
