@@ -41,49 +41,56 @@ match to 0.21% one sigma, and lq_bias doubles the 100 uA reference to charge the
 gates quickly. Each bank tunes with three varactor groups whose C-V steps lie about 0.7 V
 apart in tune, and biases their gates from low-impedance levels of its own, so every gate
 settles in about 20 ns. The trim unit is a 0.5 x 0.44 um varactor, 0.93 degree per code at
-tt. doc/mismatch.rst gives the matching, the trim and the stored codes.
+tt on the schematic; on the extracted cell its step is 16% smaller (0.346 fF). doc/mismatch.rst
+gives the matching, the trim and the stored codes.
 
 ## Results
 
 Every row of the specification, as the sign-off configuration holds it, with the worst value
-over its corners. All figures come from schematic runs (the leaf cells netlisted from xschem
-with estimated wire loads); nothing is drawn or extracted yet. They come from one
-`signoff run signoff/luar_quad.toml` by `.ci/run` in a clean clone, and `signoff/pending`
-lists every part that is not met or not built, with its reason.
+over its corners, from one `signoff run signoff/luar_quad.toml` by `.ci/run` in a clean clone.
+The five drawn cells (both pairs, banks and trims, the tails and the coupling pair) are
+simulated from their extracted layout, capacitance only, with parallel fingers merged
+(doc/layout.rst); the inductors, the bias block and the buffers are schematic, so the buffer
+benches are marked "schematic buffer". The trimmed rows marked "schematic" give the last
+schematic figure, because their codes have not been searched on the extracted core.
+`signoff/pending` lists every part that is not met or not built, with its reason.
 
 | Row | Limit | Value | Corner | Run |
 |---|---|---|---|---|
-| quadrature_tt | at most 1.0 deg | 0.003 deg | tt | qvco, schematic |
-| quadrature | at most 1.0 deg | 0.003 deg worst of four corners | tt | qvco, schematic |
-| band_low | at most 2.38 GHz | 2.358 GHz worst | ss_cold | band, schematic |
-| band_high | at least 2.50 GHz | 2.510 GHz worst | ss_hot | band, schematic |
-| phase_error_trimmed | at most 1.0 deg | 0.877 deg worst of seeds 1 to 10 | tt, seed 6 | trimmed, schematic |
-| amplitude_imbalance | at most 0.5 dB | 0.067 dB worst of seeds 1 to 10 | tt, seed 6 | trimmed, schematic |
-| startup | at most 150 ns | 66.6 ns worst (tt 41.0 ns) | ss_hot | qvco, schematic |
-| buffer_swing | at least 1.4 V | 1.45 Vpp worst | ss_cold | band, schematic |
-| power | at most 30 mW | 24.7 mW | tt | qvco, schematic |
-| buffer_stability | at least 60 deg | 115.3 deg worst | ff_cold | buffer_loop, schematic |
-| buffer_startup | at most 150 ns | 11.9 ns worst | ss_cold | buffer_start, schematic |
+| quadrature_tt | at most 1.0 deg | 0.035 deg | tt | qvco, extracted |
+| quadrature | at most 1.0 deg | 0.052 deg worst of four corners | ss_hot | qvco, extracted |
+| band_low | at most 2.38 GHz | 2.356 GHz worst | ff_cold | band, extracted |
+| band_high | at least 2.50 GHz | 2.508 GHz worst | ss_cold | band, extracted |
+| phase_error_trimmed | at most 1.0 deg | open: stored codes are the schematic's (0.877 deg worst there, seed 6) | tt | trimmed, schematic |
+| amplitude_imbalance | at most 0.5 dB | open: as above (0.067 dB worst there, seed 6) | tt | trimmed, schematic |
+| startup | at most 150 ns | 86.7 ns worst (tt 35.3 ns) | ff_cold | qvco, extracted |
+| buffer_swing | at least 1.4 V | 1.47 Vpp worst | ss_cold | band, extracted |
+| power | at most 30 mW | 25.5 mW (29.3 mW at ff_cold) | tt | qvco, extracted |
+| buffer_stability | at least 60 deg | 115.3 deg worst | ff_cold | buffer_loop, schematic buffer |
+| buffer_startup | at most 150 ns | 11.9 ns worst | ss_cold | buffer_start, schematic buffer |
 | model_agreement | at most 1 % | open, model not built | | model |
-| sequence | record | -1 at every corner | | qvco, schematic |
-| sequence_mismatch | record | +1 in 4 seeds, -1 in 6 at 0.9 V tune | | trimmed, schematic |
-| phase_noise (stretch) | at most -110 dBc/Hz | -121.3 dBc/Hz worst, an estimate from .noise and Leeson's equation | ss_hot | noise, schematic |
-| device_stress | at most 1.95 V | 1.937 V worst | ff_cold | qvco, schematic |
-| device_stress_band | at most 1.95 V | 1.939 V worst | ff_cold | band, schematic |
-| buffer_delay_spread | at most 0.40 ps sigma | 0.281 ps | tt, 10 seeds | buffer_match, schematic |
-| core_split | at most 0.3% sigma | 0.21% | tt, 10 seeds | couple_split, schematic |
-| tail_split | at most 1.0% | 0.42% worst | tt, seed 6 | couple_split, schematic |
+| sequence | record | +1 at tt, ss_cold and ff_cold, -1 at ss_hot | | qvco, extracted |
+| sequence_mismatch | record | not measured: stored codes are the schematic's | | trimmed |
+| phase_noise (stretch) | at most -110 dBc/Hz | -120.1 dBc/Hz worst, an estimate from .noise and Leeson's equation | ss_hot | noise, extracted |
+| device_stress | at most 1.95 V | 1.940 V worst | ff_cold | qvco, extracted |
+| device_stress_band | at most 1.95 V | 1.940 V worst | ff_cold | band, extracted |
+| buffer_delay_spread | at most 0.40 ps sigma | 0.281 ps | tt, 10 seeds | buffer_match, schematic buffer |
+| core_split | at most 0.3% sigma | 0.12% | tt, 10 seeds | couple_split, extracted |
+| tail_split | at most 1.0% | 0.38% worst | tt, seed 9 | couple_split, extracted |
 
 The last three rows are the project's own, and hold the matching that the trimmed rows rest
-on. The band procedure picks code 3 at tt, 1 at ss_cold, 2 at ss_hot and 6 at ff_cold, so
-every corner has a spare code at each end. The pull-in time constant is 7.7 ns at tt, 7.4 ns
-at ss_cold, 14.9 ns at ss_hot and 7.7 ns at ff_cold (qvco runs of the same netlist with
-`signoff sim`).
+on. The band procedure picks code 3 at tt, 2 at ss_cold and ss_hot and 5 at ff_cold, so every
+corner keeps at least one spare code at each end. On the extracted core the pull-in time
+constant is 16.9 ns at tt, 11.8 ns at ss_cold, 19.0 ns at ss_hot and 27.7 ns at ff_cold
+(qvco, the same runs), against 7.7, 7.4, 14.9 and 7.7 ns on the schematic. Capacitance on
+the common-source nodes causes it (doc/failures.rst), and it is the first item on the open
+list: the quadrature error of a mismatched part grows with it, and the trim codes must be
+searched again on the extracted core with runs of about 360 ns.
 
-Run times: one 335 ns qvco run at tt takes 108 s on one core, measured with
-`signoff sim signoff/luar_quad.toml qvco --corner tt` (the architecture allows 4 minutes for
-250 ns). The whole of `.ci/run` took 10 minutes of wall time and 55 core-minutes (user time)
-on 8 cores in a clean clone.
+Run times: one 335 ns qvco run at tt takes 2 min 16 s on one core on the extracted core (105 s
+on the schematic; the architecture allows 4 minutes for 250 ns). The whole of `.ci/run` took
+8 min 20 s of wall time and 32 core-minutes (user time) on 8 cores in a clean clone, with the
+trimmed bench stopping at its code lookup.
 
 ## Drawn cells
 
