@@ -43,7 +43,7 @@ Cells
    * - lq_couple
      - 85.6 x 214.6
      - 18,368
-     - 646
+     - 660
      - coupling_symmetry 0.053 deg at ff_cold (at most 0.2)
    * - lq_bank
      - 244.2 x 197.4
@@ -74,7 +74,11 @@ covers about 0.21 mm2 of drawn cells before the floorplan.
 * **lq_couple.** Pair and tails as multi-finger units in ABBA order with the source node on
   the shared inner strips, the coupling MIM units directly above and below the rows inside a
   dummy ring, so src runs about 5 um on metal 4, and each cascode in a deep n-well of its own
-  with its body on mid. The cascodes have no dummies, because their diffusion would load mid.
+  with its body on mid. Each cascode row has a two-finger dummy at both ends, on its own
+  diffusion 0.27 um from the row, with every terminal on mid. The dummies sit in the p-well,
+  so their junctions face mid whatever they are tied to. Tied to mid, they short out, and
+  only the larger p-well adds about 3.7 fF of wiring on each mid. Tied to vdd, they would add
+  about 12 fF of junction and gate capacitance at tt.
 * **lq_bank.** The tank_n half is the mirror of the tank_p half, with the band switches and
   their bias legs on the centre line. Band units stand in columns with dummy units at both
   ends and along the outer side, the varactor coupling MIMs in 20.5 um units inside a dummy

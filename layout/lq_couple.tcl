@@ -75,10 +75,10 @@ proc strip_x {l nf x k} {
     return [expr {$x - $nf * [pitch $l] / 2 + $k * [pitch $l]}]
 }
 
-proc mos {name l nf x y {how {}} {drain 100} {source 100}} {
+proc mos {name l nf x y {how {}} {drain 100} {source 100} {gate 100}} {
     place [expr {$x - [half_width $l $nf] + 0.125}] [expr {$y - 2.94}]
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 5 l $l nf $nf guard 0 \
-        topc 1 botc 1 full_metal 1 viadrn $drain viasrc $source
+        topc 1 botc 1 full_metal 1 viadrn $drain viasrc $source viagate $gate
     lappend ::instances $name
     if {$how ne {}} {
         flip $name $how
@@ -354,9 +354,7 @@ foreach x [list [expr {$tap_left + 0.3}] [expr {$tap_right + 0.3}]] dir {-1 1} {
 # XM3 below the centre line and XM4 above it as its mirror image, twenty fingers in one
 # cell with mid on the inner strips. Each sits in its own p-well on mid inside a deep
 # n-well on vdd, because cs reaches 2.05 V at the ff_cold tank peaks and a body on vss
-# would put all of it across the drain junction. They have no dummies: a dummy's
-# diffusion would load mid, and the two cascodes are drawn alike, so an end effect is
-# common to I and Q.
+# would put all of it across the drain junction.
 set cascode_l 0.15
 set cascode_nf 20
 set cascode_y -7.2
@@ -371,11 +369,36 @@ for {set k 0} {$k <= $cascode_nf} {incr k} {
         pair via1 [expr {$xs - 0.13}] [expr {$cascode_y - 2.36}] [expr {$xs + 0.13}] [expr {$cascode_y - 2.04}]
     }
 }
-set cascode_half [half_width $cascode_l $cascode_nf]
-set body_x [expr {$cascode_x - 4.945 - 0.3 - 0.5}]
+
+# end dummies
+# Two fingers at each row end on their own diffusion, 0.27 um from the row, joined on li
+# and tied to the body. The body is mid here, and any diffusion in this p-well faces mid
+# across its junction, so only a tie to mid itself keeps that capacitance off the node.
+# The gate contacts carry no metal1, so the gate bars can cross the right dummy.
+set dummy_offset [expr {4.945 + 0.27 + 0.625}]
+set dummy_grow [expr {0.27 + 1.25}]
+foreach name {i q} y [list $cascode_y [expr {-$cascode_y}]] how {{} upsidedown} {
+    mos cascode_dummy_${name}0 $cascode_l 2 [expr {$cascode_x - $dummy_offset}] $y $how -20 -20 0
+    mos cascode_dummy_${name}1 $cascode_l 2 [expr {$cascode_x + $dummy_offset}] $y $how -20 -20 0
+}
+set body_x [expr {$cascode_x - 4.945 - $dummy_grow - 0.3 - 0.5}]
+foreach side {-1 1} {
+    set x [expr {$cascode_x + $side * $dummy_offset}]
+    if {$side < 0} {
+        set li_x0 $body_x
+    } else {
+        set li_x0 [expr {$x - 0.565}]
+    }
+    pair locali $li_x0 [expr {$cascode_y - 2.86}] [expr {$x + 0.565}] [expr {$cascode_y + 2.86}]
+    foreach k {-1 0 1} {
+        set xs [expr {$x + $k * [pitch $cascode_l]}]
+        pair via1 [expr {$xs - 0.13}] [expr {$cascode_y + 2.04}] [expr {$xs + 0.13}] [expr {$cascode_y + 2.36}]
+    }
+}
 
 # mid strap, body tap on the left and the mid line down to it
-pair metal2 $body_x [expr {$cascode_y + 1.95}] [expr {$cascode_x + 4.45}] [expr {$cascode_y + 2.45}]
+set mid_strap_x1 [expr {$cascode_x + $dummy_offset + [pitch $cascode_l] + 0.13}]
+pair metal2 $body_x [expr {$cascode_y + 1.95}] $mid_strap_x1 [expr {$cascode_y + 2.45}]
 pair psubstratepdiff $body_x [expr {$cascode_y - 2.5}] [expr {$body_x + 0.5}] [expr {$cascode_y + 2.5}]
 pair psubstratepcontact [expr {$body_x + 0.12}] [expr {$cascode_y - 2.38}] [expr {$body_x + 0.38}] [expr {$cascode_y + 2.38}]
 pair locali $body_x [expr {$cascode_y - 2.5}] [expr {$body_x + 0.5}] [expr {$cascode_y + 2.5}]
@@ -384,8 +407,8 @@ pair metal1 $body_x [expr {$cascode_y - 2.5}] [expr {$body_x + 0.5}] [expr {$cas
 pair via1 [expr {$body_x + 0.12}] [expr {$cascode_y + 1.84}] [expr {$body_x + 0.38}] [expr {$cascode_y + 2.16}]
 pair metal2 [expr {$mid_end - 0.5}] [expr {$cascode_y + 1.95}] $mid_end -1.95
 
-# gate bars joined on the right, cascode_gate out on metal2
-set cascode_link [expr {$cascode_x + 5.25}]
+# gate bars joined on the right past the dummy, cascode_gate out on metal2
+set cascode_link [expr {$cascode_x + 5.25 + $dummy_grow}]
 pair metal1 [expr {$cascode_x - 4.705}] [expr {$cascode_y + 2.66}] [expr {$cascode_link + 0.13}] [expr {$cascode_y + 2.89}]
 pair metal1 [expr {$cascode_x - 4.705}] [expr {$cascode_y - 2.89}] [expr {$cascode_link + 0.13}] [expr {$cascode_y - 2.66}]
 pair metal1 [expr {$cascode_link - 0.13}] [expr {$cascode_y - 2.89}] [expr {$cascode_link + 0.13}] [expr {$cascode_y + 2.89}]
@@ -400,7 +423,7 @@ foreach side {1 -1} {
 
 # p-well and deep n-well; the kit's generator paints the n-well ring and its li tap
 set well_x0 [expr {$body_x - 0.34 - 1.03}]
-set well_x1 [expr {$cascode_x + 4.945 + 0.34 + 1.03}]
+set well_x1 [expr {$cascode_x + 4.945 + $dummy_grow + 0.34 + 1.03}]
 set well_y0 [expr {$cascode_y - 3.0 - 1.03}]
 set well_y1 [expr {$cascode_y + 3.0 + 1.03}]
 box ${well_x0}um ${well_y0}um ${well_x1}um ${well_y1}um
@@ -418,7 +441,7 @@ pair via1 [expr {$well_x0 + 1.1}] [expr {$vdd_y - 0.13}] [expr {$well_x1 - 1.1}]
 # C5 (gate_bias) below the I cascode and C6 (cascode_gate) above the Q cascode, bottom
 # plates on vss. Each top plate is reached from the edge that faces the centre line.
 set decap_size 20
-set decap_x [expr {$well_x0 - 0.4}]
+set decap_x [expr {$couple_x1 + 1.625}]
 set decap_y 14.5
 mim decap_bias $decap_size $decap_x [expr {-$decap_y - $decap_size - 0.4}]
 mim decap_cascode $decap_size $decap_x $decap_y upsidedown
