@@ -46,9 +46,9 @@ Cells
      - 646
      - coupling_symmetry 0.053 deg at ff_cold (at most 0.2)
    * - lq_bank
-     - 244.2 x 197.4
-     - 48,209
-     - 2,307
+     - 244.2 x 204.6
+     - 49,943
+     - 2,332
      - bank_steps 0.84% at ff_cold (at most 10)
    * - lq_trim
      - 235.7 x 76.1
@@ -77,9 +77,16 @@ covers about 0.21 mm2 of drawn cells before the floorplan.
   with its body on mid. The cascodes have no dummies, because their diffusion would load mid.
 * **lq_bank.** The tank_n half is the mirror of the tank_p half, with the band switches and
   their bias legs on the centre line. Band units stand in columns with dummy units at both
-  ends and along the outer side, the varactor coupling MIMs in 20.5 um units inside a dummy
-  ring, each varactor right under its own units. A channel of one met3 line per net runs to
-  the drivers and bias rows below; tune sits beside tune_local, away from the band lines.
+  ends and along the outer side. On the inner side the line to each switch leaves no room for
+  a unit, so two narrow dummies (2 um plates) sit in each row, one above and one below that
+  line. The fixed MIM has a dummy of its own size above it and the band column's top dummy
+  row below it. On its outer side a full unit would push the varactor ring out by about 26 um
+  a side, so narrow dummies stand there, broken where the tank feed comes in. The varactor
+  coupling MIMs are 20.5 um units inside a dummy ring, each varactor right under its own
+  units. The tune decoupling units have full dummies beside them and rows of narrow dummies
+  above and below, broken where each top plate strap rises. A channel of one met3 line per
+  net runs to the drivers and bias rows below; tune sits beside tune_local, away from the
+  band lines.
 * **lq_trim.** One unit (3 um MIM, 0.5/0.44 varactor, 250 um bias resistor) repeated
   identically, fifteen a side in a common-centroid bit order, with dummy columns at the ends
   and dummy MIM rows above and below. The tank_n array mirrors the tank_p array.

@@ -76,12 +76,33 @@ proc twindevice {name type x y args} {
     select clear
 }
 
-# Dummy MIM pair of side size at x y, top plate joined to the bottom plate
-# contact strip on the right. Its plate is size+1.86 wide and size+0.4 high.
-proc twindummy {name x y size} {
-    twindevice $name sky130_fd_pr__cap_mim_m3_1 $x $y w $size l $size
-    set h [expr {$y+$size/2.0}]
-    twin metal4 [expr {$x+$size-0.5}] [expr {$h-1.25}] [expr {$x+$size+1.84}] [expr {$h+1.25}]
+# Dummy MIM pair at x y, size wide and length high (square unless length is
+# given), top plate joined to the bottom plate contact strip. The strip faces
+# the centre line, or the outer edge where side is outer. The plate is
+# size+1.86 wide and length+0.4 high.
+proc twindummy {name x y size {length {}} {side inner}} {
+    if {$length eq {}} { set length $size }
+    twindevice $name sky130_fd_pr__cap_mim_m3_1 $x $y w $size l $length
+    set h [expr {$y+$length/2.0}]
+    set half [expr {min(1.25, $length/2.0)}]
+    if {$side eq "outer"} {
+        foreach cell [list ${name}_p ${name}_n] {
+            select cell $cell
+            sideways
+        }
+        select clear
+        twin metal4 [expr {$x+0.02}] [expr {$h-$half}] [expr {$x+2.36}] [expr {$h+$half}]
+    } else {
+        twin metal4 [expr {$x+$size-0.5}] [expr {$h-$half}] [expr {$x+$size+1.84}] [expr {$h+$half}]
+    }
+}
+
+# Single dummy MIM of the same kind, for a unit on the centre line
+proc dummy {name x y size length} {
+    device $name sky130_fd_pr__cap_mim_m3_1 $x $y w $size l $length
+    set h [expr {$y+$length/2.0}]
+    set half [expr {min(1.25, $length/2.0)}]
+    rect metal4 [expr {$x+$size-0.5}] [expr {$h-$half}] [expr {$x+$size+1.84}] [expr {$h+$half}]
 }
 
 proc ptap {x1 y1 x2 y2} {
@@ -119,6 +140,12 @@ for {set row 0} {$row < 9} {incr row} {
     if {$row < 8} {
         twin metal3 -25.0 [expr {$y+8.0}] -21.0 [expr {$y+10.3}]
     }
+
+    # Narrow dummies on the inner side, one below and one above the switch
+    # line, which leaves no room for a full unit there
+    twindummy cbi${row}l -5.3 $y 2 2.3
+    twindummy cbi${row}u -5.3 [expr {$y+5.85}] 2 2.3
+
     if {$bit eq "-"} {
         twindevice cbd$row sky130_fd_pr__cap_mim_m3_1 -16.51 $y {*}$unit
         # dummy plates shorted and tied to vss
@@ -126,6 +153,7 @@ for {set row 0} {$row < 9} {incr row} {
         twin metal4 -8.5 [expr {$y+3.0}] -6.8 [expr {$y+5.5}]
         rect metal3 -7.0 [expr {$y+3.9}] 7.0 [expr {$y+4.5}]
         via via2 3.97 [expr {$y+4.02}] 4.33 [expr {$y+4.38}]
+        twinvia via3 -1.86 [expr {$y+4.04}] -1.54 [expr {$y+4.36}]
         continue
     }
     set k [lindex $count $bit]
@@ -177,8 +205,9 @@ for {set row 0} {$row < 9} {incr row} {
     twinvia via1 [expr {$bx-0.13}] [expr {$y+0.84}] [expr {$bx+0.13}] [expr {$y+1.16}]
 }
 
-# plate straps of the tank, gate lines, vss line, bias lines
+# plate straps of the tank, inner dummies, gate lines, vss line, bias lines
 twin metal4 -14.0 10.75 -10.5 75.75
+twin metal4 -1.94 0.06 -1.46 [expr {8*$pitch+8.49}]
 for {set bit 0} {$bit < 3} {incr bit} {
     set gx [expr {-3.91-0.62*$bit}]
     rect metal2 [expr {$gx-0.16}] 0 [expr {$gx+0.16}] [expr {68.25+2.69+3.76}]
@@ -354,6 +383,23 @@ twinvia via4 -12.85 67.05 -11.65 68.25
 twin metal5 -14.5 66.5 -10.0 [expr {$busy+2.0}]
 twin metal5 -122.08 $busy -10.0 [expr {$busy+2.0}]
 
+# Narrow dummies on the outer side of the fixed unit and its dummy, plate
+# side in, their contact strips merged with the varactor ring's. A full unit
+# does not fit before the ring. They break where the tank feed comes in.
+set strip [expr {-0.6-$plate-1.2-3.86}]
+set ring -28.92
+foreach {name y length} [list \
+        cfs0 $cfy [expr {$busy-0.6-$cfy-0.4}] \
+        cfs1 [expr {$busy+2.6}] [expr {$cfy+$fixed-$busy-2.6}] \
+        cfs2 [expr {$cfy+$high+1.2}] $fixed] {
+    twindummy $name $strip $y 2 $length outer
+    twin metal4 [expr {$strip+0.02}] [expr {$y+0.06}] [expr {$ring-0.02}] [expr {$y+$length+0.34}]
+}
+
+# The lowest strip also joins the ring unit below it, whose plate would
+# otherwise sit too close to unrelated met3.
+twin metal3 $strip [expr {$cfy-0.75}] $ring [expr {$cfy+0.2}]
+
 
 # CHANNEL
 # One met3 line per net below the arrays. Lines from above land on them
@@ -528,27 +574,67 @@ snake rbp 30.0 $resy 1p41 5.785 2 1.41 vdd bias_local
 
 # DECOUPLING
 # The tune_local units are stacked beside the first rows with a dummy on
-# each side, the tune_low unit sits below with a dummy on each side.
+# each side, the tune_low unit sits below with a dummy on each side. Rows of
+# narrow dummies run above and below both. A full unit above would meet the
+# channel and one below would add its own height to the cell. The strip above
+# each unit breaks where its top plate strap rises to the channel.
 set x -99.02
-twindevice ct0 sky130_fd_pr__cap_mim_m3_1 $x -41.0 w 20 l 20
-twindevice ct1 sky130_fd_pr__cap_mim_m3_1 $x -62.6 w 20 l 20
-twin metal4 [expr {$x+8.0}] -61.0 [expr {$x+11.0}] [expr {$line(tune_local)+0.22}]
+set upper -44.5
+set lower -66.1
+twindevice ct0 sky130_fd_pr__cap_mim_m3_1 $x $upper w 20 l 20
+twindevice ct1 sky130_fd_pr__cap_mim_m3_1 $x $lower w 20 l 20
+twin metal4 [expr {$x+8.0}] [expr {$lower+1.6}] [expr {$x+11.0}] [expr {$line(tune_local)+0.22}]
 twinvia via3 [expr {$x+9.0}] [expr {$line(tune_local)-0.16}] [expr {$x+9.32}] [expr {$line(tune_local)+0.16}]
-twin metal4 [expr {$x+21.36}] -62.5 [expr {$x+21.84}] [expr {$line(vss)+0.3}]
+twin metal4 [expr {$x+21.36}] [expr {$lower+0.1}] [expr {$x+21.84}] [expr {$line(vss)+0.3}]
 twinvia via3 [expr {$x+21.44}] [expr {$line(vss)-0.16}] [expr {$x+21.76}] [expr {$line(vss)+0.16}]
-foreach y {-41.0 -62.6} side {0 1} {
+foreach y [list $upper $lower] side {0 1} {
     twindummy ctdo$side [expr {$x-23.06}] $y 20
     twindummy ctdi$side [expr {$x+23.06}] $y 20
     twin metal3 [expr {$x-1.5}] [expr {$y+8.0}] [expr {$x+0.3}] [expr {$y+12.0}]
     twin metal3 [expr {$x+21.56}] [expr {$y+8.0}] [expr {$x+23.36}] [expr {$y+12.0}]
 }
-device ctl sky130_fd_pr__cap_mim_m3_1 -8.93 -62.0 w 16 l 16
-twindummy ctld -27.99 -62.0 16
-twin metal3 -10.4 -56.0 -8.6 -52.0
-rect metal4 -3.0 -46.2 -1.0 [expr {$line(tune_low)+0.22}]
+
+# Strips of the tune_local units, tied across the gap to the unit beside
+# them, or by the vss riser for the piece it crosses. The upper row keeps its
+# capacitor 1.34 um from the bias_v pin under the channel (capm.11).
+set above [expr {$upper+21.6}]
+set below [expr {$lower-3.6}]
+foreach left [list [expr {$x-23.06}] $x [expr {$x+23.06}]] side {o c i} {
+    twindummy ctsb$side $left $below 20 2
+    twin metal3 [expr {$left+6.0}] [expr {$below+2.0}] [expr {$left+10.0}] [expr {$below+4.0}]
+    if {$side ne "c"} {
+        twindummy ctsa$side $left $above 20 2
+        twin metal3 [expr {$left+6.0}] [expr {$above-1.6}] [expr {$left+10.0}] [expr {$above+0.4}]
+    }
+}
+twindummy ctsal $x $above 5.74 2
+twindummy ctsar [expr {$x+11.4}] $above 8.6 2
+twin metal3 [expr {$x+2.0}] [expr {$above-1.6}] [expr {$x+5.0}] [expr {$above+0.4}]
+
+# tune_low unit
+set low -63.0
+device ctl sky130_fd_pr__cap_mim_m3_1 -8.93 $low w 16 l 16
+twindummy ctld -27.99 $low 16
+twin metal3 -10.4 [expr {$low+6.0}] -8.6 [expr {$low+10.0}]
+rect metal4 -3.0 [expr {$low+15.8}] -1.0 [expr {$line(tune_low)+0.22}]
 via via3 -2.16 [expr {$line(tune_low)-0.16}] -1.84 [expr {$line(tune_low)+0.16}]
-rect metal4 8.43 -46.0 8.91 [expr {$line(vss)+0.3}]
+rect metal4 8.43 [expr {$low+16.0}] 8.91 [expr {$line(vss)+0.3}]
 via via3 8.51 [expr {$line(vss)-0.16}] 8.83 [expr {$line(vss)+0.16}]
+
+# Strips of the tune_low unit, tied the same way. The upper row keeps its
+# capacitor 1.34 um from the met3 of the resistor heads.
+set above [expr {$low+17.6}]
+set below [expr {$low-3.6}]
+foreach y [list $above $below] side {a b} {
+    twindummy ctls$side -27.99 $y 16 2
+}
+twin metal3 -21.99 [expr {$above-1.6}] -17.99 [expr {$above+0.4}]
+twin metal3 -21.99 [expr {$below+2.0}] -17.99 [expr {$below+4.0}]
+dummy ctlsal -8.93 $above 3.67 2
+dummy ctlsar -0.6 $above 7.67 2
+dummy ctlsb -8.93 $below 16 2
+rect metal3 -7.0 [expr {$above-1.6}] -5.0 [expr {$above+0.4}]
+rect metal3 -2.0 [expr {$below+2.0}] 2.0 [expr {$below+4.0}]
 
 # PORTS
 port tank_p metal5 -122.08 $busy -120.08 [expr {$busy+2.0}]

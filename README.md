@@ -99,7 +99,7 @@ trimmed bench stopping at its code lookup.
 | lq_pair | 54.3 x 12.6 | 681 | pair_gm 18.4 mS at ss_hot (at least 16 mS) |
 | lq_tails | 78.2 x 49.7 | 3,890 | tail_matching 0.34% in the worst of 10 samples (at most 1.0%) |
 | lq_couple | 85.6 x 214.6 | 18,368 | coupling_symmetry 0.053 deg at ff_cold (at most 0.2 deg) |
-| lq_bank | 244.2 x 197.4 | 48,209 | bank_steps 0.84% at ff_cold (at most 10%) |
+| lq_bank | 244.2 x 204.6 | 49,943 | bank_steps 0.84% at ff_cold (at most 10%) |
 | lq_trim | 235.7 x 76.1 | 17,933 | trim_steps 1.84% at ff_cold (at most 20%) |
 
 Each cell has its own configuration of kind analog in signoff/ (DRC, LVS, extraction and its
