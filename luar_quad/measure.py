@@ -15,6 +15,10 @@ class SettlingError(MeasureError):
     """The run oscillates, but a settling condition does not hold to the end."""
 
 
+class WindowError(MeasureError):
+    """The run settles too late for its measuring window."""
+
+
 # WAVEFORM FILES
 
 class Waveforms:
@@ -329,7 +333,7 @@ def check_window(window_ns, settled_ns, pullin, settled_by="startup", origin="en
     """Fail a window that starts before settling + 5 T (all in ns after origin)."""
     earliest = settled_ns + 5 * pullin
     if window_ns < earliest:
-        raise MeasureError(f"measuring window starts too early: {window_ns:.2f} ns after {origin}, "
+        raise WindowError(f"measuring window starts too early: {window_ns:.2f} ns after {origin}, "
                            f"before {settled_by} + 5 T = {settled_ns:.2f} + 5 x {pullin:.2f} = {earliest:.2f} ns")
 
 
@@ -414,7 +418,7 @@ def segments(path, enable_ns, boundaries_ns, cycles=20, final_ns=20.0):
             imbalance = abs(balance)
             tank_error, _ = settled_error(time, tank_i, tank_q, cycles, start_ns * 1e-9, _seconds(stop_ns))
         except MeasureError as problem:
-            raise MeasureError(f"{path}: segment {number} ({start_ns:.2f} to {edges[number]:.2f} ns): "
+            raise type(problem)(f"{path}: segment {number} ({start_ns:.2f} to {edges[number]:.2f} ns): "
                                f"{problem}") from None
         found.append(Segment(start_ns, float(edges[number]), error, sequence, imbalance, float(pullin), float(settled),
                              tank_error, balance))

@@ -30,11 +30,14 @@ BAND_WINDOWS_NS = ((95.0, 115.0), (155.0, 175.0))
 # One run at each tune, each long enough for start-up, five pull-in time constants and the
 # window. On the extracted core the time constant reaches 22 ns at tt under mismatch, and
 # seeds 5 and 8 at code 8 needed 283 and 293 ns before their window, so 200 and 280 ns were
-# too short. A tune step inside one run moves every varactor gate of a bank
+# too short. A start that lands near the unstable in-phase or antiphase point leaves it over
+# hundreds of ns (seed 8 at code 9 sat at -176 degrees for 300 ns), so a run whose window
+# comes before it settles is repeated at TRIM_STOP_LONG. A tune step inside one run moves every varactor gate of a bank
 # together, and the I/Q difference of their 20 ns recovery holds e off its final value for
 # over 100 ns.
 TRIM_TUNES = (0.9, 0.2, 1.6)
 TRIM_STOP = "360n"
+TRIM_STOP_LONG = "720n"
 UNTRIMMED_BAND = 4
 UNTRIMMED_TRIM = 8
 
@@ -96,7 +99,8 @@ def band_bench(args):
 def stimulus_file(where):
     """The trimmed stimulus as a file of its own, so that the table digest covers it."""
     path = where / "trimmed_stimulus.txt"
-    path.write_text(json.dumps({"tunes": TRIM_TUNES, "t_stop": TRIM_STOP}, sort_keys=True) + "\n")
+    path.write_text(json.dumps({"tunes": TRIM_TUNES, "t_stop": TRIM_STOP, "t_stop_long": TRIM_STOP_LONG},
+                               sort_keys=True) + "\n")
     return path
 
 
@@ -109,10 +113,15 @@ def current_digest(where):
 def tune_run(band_code, trim_code, tune, where):
     """Segment of one run at a fixed tune from the enable edge, and its peak device voltage.
     The search asks for the 0.9 V run of a code twice, and runs it once."""
-    run_folder = where / f"trim_{band_code}_{trim_code}_{str(tune).replace('.', 'p')}"
-    stimulus = {"tune_a": tune, "tune_b": tune, "tune_c": tune, "t_stop": TRIM_STOP}
-    log = simulate(deck({"band_code": band_code, "trim_code": trim_code, **stimulus}), run_folder, "trimmed")
-    return measure.segments(run_folder / "qvco.dat", ENABLE_NS, ())[0], peak_device(log)
+    name = f"trim_{band_code}_{trim_code}_{str(tune).replace('.', 'p')}"
+    for stop, run_folder in ((TRIM_STOP, where / name), (TRIM_STOP_LONG, where / f"{name}_long")):
+        stimulus = {"tune_a": tune, "tune_b": tune, "tune_c": tune, "t_stop": stop}
+        log = simulate(deck({"band_code": band_code, "trim_code": trim_code, **stimulus}), run_folder, "trimmed")
+        try:
+            return measure.segments(run_folder / "qvco.dat", ENABLE_NS, ())[0], peak_device(log)
+        except measure.WindowError:
+            if stop == TRIM_STOP_LONG:
+                raise
 
 
 def trimmed_run(band_code, trim_code, where):

@@ -299,7 +299,7 @@ def test_pullin_needs_a_decay(signals):
 def test_window_check():
     measure.check_window(230.0, 46.4, 10.0)
     measure.check_window(96.4, 46.4, 10.0)
-    with pytest.raises(MeasureError) as caught:
+    with pytest.raises(measure.WindowError) as caught:
         measure.check_window(96.3, 46.4, 10.0)
     assert "starts too early: 96.30 ns after enable" in str(caught.value)
     assert "startup + 5 T = 46.40 + 5 x 10.00 = 96.40 ns" in str(caught.value)

@@ -1,8 +1,9 @@
 import json
+import re
 
 import pytest
 
-from luar_quad import run, table
+from luar_quad import measure, run, table
 
 
 def _result(folder, seed, digest="abc", trim=9):
@@ -89,3 +90,46 @@ def test_untrimmed_summary(tmp_path, capsys):
 def test_untrimmed_summary_without_records(tmp_path, capsys):
     assert run.main(["untrimmed-summary", str(tmp_path)]) == 1
     assert "no untrimmed.json" in capsys.readouterr().err
+
+
+# LATE SETTLING
+def _fake_runs(monkeypatch, outcomes):
+    stops = []
+
+    def simulate(text, folder, name):
+        stops.append(re.search(r"t_stop=(\S+)", text).group(1))
+        return ""
+
+    def segments(path, enable_ns, boundaries_ns):
+        outcome = outcomes[len(stops) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return [outcome]
+
+    run.tune_run.cache_clear()
+    monkeypatch.setattr(run, "simulate", simulate)
+    monkeypatch.setattr(run, "deck", lambda values: " ".join(f"{key}={value}" for key, value in values.items()))
+    monkeypatch.setattr(run.measure, "segments", segments)
+    monkeypatch.setattr(run, "peak_device", lambda log: 1.5)
+    return stops
+
+
+def test_late_window_is_run_again_longer(tmp_path, monkeypatch):
+    late = measure.WindowError("measuring window starts too early")
+    stops = _fake_runs(monkeypatch, [late, "settled"])
+    assert run.tune_run(3, 9, 0.9, tmp_path) == ("settled", 1.5)
+    assert stops == [run.TRIM_STOP, run.TRIM_STOP_LONG]
+
+
+def test_late_window_in_the_long_run_fails(tmp_path, monkeypatch):
+    late = measure.WindowError("measuring window starts too early")
+    _fake_runs(monkeypatch, [late, late])
+    with pytest.raises(measure.WindowError):
+        run.tune_run(3, 9, 0.9, tmp_path)
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    stops = _fake_runs(monkeypatch, [measure.MeasureError("no oscillation")])
+    with pytest.raises(measure.MeasureError, match="no oscillation"):
+        run.tune_run(3, 9, 0.9, tmp_path)
+    assert stops == [run.TRIM_STOP]
