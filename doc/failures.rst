@@ -391,3 +391,17 @@ Fix, in part: the coupling pair was redrawn with shared source strips and the co
 next to the rows (src wiring 112 to 58 fF, mid 130 to 36 fF), and the pair's p-well ring and
 cs track were tightened (cs to vdd 70 to 47 fF). The time constant now reads 16.9, 11.8, 19.0
 and 27.7 ns at tt, ss_cold, ss_hot and ff_cold. It stays on the open list.
+
+Trim search stopped on a start near antiphase
+---------------------------------------------
+
+The search of seed 8 on the extracted core stopped at code 9, where the 360 ns run at 0.9 V
+tune reported its window before the phase had settled.
+
+Cause: the cores came up 4 degrees from antiphase, which at that code lies next to the
+unstable point of the coupling, and the phase moved only from -176.1 to -175.6 degrees in
+the first 200 ns before it left (-163.8 degrees at 345 ns). The start-up noise stops 20 ns
+after the enable edge, so nothing pushes the run off that point.
+
+Fix: a trimmed run whose window comes before settling is repeated at 720 ns, and the longer
+stop is part of the stimulus that the code table's digest covers.
