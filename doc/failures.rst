@@ -405,3 +405,25 @@ after the enable edge, so nothing pushes the run off that point.
 
 Fix: a trimmed run whose window comes before settling is repeated at 720 ns, and the longer
 stop is part of the stimulus that the code table's digest covers.
+
+Trimmed error above 1 degree on the extracted core
+--------------------------------------------------
+
+The code search on the extracted core (``make trim``, ten seeds) left a worst error over the
+three tunes of 1.70 degrees (seeds 1 and 10), 1.68, 1.61 and 1.25 degrees in seeds 2 to 4,
+and 0.55 to 0.85 degree in seeds 6 to 8. Seeds 5 and 9 stopped at code 8 and 1.6 V, where
+the cores came up near antiphase and near in phase and had not settled 720 ns after enable.
+
+Cause: the weaker coupling of the extracted core. One trim code moves e by 1.1, 2.1 and 3.0
+degrees at 0.2, 0.9 and 1.6 V tune (seed 3), against 0.93 degree at every tune on the
+schematic, so the tank mismatch that the trim cannot follow across tune is multiplied by up
+to three, and e changes by up to 3.3 degrees across tune at one code.
+
+Tried without success: a 100 or 150 ohm resistor from each coupling gate to a 10 pF ground,
+which turns the gate coupling into a phase lead of about 20 degrees at 4.9 GHz. In a
+small-signal run of the extracted core it moved the phase of the I-to-Q transimpedance of
+the common-source nodes from -87.6 to -73.8 degrees (-78.1 on the schematic), but in qvco at
+tt the pull-in time constant rose from 16.9 to 18.0 and 20.1 ns.
+
+Open: the codes are not stored, and phase_error_trimmed and amplitude_imbalance stay on the
+open list with these figures.
