@@ -51,8 +51,9 @@ over its corners, from one `signoff run signoff/luar_quad.toml` by `.ci/run` in 
 The five drawn cells (both pairs, banks and trims, the tails and the coupling pair) are
 simulated from their extracted layout, capacitance only, with parallel fingers merged
 (doc/layout.rst); the inductors, the bias block and the buffers are schematic, so the buffer
-benches are marked "schematic buffer". The trimmed rows marked "schematic" give the last
-schematic figure, because their codes have not been searched on the extracted core.
+benches are marked "schematic buffer". The trimmed rows are open on the extracted core. Their
+figures come from the code search that `make trim` ran on the extracted core, inside the
+trimmed bench, because no code table was stored for it.
 `signoff/pending` lists every part that is not met or not built, with its reason.
 
 | Row | Limit | Value | Corner | Run |
@@ -61,8 +62,8 @@ schematic figure, because their codes have not been searched on the extracted co
 | quadrature | at most 1.0 deg | 0.052 deg worst of four corners | ss_hot | qvco, extracted |
 | band_low | at most 2.38 GHz | 2.356 GHz worst | ff_cold | band, extracted |
 | band_high | at least 2.50 GHz | 2.508 GHz worst | ss_cold | band, extracted |
-| phase_error_trimmed | at most 1.0 deg | open: stored codes are the schematic's (0.877 deg worst there, seed 6) | tt | trimmed, schematic |
-| amplitude_imbalance | at most 0.5 dB | open: as above (0.067 dB worst there, seed 6) | tt | trimmed, schematic |
+| phase_error_trimmed | at most 1.0 deg | open: 1.70 deg worst of seeds 1 to 4 and 6 to 10 at their searched codes, seeds 5 and 9 not settled in 720 ns at 1.6 V (0.877 deg on the schematic) | tt, seeds 1 and 10 | make trim, extracted |
+| amplitude_imbalance | at most 0.5 dB | open: not measured on the extracted core, no code table stored (0.067 dB on the schematic) | tt | trimmed, schematic |
 | startup | at most 150 ns | 86.7 ns worst (tt 35.3 ns) | ff_cold | qvco, extracted |
 | buffer_swing | at least 1.4 V | 1.47 Vpp worst | ss_cold | band, extracted |
 | power | at most 30 mW | 25.5 mW (29.3 mW at ff_cold) | tt | qvco, extracted |
@@ -70,7 +71,7 @@ schematic figure, because their codes have not been searched on the extracted co
 | buffer_startup | at most 150 ns | 11.9 ns worst | ss_cold | buffer_start, schematic buffer |
 | model_agreement | at most 1 % | open, model not built | | model |
 | sequence | record | +1 at tt, ss_cold and ff_cold, -1 at ss_hot | | qvco, extracted |
-| sequence_mismatch | record | not measured: stored codes are the schematic's | | trimmed |
+| sequence_mismatch | record | not measured on the extracted core, no code table stored | | trimmed |
 | phase_noise (stretch) | at most -110 dBc/Hz | -120.1 dBc/Hz worst, an estimate from .noise and Leeson's equation | ss_hot | noise, extracted |
 | device_stress | at most 1.95 V | 1.940 V worst | ff_cold | qvco, extracted |
 | device_stress_band | at most 1.95 V | 1.940 V worst | ff_cold | band, extracted |
@@ -84,8 +85,9 @@ corner keeps at least one spare code at each end. On the extracted core the pull
 constant is 16.9 ns at tt, 11.8 ns at ss_cold, 19.0 ns at ss_hot and 27.7 ns at ff_cold
 (qvco, the same runs), against 7.7, 7.4, 14.9 and 7.7 ns on the schematic. Capacitance on
 the common-source nodes causes it (doc/failures.rst), and it is the first item on the open
-list: the quadrature error of a mismatched part grows with it, and the trim codes must be
-searched again on the extracted core with runs of about 360 ns.
+list. The quadrature error of a mismatched part grows with it. One trim code moves e by 1.1,
+2.1 and 3.0 degrees at 0.2, 0.9 and 1.6 V tune, against 0.93 degree on the schematic, so e
+changes by up to 3.3 degrees across tune at one code and the trimmed error is not met.
 
 Run times: one 335 ns qvco run at tt takes 2 min 16 s on one core on the extracted core (105 s
 on the schematic; the architecture allows 4 minutes for 250 ns). The whole of `.ci/run` took
