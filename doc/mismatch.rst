@@ -378,3 +378,49 @@ on its own, so the sequence is free in each run, and e is the same in both seque
 
 These figures come from ``signoff sim signoff/luar_quad.toml trimmed`` on the schematic,
 after ``make trim`` on the same netlist.
+
+On the extracted core the same search (``make trim``, with runs of 360 ns that are repeated
+at 720 ns when the window comes before settling) gave these codes and worst errors over the
+three tunes at band code 3. The table was not stored, because seeds 5 and 9 had no settled
+run at code 8 and 1.6 V tune, so the trimmed bench stops at its digest check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - Trim code
+     - 8
+     - 10
+     - 10
+     - 8
+     - none
+     - 9
+     - 8
+     - 10
+     - none
+     - 8
+   * - Worst e (deg)
+     - 1.70
+     - 1.68
+     - 1.61
+     - 1.25
+     - not settled
+     - 0.55
+     - 0.85
+     - 0.67
+     - not settled
+     - 1.70
+
+One code moves e by 1.1, 2.1 and 3.0 degrees at 0.2, 0.9 and 1.6 V tune on the extracted core
+(seed 3), so the error left across tune is about twice that of the schematic. The design
+failures note gives the cause.
