@@ -118,6 +118,8 @@ What extraction moved
   deep n-well, the drain-to-cs strip coupling inside the pair, the coupling pair's source
   wiring and junctions, and the cascode wiring. The coupling pair was redrawn (29.8 to
   19.6 ns) and the pair's well and cs track tightened (to 16.9 ns). More coupling current, a
-  wider coupling pair, a larger gate MIM and a low-value gate bias resistor did not help. The
-  time constant now reads 16.9, 11.8, 19.0 and 27.7 ns at tt, ss_cold, ss_hot and ff_cold.
-  The quadrature error of a part scales with it, so the trimmed rows are the ones to watch.
+  wider coupling pair, a larger gate MIM, a low-value gate bias resistor and a gate lead
+  network did not help. With the dummies of the coupling cascodes and the bank drawn, the
+  time constant reads 16.9, 11.8, 19.1 and 26.9 ns at tt, ss_cold, ss_hot and ff_cold (qvco
+  in the clean-clone CI run). The quadrature error of a mismatched part scales with it, and
+  phase_error_trimmed is not met on the extracted core (the mismatch and trim note).

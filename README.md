@@ -59,12 +59,12 @@ trimmed bench, because no code table was stored for it.
 | Row | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | quadrature_tt | at most 1.0 deg | 0.035 deg | tt | qvco, extracted |
-| quadrature | at most 1.0 deg | 0.052 deg worst of four corners | ss_hot | qvco, extracted |
+| quadrature | at most 1.0 deg | 0.051 deg worst of four corners | ss_hot | qvco, extracted |
 | band_low | at most 2.38 GHz | 2.356 GHz worst | ff_cold | band, extracted |
-| band_high | at least 2.50 GHz | 2.508 GHz worst | ss_cold | band, extracted |
+| band_high | at least 2.50 GHz | 2.507 GHz worst | ss_cold | band, extracted |
 | phase_error_trimmed | at most 1.0 deg | open: 1.70 deg worst of seeds 1 to 4 and 6 to 10 at their searched codes, seeds 5 and 9 not settled in 720 ns at 1.6 V (0.877 deg on the schematic) | tt, seeds 1 and 10 | make trim, extracted |
 | amplitude_imbalance | at most 0.5 dB | open: not measured on the extracted core, no code table stored (0.067 dB on the schematic) | tt | trimmed, schematic |
-| startup | at most 150 ns | 86.7 ns worst (tt 35.3 ns) | ff_cold | qvco, extracted |
+| startup | at most 150 ns | 75.5 ns worst (tt 33.7 ns) | ss_hot | qvco, extracted |
 | buffer_swing | at least 1.4 V | 1.47 Vpp worst | ss_cold | band, extracted |
 | power | at most 30 mW | 25.5 mW (29.3 mW at ff_cold) | tt | qvco, extracted |
 | buffer_stability | at least 60 deg | 115.3 deg worst | ff_cold | buffer_loop, schematic buffer |
@@ -82,7 +82,7 @@ trimmed bench, because no code table was stored for it.
 The last three rows are the project's own, and hold the matching that the trimmed rows rest
 on. The band procedure picks code 3 at tt, 2 at ss_cold and ss_hot and 5 at ff_cold, so every
 corner keeps at least one spare code at each end. On the extracted core the pull-in time
-constant is 16.9 ns at tt, 11.8 ns at ss_cold, 19.0 ns at ss_hot and 27.7 ns at ff_cold
+constant is 16.9 ns at tt, 11.8 ns at ss_cold, 19.1 ns at ss_hot and 26.9 ns at ff_cold
 (qvco, the same runs), against 7.7, 7.4, 14.9 and 7.7 ns on the schematic. Capacitance on
 the common-source nodes causes it (doc/failures.rst), and it is the first item on the open
 list. The quadrature error of a mismatched part grows with it. One trim code moves e by 1.1,
@@ -91,7 +91,7 @@ changes by up to 3.3 degrees across tune at one code and the trimmed error is no
 
 Run times: one 335 ns qvco run at tt takes 2 min 16 s on one core on the extracted core (105 s
 on the schematic; the architecture allows 4 minutes for 250 ns). The whole of `.ci/run` took
-8 min 20 s of wall time and 32 core-minutes (user time) on 8 cores in a clean clone, with the
+9 min 32 s of wall time and 37 core-minutes (user time) on 8 cores in a clean clone, with the
 trimmed bench stopping at its code lookup.
 
 ## Drawn cells
