@@ -122,4 +122,5 @@ What extraction moved
   network did not help. With the dummies of the coupling cascodes and the bank drawn, the
   time constant reads 16.9, 11.8, 19.1 and 26.9 ns at tt, ss_cold, ss_hot and ff_cold (qvco
   in the clean-clone CI run). The quadrature error of a mismatched part scales with it, and
-  phase_error_trimmed is not met on the extracted core (the mismatch and trim note).
+  phase_error_trimmed is not met on the extracted core (Mismatch and trim, "Stored codes and
+  trimmed error").
