@@ -52,8 +52,8 @@ The five drawn cells (both pairs, banks and trims, the tails and the coupling pa
 simulated from their extracted layout, capacitance only, with parallel fingers merged
 (doc/layout.rst); the inductors, the bias block and the buffers are schematic, so the buffer
 benches are marked "schematic buffer". The trimmed rows are open on the extracted core. Their
-figures come from the code search that `make trim` ran on the extracted core, inside the
-trimmed bench, because no code table was stored for it.
+figures come from the runs of the code search that `make trim` ran on the extracted core,
+inside the trimmed bench, at the codes it found, because no code table was stored for it.
 `signoff/pending` lists every part that is not met or not built, with its reason.
 
 | Row | Limit | Value | Corner | Run |
@@ -63,7 +63,7 @@ trimmed bench, because no code table was stored for it.
 | band_low | at most 2.38 GHz | 2.356 GHz worst | ff_cold | band, extracted |
 | band_high | at least 2.50 GHz | 2.507 GHz worst | ss_cold | band, extracted |
 | phase_error_trimmed | at most 1.0 deg | open: 1.70 deg worst of seeds 1 to 4 and 6 to 10 at their searched codes, seeds 5 and 9 not settled in 720 ns at 1.6 V (0.877 deg on the schematic) | tt, seeds 1 and 10 | make trim, extracted |
-| amplitude_imbalance | at most 0.5 dB | open: not measured on the extracted core, no code table stored (0.067 dB on the schematic) | tt | trimmed, schematic |
+| amplitude_imbalance | at most 0.5 dB | open: 0.036 dB worst of the eight seeds with a searched code, no code table stored (0.067 dB on the schematic) | tt, seed 1 | make trim, extracted |
 | startup | at most 150 ns | 75.5 ns worst (tt 33.7 ns) | ss_hot | qvco, extracted |
 | buffer_swing | at least 1.4 V | 1.47 Vpp worst | ss_cold | band, extracted |
 | power | at most 30 mW | 25.5 mW (29.3 mW at ff_cold) | tt | qvco, extracted |
@@ -71,7 +71,7 @@ trimmed bench, because no code table was stored for it.
 | buffer_startup | at most 150 ns | 11.9 ns worst | ss_cold | buffer_start, schematic buffer |
 | model_agreement | at most 1 % | open, model not built | | model |
 | sequence | record | +1 at tt, ss_cold and ff_cold, -1 at ss_hot | | qvco, extracted |
-| sequence_mismatch | record | not measured on the extracted core, no code table stored | | trimmed |
+| sequence_mismatch | record | +1 in 4 and -1 in 4 of the eight seeds with a searched code, at 0.9 V tune | | make trim, extracted |
 | phase_noise (stretch) | at most -110 dBc/Hz | -120.1 dBc/Hz worst, an estimate from .noise and Leeson's equation | ss_hot | noise, extracted |
 | device_stress | at most 1.95 V | 1.940 V worst | ff_cold | qvco, extracted |
 | device_stress_band | at most 1.95 V | 1.940 V worst | ff_cold | band, extracted |
