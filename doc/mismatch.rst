@@ -423,4 +423,6 @@ run at code 8 and 1.6 V tune, so the trimmed bench stops at its digest check.
 
 One code moves e by 1.1, 2.1 and 3.0 degrees at 0.2, 0.9 and 1.6 V tune on the extracted core
 (seed 3), so the error left across tune is about twice that of the schematic. The design
-failures note gives the cause.
+failures note gives the cause. Read back from the same runs, the tank imbalance is at most
+0.036 dB (seed 1 at 1.6 V), and at 0.9 V four of the eight seeds with a code run in each
+sequence.
