@@ -32,9 +32,9 @@ BAND_WINDOWS_NS = ((95.0, 115.0), (155.0, 175.0))
 # seeds 5 and 8 at code 8 needed 283 and 293 ns before their window, so 200 and 280 ns were
 # too short. A start that lands near the unstable in-phase or antiphase point leaves it over
 # hundreds of ns (seed 8 at code 9 sat at -176 degrees for 300 ns), so a run whose window
-# comes before it settles is repeated at TRIM_STOP_LONG. A tune step inside one run moves every varactor gate of a bank
-# together, and the I/Q difference of their 20 ns recovery holds e off its final value for
-# over 100 ns.
+# comes before it settles is repeated at TRIM_STOP_LONG. A tune step inside one run moves
+# every varactor gate of a bank together, and the I/Q difference of their 20 ns recovery
+# holds e off its final value for over 100 ns.
 TRIM_TUNES = (0.9, 0.2, 1.6)
 TRIM_STOP = "360n"
 TRIM_STOP_LONG = "720n"
