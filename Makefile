@@ -8,7 +8,7 @@ DRAWN := lq_pair lq_tails lq_couple lq_bank lq_trim
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv clean
+.PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv model_records noise_record clean
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -56,7 +56,13 @@ $(STRESS) &: $(SIMULATED) spice/luar_quad.spice spice/lq_inductor.spice luar_qua
 	$(PYTHON) -m luar_quad.netlist "$(DUT)" spice/luar_quad.spice spice/lq_inductor.spice $(SIMULATED) \
 		--saves build/stress/luar_quad.save --control build/stress/luar_quad.ctl
 
-all: netlists $(STRESS)
+# VERILOG-A MODEL
+MODEL := build/model/luar_quad.osdi
+$(MODEL): model/luar_quad.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+all: netlists $(STRESS) $(MODEL)
 
 # PYTHON PACKAGES
 deps:
@@ -122,6 +128,23 @@ bank_cv: all
 	mkdir -p build/bank_cv
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > build/bank_cv/.spiceinit
 	cd benches && SPICE_USERINIT_DIR=$(CURDIR)/build/bank_cv ngspice -b bank_cv.sp 2>&1 | grep '^[a-z_0-9]* = '
+
+# MODEL RECORDS
+# The model's sweeps at tt for the datasheet: frequency against tune for every band code, e
+# against trim code, and e against a Q tank mismatch before and after the model's own trim.
+model_records: all
+	rm -rf build/records/model_run build/records/model
+	signoff sim records/model.toml model_records --corner tt --out build/records/model_run
+	mkdir -p build/records/model
+	cp build/records/model_run/spec/model_records/tt/model.json build/records/model/summary.json
+
+# PHASE-NOISE RECORD
+# The noise bench at tt, whose noise.json holds the Leeson terms that the datasheet plot draws.
+noise_record: all
+	rm -rf build/records/noise_run build/records/noise
+	signoff sim $(CONFIG) noise --corner tt --out build/records/noise_run
+	mkdir -p build/records/noise
+	cp build/records/noise_run/spec/noise/tt/noise.json build/records/noise/summary.json
 
 # LAYOUT PLOTS
 # doc/layout_CELL.png for each drawn cell, from its built GDS

@@ -288,6 +288,9 @@ def noise_bench(args):
     power = amplitude ** 2 / (2 * parallel)
     offset = 1e6
     phase_noise = 10 * math.log10(2 * factor * BOLTZMANN * kelvin / power * (1 + (carrier / (2 * quality * offset)) ** 2))
+    (where / "noise.json").write_text(json.dumps({"carrier_hz": carrier, "noise_factor": factor, "loaded_q": quality,
+                                                  "tank_power_w": power, "kelvin": kelvin}) + "\n")
+    print(f"carrier_ghz = {carrier * 1e-9:.6g}")
     print(f"noise_factor = {factor:.6g}")
     print(f"loaded_q = {quality:.6g}")
     print(f"tank_power_mw = {power * 1e3:.6g}")
