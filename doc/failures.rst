@@ -427,3 +427,23 @@ tt the pull-in time constant rose from 16.9 to 18.0 and 20.1 ns.
 
 Open: the codes are not stored, and phase_error_trimmed and amplitude_imbalance stay on the
 open list with these figures.
+
+Model coupling fitted with a fixed gain
+---------------------------------------
+
+The first model carried the coupling as a fixed gain on the difference of the squared tank
+voltages. Its fit to the driven-pair block runs at tt had a residual of 10 uA, and the fitted
+coupling reproduced only a tenth of the change of capacitance that an 8 degree phase offset
+gives in the block runs at 0.6 and 1.0 V (1.4 and 1.3 fF in the I core against 0.15 and
+0.25 fF). The model moved e by 4.2 degrees per trim code against 1.6 on the transistors.
+
+Cause: the coupling of the built pair falls steeply with swing. The same offset changes the I
+core's capacitance by 1.40, 1.29 and 0.00 fF at 0.6, 1.0 and 1.4 V amplitude, because the
+pair devices leave saturation at large swing. A fixed gain cannot follow that, and the fit
+traded it against the pair's own terms, which are a hundred times larger.
+
+Fix: the coupling gains fall with the core's own amplitude, k0 + k2 a^2, with a taken from the
+tank voltage and its derivative. They are fitted first, to the change of admittance between
+the quadrature and the offset sets at each amplitude, where the pair's own terms cancel, and
+the pair is fitted with them held. The residual fell to 1.3 uA and the model now gives
+0.90 degree per trim code at tt.

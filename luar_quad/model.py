@@ -503,6 +503,7 @@ def bench(args):
 
 RECORD_MISMATCH_PCT = tuple(round(0.1 * step, 1) for step in range(-5, 6))
 RECORD_WORKERS = 3
+IN_PHASE_DEG = 45.0      # a larger |e| is the in-phase or antiphase mode
 
 
 def _record_run(job):
@@ -511,8 +512,11 @@ def _record_run(job):
         result = model_run(card, folder() / "records", name)
     except (BenchError, measure.MeasureError) as error:
         return name, {"failed": str(error)}
-    return name, {"frequency_ghz": result.frequency * 1e-9, "swing_v": result.swing,
-                  "error_deg": result.error_deg, "sequence": result.sequence}
+    found = {"frequency_ghz": result.frequency * 1e-9, "swing_v": result.swing,
+             "error_deg": result.error_deg, "sequence": result.sequence}
+    if abs(result.error_deg) > IN_PHASE_DEG:
+        found["failed"] = f"settled {90 - abs(result.error_deg):.1f} deg from in phase, not in quadrature"
+    return name, found
 
 
 def _run_all(jobs):
@@ -521,26 +525,34 @@ def _run_all(jobs):
         return dict(pool.map(_record_run, jobs))
 
 
-def _trimmed(parameters, mismatch):
-    """Search of the model's own trim code for one mismatch: successive approximation on e at
-    0.9 V, then the code of smallest |e| among it and its neighbours."""
+def search_code(error):
+    """Trim code of smallest |e|: successive approximation on the sign of e(code), which rises
+    with the code, then the code found and its two neighbours. Returns (code, e, codes run)."""
     seen = {}
 
-    def error(code):
+    def run(code):
         if code not in seen:
-            seen[code] = model_run(parameters.card(trim=code, mismatch=mismatch), folder() / "records",
-                                   f"search_{mismatch:+.4f}_{code}").error_deg
+            seen[code] = error(code)
         return seen[code]
 
     code = 0
     for bit in (8, 4, 2, 1):
-        if error(code + bit) <= 0:
+        if run(code + bit) <= 0:
             code += bit
-    for neighbour in (code - 1, code + 1):
+    for neighbour in (code - 1, code, code + 1):
         if 0 <= neighbour <= 15:
-            error(neighbour)
-    best = min((code for code in seen if 0 <= code <= 15), key=lambda code: abs(seen[code]))
-    return best, seen[best]
+            run(neighbour)
+    best = min(seen, key=lambda candidate: abs(seen[candidate]))
+    return best, seen[best], sorted(seen)
+
+
+def _trimmed(parameters, mismatch):
+    def error(code):
+        return model_run(parameters.card(trim=code, mismatch=mismatch), folder() / "records",
+                         f"search_{mismatch:+.4f}_{code}").error_deg
+
+    code, value, _ = search_code(error)
+    return code, value
 
 
 def _search_job(job):

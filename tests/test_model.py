@@ -123,3 +123,17 @@ def test_value_reads_spice_suffixes():
     assert model._value("2meg") == pytest.approx(2e6)
     with pytest.raises(model.BenchError):
         model._value("ten")
+
+
+# MODEL'S OWN TRIM SEARCH
+
+@pytest.mark.parametrize("offset, expected", [(0.0, 8), (3.2, 4), (-7.0, 15), (9.0, 0)])
+def test_search_code_finds_the_smallest_error(offset, expected):
+    code, error, _ = model.search_code(lambda code: 0.9 * (code - 8) + offset)
+    assert code == expected
+    assert abs(error) == min(abs(0.9 * (candidate - 8) + offset) for candidate in range(16))
+
+
+def test_search_code_runs_few_codes():
+    _, _, codes = model.search_code(lambda code: code - 5.4)
+    assert len(codes) <= 7
