@@ -8,7 +8,7 @@ DRAWN := lq_pair lq_tails lq_couple lq_bank lq_trim
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv model_records noise_record clean
+.PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv model_records noise_record datasheet_plots clean
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -145,6 +145,12 @@ noise_record: all
 	signoff sim $(CONFIG) noise --corner tt --out build/records/noise_run
 	mkdir -p build/records/noise
 	cp build/records/noise_run/spec/noise/tt/noise.json build/records/noise/summary.json
+
+# DATASHEET PLOTS
+# doc/curve_*.png from the summaries of the record targets above, which must have run first
+datasheet_plots:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py
 
 # LAYOUT PLOTS
 # doc/layout_CELL.png for each drawn cell, from its built GDS

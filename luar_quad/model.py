@@ -6,7 +6,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +27,8 @@ TUNES = (0.2, 0.9, 1.6)
 # Each block is driven differentially about vdd through 1 ohm on each side, one instance for
 # each amplitude, so no instance has to settle from one amplitude to the next. The varactor
 # gates settle in about 20 ns, so the fundamentals are taken over the last 10 ns of 30.
-AMPLITUDES = (0.6, 1.0, 1.4)     # V, differential
+AMPLITUDES = (0.6, 1.0, 1.4)     # V, differential, passive blocks
+ACTIVE_AMPLITUDES = (0.6, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4)   # the coupling falls steeply above 0.9 V
 OFFSET_DEG = 8.0                 # extra lag of the Q drive in the coupling sets
 DRIVE_R = 1.0
 BLOCK_STOP_NS = 30.0
@@ -35,7 +36,6 @@ BLOCK_WINDOW_NS = 10.0
 FIRST_GUESS_HZ = 2.44e9
 
 # WHOLE-CIRCUIT AND MODEL RUNS
-ENABLE_NS = 5.05
 RUN_STOP = "105n"
 FREQUENCY_WINDOW_NS = 20.0
 MODEL_STOP_NS = 300.0
@@ -101,17 +101,10 @@ def fundamental(time, signal, frequency, window_ns):
 
 # BLOCK DECKS
 
-@dataclass
-class Drive:
-    name: str
-    amplitude: float
-    lag_deg: float = 0.0
-
-
-def _drive(tag, plus, minus, drive, frequency, lines):
+def _drive(tag, plus, minus, amplitude, lag_deg, frequency, lines):
     """Differential sine about vdd through DRIVE_R on each side, ramped in over 2 ns."""
-    phase = f"2*pi*{frequency:.9g}*time - {math.radians(drive.lag_deg):.9g}"
-    half = drive.amplitude / 2
+    phase = f"2*pi*{frequency:.9g}*time - {math.radians(lag_deg):.9g}"
+    half = amplitude / 2
     lines += [f"bd{tag}p d{tag}p 0 v = vdd + {half:.6g}*min(time/2n, 1)*sin({phase})",
               f"bd{tag}n d{tag}n 0 v = vdd - {half:.6g}*min(time/2n, 1)*sin({phase})",
               f"rd{tag}p d{tag}p {plus} {DRIVE_R}",
@@ -131,7 +124,7 @@ def _bias(tag, lines, wires):
 
 
 def passive_blocks():
-    """Block name, cell line maker and drive, for every passive part of one tank."""
+    """(name, kind, code, tune, amplitude) of every driven passive block."""
     blocks = []
     for amplitude in AMPLITUDES:
         for tune in TUNES:
@@ -168,13 +161,13 @@ def passive_deck(frequency, levels_):
                       f"xbufn{tag} {plus} outn{tag} vdd 0 lq_buffer",
                       f"xloadp{tag} outp{tag} 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1",
                       f"xloadn{tag} outn{tag} 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1"]
-        saves += _drive(tag, plus, minus, Drive(name, amplitude), frequency, lines)
+        saves += _drive(tag, plus, minus, amplitude, 0.0, frequency, lines)
     return lines, saves
 
 
 def active_sets():
     """(amplitude, extra Q lag) of each driven pair of cores."""
-    return [(amplitude, offset) for offset in (0.0, OFFSET_DEG) for amplitude in AMPLITUDES]
+    return [(amplitude, offset) for offset in (0.0, OFFSET_DEG) for amplitude in ACTIVE_AMPLITUDES]
 
 
 def active_deck(frequency, levels_):
@@ -191,8 +184,8 @@ def active_deck(frequency, levels_):
         for node in ("cs_i", "cs_q"):
             if node in levels_.wires:
                 lines.append(f"cw_{node}{tag} {node}{tag} 0 {levels_.wires[node]:.6g}")
-        saves += _drive(f"i{tag}", f"tip{tag}", f"tin{tag}", Drive("i", amplitude), frequency, lines)
-        saves += _drive(f"q{tag}", f"tqp{tag}", f"tqn{tag}", Drive("q", amplitude, 90.0 + offset), frequency, lines)
+        saves += _drive(f"i{tag}", f"tip{tag}", f"tin{tag}", amplitude, 0.0, frequency, lines)
+        saves += _drive(f"q{tag}", f"tqp{tag}", f"tqn{tag}", amplitude, 90.0 + offset, frequency, lines)
     return lines, saves
 
 
@@ -273,19 +266,20 @@ def _harmonic(samples):
 class Active:
     limit: float
     knee: float
-    couple_in: float
-    couple_in2: float
-    couple_quad: float
-    couple_quad2: float
+    couple_in: tuple       # gains on the squared difference, times a^0, a^2 and a^4
+    couple_quad: tuple     # gains on its slope, likewise
     pair: Part
     residual: float
 
 
+COUPLING_POWERS = (0, 1, 2)
+
+
 def _active_columns(own, other, knee):
-    """Fundamental phasors, per unknown, of one core's pair, tail and coupling current.
-    own and other are the complex tank voltages. The unknowns are limit, limit couple_in,
-    limit couple_quad, the pair's charge c1, c3 and c5 (still to be times j w), its loss g1 and g3,
-    and the two coupling terms again times the squared amplitude."""
+    """Fundamental phasors, per unknown, of one core's pair, tail and coupling current, as
+    ([limit, pair c1, c3, c5 (still to be times j w), pair g1, g3], coupling columns). own and
+    other are the complex tank voltages. The coupling columns are limit couple_in and limit
+    couple_quad times a^0, a^2 and a^4."""
     theta = np.linspace(0, 2 * np.pi, 512, endpoint=False)
     v_own = np.real(own * np.exp(1j * theta))
     v_other = np.real(other * np.exp(1j * theta))
@@ -294,9 +288,10 @@ def _active_columns(own, other, knee):
     slope = v_own * np.real(1j * own * np.exp(1j * theta)) - v_other * np.real(1j * other * np.exp(1j * theta))
     current = -np.tanh(v_own / knee)
     level = abs(own) ** 2
-    return [_harmonic(current), _harmonic(current * square), _harmonic(current * slope),
-            _harmonic(v_own), _harmonic(v_own ** 3), _harmonic(v_own ** 5), _harmonic(v_own), _harmonic(v_own ** 3),
-            _harmonic(current * square * level), _harmonic(current * slope * level)]
+    own_terms = [_harmonic(current), _harmonic(v_own), _harmonic(v_own ** 3), _harmonic(v_own ** 5),
+                 _harmonic(v_own), _harmonic(v_own ** 3)]
+    coupling = [_harmonic(current * signal * level ** power) for signal in (square, slope) for power in COUPLING_POWERS]
+    return own_terms, coupling
 
 
 def fit_active(records, frequency, knees=None):
@@ -321,21 +316,21 @@ def fit_active(records, frequency, knees=None):
             base = quadrature[amplitude]
             for own, other, current, own0, other0, current0 in ((v_i, v_q, i_i, base[0], base[2], base[1]),
                                                                  (v_q, v_i, i_q, base[2], base[0], base[3])):
-                columns = _active_columns(own, other, knee)
-                columns0 = _active_columns(own0, other0, knee)
-                change = [(columns[k] / own - columns0[k] / own0) * abs(own) for k in (1, 2, 8, 9)]
+                _, columns = _active_columns(own, other, knee)
+                _, columns0 = _active_columns(own0, other0, knee)
+                change = [(column / own - column0 / own0) * abs(own) for column, column0 in zip(columns, columns0)]
                 rows += [[value.real for value in change], [value.imag for value in change]]
                 measured = (current / own - current0 / own0) * abs(own)
                 targets += [measured.real, measured.imag]
-        coupled, quad, coupled2, quad2 = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)[0]
+        coupling = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)[0]
 
         # pair and tail with the coupling held
         rows, targets = [], []
         for _, _, v_i, i_i, v_q, i_q in records:
             for own, other, current in ((v_i, v_q, i_i), (v_q, v_i, i_q)):
-                columns = _active_columns(own, other, knee)
-                held = coupled * columns[1] + quad * columns[2] + coupled2 * columns[8] + quad2 * columns[9]
-                free = [columns[0], *(1j * omega * column for column in columns[3:6]), *columns[6:8]]
+                own_terms, columns = _active_columns(own, other, knee)
+                held = sum(value * column for value, column in zip(coupling, columns))
+                free = [own_terms[0], *(1j * omega * column for column in own_terms[1:4]), *own_terms[4:6]]
                 rows += [[column.real for column in free], [column.imag for column in free]]
                 targets += [(current - held).real, (current - held).imag]
         matrix, target = np.array(rows), np.array(targets)
@@ -343,8 +338,9 @@ def fit_active(records, frequency, knees=None):
         residual = float(np.sqrt(np.mean((matrix @ solution - target) ** 2)))
         if best is None or residual < best.residual:
             limit, c1, c3, c5, g1, g3 = solution
-            best = Active(limit, knee, coupled / limit, coupled2 / limit, quad / limit, quad2 / limit,
-                          Part(c1, c3, c5, g1, g3), residual)
+            gains = [value / limit for value in coupling]
+            count = len(COUPLING_POWERS)
+            best = Active(limit, knee, tuple(gains[:count]), tuple(gains[count:]), Part(c1, c3, c5, g1, g3), residual)
     return best
 
 
@@ -360,7 +356,6 @@ class Parameters:
     trim_unit: Part
     buffers: Part
     active: Active
-    fixed: dict = field(default_factory=dict)
 
     def fixed_part(self, tune):
         wire = Part(c1=self.levels.tank_wire / 2)
@@ -377,8 +372,9 @@ class Parameters:
             "swing_fit": max(AMPLITUDES),
             "fixed_g1": fixed.g1, "fixed_g3": fixed.g3, "band_g1": step.g1, "unit_g1": unit.g1,
             "limit": self.active.limit, "knee": self.active.knee,
-            "couple_in": self.active.couple_in, "couple_in2": self.active.couple_in2,
-            "couple_quad": self.active.couple_quad, "couple_quad2": self.active.couple_quad2,
+            "couple_in": self.active.couple_in[0], "couple_in2": self.active.couple_in[1],
+            "couple_in4": self.active.couple_in[2], "couple_quad": self.active.couple_quad[0],
+            "couple_quad2": self.active.couple_quad[1], "couple_quad4": self.active.couple_quad[2],
             "w0": 2 * math.pi * self.frequency,
         }
         return " ".join(f"{name}={value:.9g}" if isinstance(value, float) else f"{name}={value}"
@@ -484,8 +480,8 @@ def bench(args):
     active = parameters.active
     print(f"limit_ma = {active.limit * 1e3:.6g}")
     print(f"knee_v = {active.knee:.6g}")
-    print(f"couple_in = {active.couple_in:.6g}")
-    print(f"couple_quad = {active.couple_quad:.6g}")
+    print(f"couple_in = {active.couple_in[0]:.6g}")
+    print(f"couple_quad = {active.couple_quad[0]:.6g}")
     print(f"band_step_ff = {parameters.band_step.c1 * 1e15:.6g}")
     print(f"trim_unit_ff = {parameters.trim_unit.c1 * 1e15:.6g}")
     print(f"model_swing_v = {model.swing:.6g}")

@@ -20,11 +20,14 @@ BOLTZMANN = 1.380649e-23
 COIL_HENRY = 3.0e-9       # across the tank, from lq_inductor
 
 # BAND RUN
-# tune 0.2 V until 115 ns, then 1.6 V; each frequency is taken over the 20 ns before a step or
-# the end. Frequency and swing do not wait for the phase, so these windows are held only to a
-# settled swing.
-BAND_STIMULUS = {"tune_a": 0.2, "tune_b": 1.6, "tune_c": 1.6, "t_b": "115n", "t_c": "1u", "t_stop": "175n"}
-BAND_WINDOWS_NS = ((95.0, 115.0), (155.0, 175.0))
+# One run at 0.2 V and one at 1.6 V tune, each frequency taken over the 20 ns before the end.
+# A tune step inside one run would leave the varactor gates settling with a 40 ns time
+# constant, and a window 40 ns after the step read 10 MHz low. Frequency and swing do not
+# wait for the phase, so the window is held only to a settled swing.
+BAND_TUNES = (0.2, 1.6)
+BAND_STOP = "115n"
+BAND_WINDOW_NS = (95.0, 115.0)
+
 
 # TRIMMED RUNS
 # One run at each tune, each long enough for start-up, five pull-in time constants and the
@@ -54,24 +57,26 @@ def peak_device(log):
 
 
 def band_run(code, where):
-    """(f_low_ghz, f_high_ghz, smallest buffer swing, peak device voltage) of one band run."""
-    run_folder = where / f"band_{code}"
-    log = simulate(deck({"band_code": code, **BAND_STIMULUS}), run_folder, "band")
-    waves = measure.read_wrdata(run_folder / "qvco.dat")
-    time = waves.time
-    tank_i, tank_q, out_i, out_q = measure.macro_signals(waves)
-    for start, stop in BAND_WINDOWS_NS:
+    """(f_low_ghz, f_high_ghz, smallest buffer swing, peak device voltage) of one band code."""
+    frequencies, swings, peaks = [], [], []
+    start, stop = BAND_WINDOW_NS
+    for tune in BAND_TUNES:
+        run_folder = where / f"band_{code}_{str(tune).replace('.', 'p')}"
+        stimulus = {"tune_a": tune, "tune_b": tune, "tune_c": tune, "t_stop": BAND_STOP}
+        log = simulate(deck({"band_code": code, **stimulus}), run_folder, "band")
+        waves = measure.read_wrdata(run_folder / "qvco.dat")
+        time = waves.time
+        tank_i, tank_q, out_i, out_q = measure.macro_signals(waves)
         for name, signal in (("I", tank_i), ("Q", tank_q)):
-            _, swings = measure.cycle_swings(time, signal, start * 1e-9, stop * 1e-9)
-            if swings.min() < 0.95 * swings.mean():
-                raise BenchError(f"band code {code}: the {name} tank swing still moves in the window "
+            _, cycle = measure.cycle_swings(time, signal, start * 1e-9, stop * 1e-9)
+            if cycle.min() < 0.95 * cycle.mean():
+                raise BenchError(f"band code {code} at {tune} V: the {name} tank swing still moves in the window "
                                  f"from {start:g} to {stop:g} ns")
-    outputs = measure.buffer_outputs(waves, out_i, out_q)
-    frequencies, swings = [], []
-    for start, stop in BAND_WINDOWS_NS:
+        outputs = measure.buffer_outputs(waves, out_i, out_q)
         frequencies.append(measure.frequency(time, tank_i, start * 1e-9, stop * 1e-9) * 1e-9)
         swings.append(measure.buffer_swing(time, outputs, start * 1e-9, stop * 1e-9)[0])
-    return frequencies[0], frequencies[1], min(swings), peak_device(log)
+        peaks.append(peak_device(log))
+    return frequencies[0], frequencies[1], min(swings), max(peaks)
 
 
 def band_bench(args):

@@ -45,8 +45,10 @@ module luar_quad_model(ip, in, qp, qn, ct);
   // The gain falls with the core's own amplitude a, as the pair leaves saturation.
   parameter real couple_in = 0.0;      // per V^2 of the difference of squared swings
   parameter real couple_in2 = 0.0;     // per V^2, times a^2
+  parameter real couple_in4 = 0.0;     // per V^2, times a^4
   parameter real couple_quad = 0.0;    // per V^2, on the difference's slope over 2 w0
   parameter real couple_quad2 = 0.0;   // per V^2, times a^2
+  parameter real couple_quad4 = 0.0;   // per V^2, times a^4
   parameter real w0 = 1.5e10;          // rad/s of the block runs' drive
 
   real vi, vq, code_i, code_q, scale_i, scale_q;
@@ -103,10 +105,10 @@ module luar_quad_model(ip, in, qp, qn, ct);
     I(slope_q) <+ V(slope_q) + ddt(diff) / (2 * w0);
 
     // PAIR, TAIL AND COUPLING
-    drive_i = 1 + (couple_in + couple_in2 * square_i) * diff
-                + (couple_quad + couple_quad2 * square_i) * V(slope_i);
-    drive_q = 1 - (couple_in + couple_in2 * square_q) * diff
-                + (couple_quad + couple_quad2 * square_q) * V(slope_q);
+    drive_i = 1 + (couple_in + couple_in2 * square_i + couple_in4 * square_i * square_i) * diff
+                + (couple_quad + couple_quad2 * square_i + couple_quad4 * square_i * square_i) * V(slope_i);
+    drive_q = 1 - (couple_in + couple_in2 * square_q + couple_in4 * square_q * square_q) * diff
+                + (couple_quad + couple_quad2 * square_q + couple_quad4 * square_q * square_q) * V(slope_q);
     I(ip, in) <+ -limit * tanh(vi / knee) * drive_i;
     I(qp, qn) <+ -limit * tanh(vq / knee) * drive_q;
   end

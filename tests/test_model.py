@@ -49,7 +49,7 @@ def test_parts_add_and_scale():
 
 # PAIR AND COUPLING
 
-def _records(truth, knee):
+def _records(own_truth, coupling_truth, knee):
     """Driven-pair fundamentals that the model's own pair and coupling would draw."""
     omega = 2 * math.pi * FREQUENCY
     found = []
@@ -58,23 +58,24 @@ def _records(truth, knee):
         v_q = amplitude * np.exp(-1j * math.radians(90 + offset))
         currents = []
         for own, other in ((v_i, v_q), (v_q, v_i)):
-            columns = model._active_columns(own, other, knee)
-            columns[3:6] = [1j * omega * column for column in columns[3:6]]
-            currents.append(sum(value * column for value, column in zip(truth, columns)))
+            own_terms, coupling = model._active_columns(own, other, knee)
+            own_terms[1:4] = [1j * omega * column for column in own_terms[1:4]]
+            currents.append(sum(value * column for value, column in zip(own_truth, own_terms))
+                            + sum(value * column for value, column in zip(coupling_truth, coupling)))
         found.append((amplitude, offset, v_i, currents[0], v_q, currents[1]))
     return found
 
 
 def test_fit_active_recovers_the_pair_and_coupling():
-    # limit, limit couple_in, limit couple_quad, c1, c3, c5, g1, g3, then the two a^2 terms
-    truth = [2e-3, 4e-4, -6e-4, 1e-13, -5e-14, 4e-14, -5e-4, 2e-4, -2e-4, 3e-4]
-    found = model.fit_active(_records(truth, 0.15), FREQUENCY, knees=[0.1, 0.15, 0.2])
+    # limit, pair c1, c3, c5, g1, g3
+    own = [2e-3, 1e-13, -5e-14, 4e-14, -5e-4, 2e-4]
+    # limit times couple_in at a^0, a^2, a^4, then couple_quad likewise
+    coupling = [4e-4, -2e-4, 2e-5, -6e-4, 3e-4, -1e-5]
+    found = model.fit_active(_records(own, coupling, 0.15), FREQUENCY, knees=[0.1, 0.15, 0.2])
     assert found.knee == pytest.approx(0.15)
     assert found.limit == pytest.approx(2e-3, rel=1e-6)
-    assert found.couple_in == pytest.approx(0.2, rel=1e-4)
-    assert found.couple_quad == pytest.approx(-0.3, rel=1e-4)
-    assert found.couple_in2 == pytest.approx(-0.1, rel=1e-4)
-    assert found.couple_quad2 == pytest.approx(0.15, rel=1e-4)
+    assert found.couple_in == pytest.approx((0.2, -0.1, 0.01), rel=1e-4)
+    assert found.couple_quad == pytest.approx((-0.3, 0.15, -0.005), rel=1e-4)
     assert found.pair.c1 == pytest.approx(1e-13, rel=1e-4)
 
 
@@ -82,7 +83,7 @@ def test_fit_active_recovers_the_pair_and_coupling():
 
 def _parameters():
     part = model.Part(1e-12, 1e-15, 0.0, 1e-4, 0.0)
-    active = model.Active(2e-3, 0.1, 0.2, -0.1, -0.3, 0.1, model.Part(1e-13), 0.0)
+    active = model.Active(2e-3, 0.1, (0.2, -0.1, 0.0), (-0.3, 0.1, 0.0), model.Part(1e-13), 0.0)
     levels = model.Levels(3e-9, 4.6, 25e-15, {})
     return model.Parameters(FREQUENCY, levels, {tune: part for tune in model.TUNES}, part.scaled(0.05),
                             part.scaled(0.05), part.scaled(0.0003), part.scaled(0.01), active)

@@ -44,6 +44,13 @@ settles in about 20 ns. The trim unit is a 0.5 x 0.44 um varactor, 0.93 degree p
 tt on the schematic; on the extracted cell its step is 16% smaller (0.346 fF). doc/mismatch.rst
 gives the matching, the trim and the stored codes.
 
+A Verilog-A model (model/luar_quad.va, compiled by OpenVAF in the build) describes each core by
+its tank voltage and coil current, with tank charge and loss, a limited negative conductance
+for pair and tail, and a second-harmonic coupling term. The model bench fits it at each corner
+from block runs of the drawn cells and compares its frequency with a transistor run of the
+macro (model_agreement). doc/datasheet.rst is the datasheet, with the curves of the record
+targets below and the model's equations.
+
 ## Results
 
 Every row of the specification, as the sign-off configuration holds it, with the worst value
@@ -69,7 +76,7 @@ inside the trimmed bench, at the codes it found, because no code table was store
 | power | at most 30 mW | 25.5 mW (29.3 mW at ff_cold) | tt | qvco, extracted |
 | buffer_stability | at least 60 deg | 115.3 deg worst | ff_cold | buffer_loop, schematic buffer |
 | buffer_startup | at most 150 ns | 11.9 ns worst | ss_cold | buffer_start, schematic buffer |
-| model_agreement | at most 1 % | open, model not built | | model |
+| model_agreement | at most 1 % | MODEL_ROW | ff_cold | model, extracted and the model |
 | sequence | record | +1 at tt, ss_cold and ff_cold, -1 at ss_hot | | qvco, extracted |
 | sequence_mismatch | record | +1 in 4 and -1 in 4 of the eight seeds with a searched code, at 0.9 V tune | | make trim, extracted |
 | phase_noise (stretch) | at most -110 dBc/Hz | -120.1 dBc/Hz worst, an estimate from .noise and Leeson's equation | ss_hot | noise, extracted |
@@ -124,10 +131,11 @@ lq_pair, lq_bank and lq_trim.
 ## Getting started
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, Magic, KLayout with its Python
-module (`$PYTHON_EXE`, for the layout plots), ngspice and the sign-off command `signoff`, which
-judges every row of the specification and runs DRC, LVS (Magic and Netgen) and extraction. Only a run whose last line reads
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
-list of open items in `signoff/pending`.
+module (`$PYTHON_EXE`, for the layout plots), ngspice, OpenVAF (for the model), and the
+sign-off command `signoff`, which judges every row of the specification and runs DRC, LVS
+(Magic and Netgen) and extraction. The Makefile installs pytest, numpy and, for the datasheet
+plots, matplotlib. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF
+OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 On a fresh machine, the main job (the whole circuit started by its enable edge at the typical
 corner, printing its figures) is:
@@ -151,6 +159,13 @@ Longer records are make targets, run outside CI, whose results are in doc/:
 | `make coupling_off` | the whole circuit with the coupling pair off, its phase every 10 ns |
 | `make bank_cv` | large-signal capacitance and Q of the bank and trim cells at tt |
 | `make layout_png` | doc/layout_CELL.png of the five drawn cells, from build/layout |
+| `make tune_curve` | frequency against tune for every band code at tt, transistors |
+| `make trim_curve` | e against trim code at tt, band code 4, 0.9 V tune, transistors |
+| `make pushing` | frequency at 1.7, 1.8 and 1.9 V at tt and the start-up waveform, transistors |
+| `make untrimmed_spread` | e at trim code 8 of mismatch seeds 1 to 30 at tt and 0.9 V tune, transistors |
+| `make model_records` | the model at tt: frequency against tune and band code, e against trim code, e against tank mismatch before and after its own trim |
+| `make noise_record` | the noise bench at tt, the terms of the phase-noise curve |
+| `make datasheet_plots` | doc/curve_*.png from the records above, by doc/plots.py |
 
 ## Layout of the project
 
@@ -160,9 +175,10 @@ Longer records are make targets, run outside CI, whose results are in doc/:
 | layout/ | Magic scripts of the five drawn cells, run into build/layout by the Makefile |
 | spice/ | hand-written levels: lq_inductor and the macro luar_quad |
 | benches/ | ngspice decks: qvco (whole circuit), buffer_loop, buffer_start, buffer_match, couple_split, bank_cv, and one block bench per drawn cell (lq_pair, lq_tails, lq_couple, lq_bank, lq_trim) |
-| luar_quad/ | measurement, band pick, trim search, command benches, offset runs, the stress cards and the finger merge of the extracted cells |
+| model/ | the Verilog-A model, compiled into build/model by the Makefile |
+| luar_quad/ | measurement, band pick, trim search, command benches, the model bench and its fits, datasheet records, offset runs, the stress cards and the finger merge of the extracted cells |
 | trim/ | stored band and trim codes, written by make trim |
-| records/ | the corner crossing configuration, run by make crossings |
+| records/ | configurations of the records: corner crossings, datasheet transistor records, model records |
 | signoff/ | the macro's sign-off configuration with the locked limits, one analog configuration per drawn cell, and the open items |
 | tests/ | Python tests and the planted faults |
-| doc/ | design review, mismatch and trim, drawn core with its layout plots and their script, design failures |
+| doc/ | datasheet with its curves and their script, design review, mismatch and trim, drawn core with its layout plots and their script, design failures |
