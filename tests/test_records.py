@@ -1,0 +1,169 @@
+import json
+
+import pytest
+
+from luar_quad import records
+
+
+def _record(folder, run, name, status="done", failure=None, log=None, **fields):
+    where = folder / "spec" / name / run
+    where.mkdir(parents=True)
+    (where / "record.json").write_text(json.dumps({"record": name, **fields, "status": status, "failure": failure}))
+    if log is not None:
+        (where / "command.log").write_text(log)
+    return where
+
+
+def _levels(band, failing=()):
+    levels = []
+    for tune in records.TUNE_LEVELS:
+        level = {"tune": tune, "window_ns": [0.0, 20.0]}
+        if tune in failing:
+            level["failure"] = "the Q tank swing still moves"
+        else:
+            level["frequency_ghz"] = 2.7 - 0.05 * band - 0.1 * tune
+        levels.append(level)
+    return levels
+
+
+def _quadrature(folder, name, key, value, error=None, failure=None):
+    figures = {} if failure else {"error_deg": error, "sequence": 1 if error > 0 else -1, "pullin_ns": 17.0,
+                                  "settled_ns": 40.0, "tank_error_deg": error / 2, "balance_db": 0.01,
+                                  "stop_ns": 360.0}
+    _record(folder, f"tt_{key}_{value}", name, status="failed" if failure else "done", failure=failure,
+            **{key: value}, **figures)
+
+
+# TUNE CURVE
+
+def test_tune_curve_keeps_every_code(tmp_path, capsys):
+    for band in range(6):
+        failing = (0.4,) if band == 2 else ()
+        failure = {"stage": "measurement", "reason": "no frequency at 0.4 V tune"} if failing else None
+        _record(tmp_path, f"tt_band_code_{band}", "tune_curve", status="failed" if failing else "done",
+                failure=failure, band=band, trim=8, levels=_levels(band, failing))
+    _record(tmp_path, "tt_band_code_6", "tune_curve", status="failed", band=6, trim=8,
+            failure={"stage": "simulation", "reason": "ngspice failed: Timestep too small"})
+    _record(tmp_path, "tt_band_code_7", "other", band=7)
+
+    assert records.main(["summary", "tune_curve", str(tmp_path)]) == 1
+    summary = json.loads((tmp_path / "summary.json").read_text())
+    codes = {entry["band"]: entry for entry in summary["codes"]}
+    assert sorted(codes) == list(range(8))
+    assert codes[0]["points"][0] == [0.2, pytest.approx(2.68)]
+    assert len(codes[0]["points"]) == 8 and codes[0]["failures"] == []
+    assert len(codes[2]["points"]) == 7
+    assert codes[2]["failures"] == [{"tune": 0.4, "reason": "the Q tank swing still moves"}]
+    assert codes[6]["failure"]["stage"] == "simulation" and codes[6]["points"] == []
+    assert codes[7]["failure"]["stage"] == "missing"
+
+    printed = capsys.readouterr()
+    assert "0.4 V failed: the Q tank swing still moves" in printed.out
+    assert "failed (simulation) at band 6: ngspice failed: Timestep too small" in printed.err
+
+
+def test_unfinished_run_reads_its_log(tmp_path):
+    _record(tmp_path, "tt_band_code_3", "tune_curve", status="running", band=3, trim=8,
+            log="frequency_0p2_ghz = 2.5\nterminated after 40 minutes\n")
+    found = records.gather("tune_curve", tmp_path)
+    assert found[3]["failure"]["stage"] == "unfinished"
+    assert found[3]["failure"]["reason"].endswith("(last line of its log: terminated after 40 minutes)")
+
+
+def test_two_records_of_one_key(tmp_path):
+    _record(tmp_path, "a", "tune_curve", band=3, trim=8, levels=[])
+    _record(tmp_path, "b", "tune_curve", band=3, trim=8, levels=[])
+    with pytest.raises(records.RecordError, match="two records of tune_curve for band 3"):
+        records.gather("tune_curve", tmp_path)
+
+
+# TRIM CURVE
+
+def test_trim_curve_keeps_a_code_that_did_not_settle(tmp_path, capsys):
+    for trim in records.TRIMS:
+        if trim == 11:
+            _quadrature(tmp_path, "trim_curve", "trim", trim, failure={
+                "stage": "measurement", "reason": "measuring window starts too early"})
+        else:
+            _quadrature(tmp_path, "trim_curve", "trim", trim, error=2.1 * (trim - 8) + 0.3)
+
+    assert records.main(["summary", "trim_curve", str(tmp_path)]) == 0
+    codes = json.loads((tmp_path / "summary.json").read_text())["codes"]
+    assert [entry["trim"] for entry in codes] == list(records.TRIMS)
+    assert codes[11] == {"trim": 11, "failure": {"stage": "measurement",
+                                                 "reason": "measuring window starts too early"}}
+    assert codes[8]["error_deg"] == pytest.approx(0.3)
+    assert codes[0]["sequence"] == -1 and codes[0]["stop_ns"] == 360.0
+    assert "   11  failed (measurement): measuring window starts too early" in capsys.readouterr().out
+
+
+# PUSHING
+
+def _pushing(folder, vdd, frequency=None, failure=None):
+    fields = {"frequency_ghz": frequency, "window_ns": [85.0, 105.0],
+              "startup": {"enable_ns": 5.05, "step_ps": 10.0, "tank_i_v": [0.0, 0.1], "tank_q_v": [0.0, -0.1]}}
+    _record(folder, f"tt_vdd_{vdd}", "pushing", status="failed" if failure else "done", failure=failure, vdd=vdd,
+            **({} if failure else fields))
+
+
+def test_pushing_slopes(tmp_path, capsys):
+    for vdd, frequency in ((1.7, 2.4460), (1.8, 2.4400), (1.9, 2.4320)):
+        _pushing(tmp_path, vdd, frequency)
+    assert records.main(["summary", "pushing", str(tmp_path)]) == 0
+    summary = json.loads((tmp_path / "summary.json").read_text())
+    assert [entry["vdd"] for entry in summary["supplies"]] == [1.7, 1.8, 1.9]
+    assert summary["pushing"]["ends_mhz_per_v"] == pytest.approx(-70.0)
+    assert summary["pushing"]["fit_mhz_per_v"] == pytest.approx(-70.0)
+    assert summary["startup"]["vdd"] == 1.8 and summary["startup"]["enable_ns"] == 5.05
+    assert summary["startup"]["tank_q_v"] == [0.0, -0.1]
+    assert "pushing -70.0 MHz/V (fit), -70.0 MHz/V (ends)" in capsys.readouterr().out
+
+
+def test_pushing_fit_of_three_even_supplies_is_the_end_slope(tmp_path):
+    for vdd, frequency in ((1.7, 2.4460), (1.8, 2.4430), (1.9, 2.4320)):
+        _pushing(tmp_path, vdd, frequency)
+    pushing = records.summarize("pushing", tmp_path)["pushing"]
+    assert pushing["ends_mhz_per_v"] == pytest.approx(-70.0)
+    assert pushing["fit_mhz_per_v"] == pytest.approx(-70.0)
+
+
+def test_pushing_without_one_supply(tmp_path, capsys):
+    _pushing(tmp_path, 1.7, 2.446)
+    _pushing(tmp_path, 1.8, failure={"stage": "simulation", "reason": "ngspice failed"})
+    assert records.main(["summary", "pushing", str(tmp_path)]) == 1
+    summary = json.loads((tmp_path / "summary.json").read_text())
+    assert summary["pushing"] == {"failure": "no frequency at 1.8, 1.9 V"}
+    assert summary["startup"] == {"vdd": 1.8, "failure": {"stage": "simulation", "reason": "ngspice failed"}}
+    assert summary["supplies"][2]["failure"]["stage"] == "missing"
+    assert "failed (simulation) at 1.8 V: ngspice failed" in capsys.readouterr().err
+
+
+# UNTRIMMED SPREAD
+
+def test_untrimmed_spread_over_the_settled_seeds(tmp_path, capsys):
+    errors = {1: 1.0, 2: -3.0, 3: 2.0, 4: 4.0}
+    for seed, error in errors.items():
+        _quadrature(tmp_path, "untrimmed_spread", "seed", seed, error=error)
+    _quadrature(tmp_path, "untrimmed_spread", "seed", 5, failure={
+        "stage": "measurement", "reason": "phase error never settles"})
+
+    summary = records.untrimmed_summary(records.gather("untrimmed_spread", tmp_path), seeds=range(1, 7))
+    assert summary["settled"] == 4
+    assert summary["failed_seeds"] == [5, 6]
+    assert summary["seeds"][4]["failure"]["reason"] == "phase error never settles"
+    assert summary["seeds"][5]["failure"]["stage"] == "missing"
+    spread = summary["spread"]
+    assert spread["mean_deg"] == pytest.approx(1.0)
+    assert spread["sigma_deg"] == pytest.approx((26 / 3) ** 0.5)
+    assert (spread["min_deg"], spread["min_seed"], spread["max_deg"], spread["max_seed"]) == (-3.0, 2, 4.0, 4)
+
+    printed = "\n".join(records.table(summary))
+    assert "4 of 6 seeds settled: e mean +1.000 deg, sigma 2.944 deg" in printed
+    assert "not settled: 5, 6" in printed
+
+
+def test_untrimmed_spread_with_no_settled_seed(tmp_path):
+    _quadrature(tmp_path, "untrimmed_spread", "seed", 1, failure={"stage": "measurement", "reason": "late"})
+    summary = records.untrimmed_summary(records.gather("untrimmed_spread", tmp_path), seeds=(1,))
+    assert summary["spread"] == {"failure": "no seed settled"}
+    assert summary["failed_seeds"] == [1]
