@@ -8,7 +8,8 @@ DRAWN := lq_pair lq_tails lq_couple lq_bank lq_trim
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv clean
+.PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv \
+	tune_curve trim_curve pushing untrimmed_spread clean
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -122,6 +123,16 @@ bank_cv: all
 	mkdir -p build/bank_cv
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > build/bank_cv/.spiceinit
 	cd benches && SPICE_USERINIT_DIR=$(CURDIR)/build/bank_cv ngspice -b bank_cv.sp 2>&1 | grep '^[a-z_0-9]* = '
+
+# DATASHEET RECORDS
+# Typical-corner runs of records/datasheet.toml, each run in its own folder under
+# build/records/NAME, gathered into build/records/NAME/summary.json. signoff sim exits 1 when a
+# run fails, so the summary still runs and lists each failure with its reason.
+RECORDS := tune_curve trim_curve pushing untrimmed_spread
+JOBS ?= 5
+$(RECORDS): deps all
+	-signoff sim records/datasheet.toml $@ -j $(JOBS) --out build/records/$@
+	$(PYTHON) -m luar_quad.records summary $@ build/records/$@
 
 # LAYOUT PLOTS
 # doc/layout_CELL.png for each drawn cell, from its built GDS
