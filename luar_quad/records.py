@@ -187,7 +187,7 @@ def pushing_work(vdd):
         tank_i, tank_q, _, _ = measure.macro_signals(waves)
 
         grid = np.arange(0.0, STARTUP_NS * 1e-9 + 1e-15, STARTUP_STEP_PS * 1e-12)
-        startup = {"enable_ns": run.ENABLE_NS, "step_ps": STARTUP_STEP_PS,
+        startup = {"enable_ns": run.ENABLE_NS, "start_ns": 0.0, "step_ps": STARTUP_STEP_PS,
                    "tank_i_v": [round(value, 6) for value in np.interp(grid, time, tank_i).tolist()],
                    "tank_q_v": [round(value, 6) for value in np.interp(grid, time, tank_q).tolist()]}
 

@@ -101,7 +101,7 @@ def test_trim_curve_keeps_a_code_that_did_not_settle(tmp_path, capsys):
 
 def _pushing(folder, vdd, frequency=None, failure=None):
     fields = {"frequency_ghz": frequency, "window_ns": [85.0, 105.0],
-              "startup": {"enable_ns": 5.05, "step_ps": 10.0, "tank_i_v": [0.0, 0.1], "tank_q_v": [0.0, -0.1]}}
+              "startup": {"enable_ns": 5.05, "start_ns": 0.0, "step_ps": 10.0, "tank_i_v": [0.0, 0.1], "tank_q_v": [0.0, -0.1]}}
     _record(folder, f"tt_vdd_{vdd}", "pushing", status="failed" if failure else "done", failure=failure, vdd=vdd,
             **({} if failure else fields))
 
