@@ -2,7 +2,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -17,14 +16,13 @@ NAMES = ("tune_curve", "trim_curve", "pushing", "untrimmed_spread")
 KEYS = {"tune_curve": "band", "trim_curve": "trim", "pushing": "vdd", "untrimmed_spread": "seed"}
 
 # TUNE CURVE
-# The first level holds until 95 ns after the enable edge, for start-up; every later level
-# holds 40 ns and is read over its last 20 ns.
+# One run from the enable edge at each fixed tune, read over its last 20 ns. Tune steps inside
+# one run read up to 10 MHz low, because the varactor gates follow a step with a 40 ns time
+# constant.
 BANDS = tuple(range(8))
 CURVE_TRIM = 8
 TUNE_LEVELS = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
-FIRST_LEVEL_NS = 100.0
-LEVEL_NS = 40.0
-EDGE_NS = 0.1
+CURVE_STOP_NS = 115.0
 WINDOW_NS = 20.0
 STEADY = 0.95             # least cycle swing in a window, as a share of the window's mean
 
@@ -109,39 +107,16 @@ def _tag(tune):
 
 # TUNE CURVE BENCH
 
-def tune_steps(levels=TUNE_LEVELS):
-    """PWL points (ns, V) of the stepped tune, and the (start, stop) window of each level."""
-    points, windows = [(0.0, levels[0])], []
-    end = FIRST_LEVEL_NS
-    for number, level in enumerate(levels):
-        windows.append((end - WINDOW_NS, end))
-        if number + 1 < len(levels):
-            points += [(end, level), (end + EDGE_NS, levels[number + 1])]
-            end += LEVEL_NS
-    return points, windows
-
-
-def stepped_tune(text, points):
-    """The deck with its vtune source replaced by the stepped PWL."""
-    values = " ".join(f"{time:g}n {level:g}" for time, level in points)
-    text, count = re.subn(r"(?mi)^vtune\s+tune_src\s+0\s+pwl\(.*\)$",
-                          lambda _: f"vtune tune_src 0 pwl({values})", text)
-    if count != 1:
-        raise BenchError(f"found {count} vtune lines in the deck, expected one")
-    return text
-
-
 def tune_curve_work(band):
     def work(where):
-        points, windows = tune_steps()
-        stop_ns = windows[-1][1]
-        text = stepped_tune(deck({"band_code": band, "trim_code": CURVE_TRIM, "t_stop": f"{stop_ns:g}n"}), points)
-        simulate(text, where / "tune_curve", "tune_curve")
-        waves = measure.read_wrdata(where / "tune_curve" / "qvco.dat")
-        tank_i, tank_q, _, _ = measure.macro_signals(waves)
-
         levels, failed = [], []
-        for tune, (start, stop) in zip(TUNE_LEVELS, windows):
+        for tune in TUNE_LEVELS:
+            stimulus = {"tune_a": tune, "tune_b": tune, "tune_c": tune, "t_stop": f"{CURVE_STOP_NS:g}n"}
+            run_folder = where / f"tune_{_tag(tune)}"
+            simulate(deck({"band_code": band, "trim_code": CURVE_TRIM, **stimulus}), run_folder, "tune_curve")
+            waves = measure.read_wrdata(run_folder / "qvco.dat")
+            tank_i, tank_q, _, _ = measure.macro_signals(waves)
+            start, stop = CURVE_STOP_NS - WINDOW_NS, CURVE_STOP_NS
             level = {"tune": tune, "window_ns": [start, stop]}
             try:
                 steady_swing(waves.time, {"I": tank_i, "Q": tank_q}, start * 1e-9, stop * 1e-9)
