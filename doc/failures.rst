@@ -447,3 +447,40 @@ tank voltage and its derivative. They are fitted first, to the change of admitta
 the quadrature and the offset sets at each amplitude, where the pair's own terms cancel, and
 the pair is fitted with them held. The residual fell to 1.3 uA and the model now gives
 0.90 degree per trim code at tt.
+
+Band runs read the high frequency before the tune had settled
+-------------------------------------------------------------
+
+The band bench stepped the tune from 0.2 to 1.6 V at 115 ns and read the high frequency over
+155 to 175 ns. At tt and band code 3 the frequency still rose by 3 to 4 MHz every 5 ns in that
+window, and the reading (2.5477 GHz) was low.
+
+Cause: after a tune step the varactor gates of each bank settle with a time constant of about
+40 ns (the frequency of the stepped tune curve rose by 3.4, 3.1, 2.9, 2.5, 2.1, 1.8 and
+1.6 MHz in successive 5 ns windows after a 0.2 V step), so a window 40 to 60 ns after the step
+is early.
+
+Fix: each band code runs once at 0.2 V and once at 1.6 V, with the tune held from the start,
+and reads each frequency over 95 to 115 ns. At ss_hot band_high at code 2 rose from 2.5118
+to 2.5333 GHz. The tune curve record runs every point the same way.
+
+Quadrature lost at high swing
+-----------------------------
+
+The tune curve record at tt starts the macro from enable with the tune held at each point.
+At band code 3, the code that the band pick uses at tt, e at 95 to 115 ns reads -39, +55 and
++76 degrees at 1.2, 1.4 and 1.6 V tune, and at band code 4 it reads +73 degrees at 1.6 V.
+At band codes 0 to 2 most tunes above 0.6 V sit within 15 degrees of in phase or antiphase
+(band code 1 at 1.0 V reads +89.9 degrees). Below those tunes every run is in quadrature
+within 3 degrees by 115 ns.
+
+Cause: the coupling weakens as the tank swing grows. In the model bench's driven-pair deck
+the change of I-Q capacitance per degree of phase offset is flat up to 0.9 V amplitude and
+falls to zero near 1.35 V, beyond which it favours in phase. The cores' swing grows with the
+band code's frequency and with tune (2.2 to 2.7 Vpp across these runs), so pull-in slows
+there, and a start that lands near in phase stays there for longer than these runs. The
+model, fitted to the same deck, settles in phase at band codes 0 and 1 at 1.6 V and 27 degrees
+from quadrature at band code 0 at 0.9 V.
+
+Open: no row measures e away from band code 4 at 0.9 V tune. The item stands on the open list
+with these figures. A smaller tank swing, or one held by an amplitude loop, is the fix to try.

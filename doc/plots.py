@@ -64,6 +64,27 @@ def tune_curve(model):
     save(figure, "tune")
 
 
+# QUADRATURE OVER BAND AND TUNE
+
+def band_quadrature():
+    record = summary("tune_curve")
+    figure, axes = plt.subplots(figsize=SIZE)
+    colours = plt.cm.viridis([code / 7 for code in range(8)])
+    for entry, colour in zip(record["codes"], colours):
+        points = entry.get("end_error_deg", [])
+        if points:
+            axes.plot([tune for tune, _ in points], [abs(error) for _, error in points], "o-", color=colour,
+                      markersize=3, label=f"{entry['band']}")
+    axes.axhline(5, color="0.6", linewidth=0.6, linestyle=":")
+    axes.set_yscale("symlog", linthresh=1)
+    axes.set_ylim(0, 100)
+    axes.set_xlabel("tune (V)")
+    axes.set_ylabel("|e| at 95 to 115 ns (deg)")
+    axes.set_title("tt, trim code 8, each point a run from enable, transistors", fontsize=9)
+    axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="center left")
+    save(figure, "band_quadrature")
+
+
 # E AGAINST TRIM CODE
 
 def trim_curve(model):
@@ -169,7 +190,8 @@ def mismatch(model):
 
 def main(names):
     model = summary("model")
-    drawers = {"tune": lambda: tune_curve(model), "trim": lambda: trim_curve(model),
+    drawers = {"tune": lambda: tune_curve(model), "band_quadrature": band_quadrature,
+               "trim": lambda: trim_curve(model),
                "untrimmed": untrimmed_spread, "pushing": pushing, "noise": phase_noise,
                "mismatch": lambda: mismatch(model)}
     for name in names or drawers:

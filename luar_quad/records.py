@@ -115,12 +115,16 @@ def tune_curve_work(band):
             run_folder = where / f"tune_{_tag(tune)}"
             simulate(deck({"band_code": band, "trim_code": CURVE_TRIM, **stimulus}), run_folder, "tune_curve")
             waves = measure.read_wrdata(run_folder / "qvco.dat")
-            tank_i, tank_q, _, _ = measure.macro_signals(waves)
+            tank_i, tank_q, out_i, out_q = measure.macro_signals(waves)
             start, stop = CURVE_STOP_NS - WINDOW_NS, CURVE_STOP_NS
             level = {"tune": tune, "window_ns": [start, stop]}
             try:
                 steady_swing(waves.time, {"I": tank_i, "Q": tank_q}, start * 1e-9, stop * 1e-9)
                 level["frequency_ghz"] = measure.frequency(waves.time, tank_i, start * 1e-9, stop * 1e-9) * 1e-9
+                level["swing_v"] = measure.swing(waves.time, tank_i, start * 1e-9, stop * 1e-9)
+                # e at the run's end, with no settling check, to show which runs reach quadrature
+                level["end_error_deg"], level["end_sequence"] = measure.settled_error(
+                    waves.time, out_i, out_q, start=start * 1e-9, stop=stop * 1e-9)
                 print(f"frequency_{_tag(tune)}_ghz = {level['frequency_ghz']:.6g}")
             except measure.MeasureError as error:
                 level["failure"] = str(error)
@@ -228,6 +232,7 @@ def tune_curve_summary(records, bands=BANDS):
                     entry["failures"].append({"tune": level["tune"], "reason": level["failure"]})
                 else:
                     entry["points"].append([level["tune"], level["frequency_ghz"]])
+                    entry.setdefault("end_error_deg", []).append([level["tune"], level["end_error_deg"]])
         codes.append(entry)
     return {"record": "tune_curve", "trim": CURVE_TRIM, "unit": "GHz", "codes": codes}
 

@@ -51,7 +51,7 @@ module luar_quad_model(ip, in, qp, qn, ct);
   parameter real couple_quad4 = 0.0;   // per V^2, times a^4
   parameter real w0 = 1.5e10;          // rad/s of the block runs' drive
 
-  real vi, vq, code_i, code_q, scale_i, scale_q;
+  real vi, vq, code_i, code_q, scale_q;
   real diff, drive_i, drive_q, square_i, square_q;
 
   analog function real charge;

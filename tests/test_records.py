@@ -22,6 +22,8 @@ def _levels(band, failing=()):
             level["failure"] = "the Q tank swing still moves"
         else:
             level["frequency_ghz"] = 2.7 - 0.05 * band - 0.1 * tune
+            level["swing_v"] = 2.2
+            level["end_error_deg"], level["end_sequence"] = 0.1 * band, 1
         levels.append(level)
     return levels
 

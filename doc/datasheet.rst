@@ -1,0 +1,379 @@
+LUAR-QUAD datasheet
+===================
+
+LUAR-QUAD is a 2.4 GHz quadrature LC VCO hard macro on SKY130 at 1.8 V, the local oscillator
+of a Bluetooth Low Energy receiver. Two NMOS cross-coupled LC cores (I and Q) are coupled at
+their common-source nodes by a coupling pair, which holds their second harmonics in
+anti-phase, so the fundamentals run 90 degrees apart. Each tank has a 3-bit MIM band bank and
+inversion-mode varactors on the tune line. A 4-bit switched-varactor trim in the Q tank, set
+once per part, nulls the quadrature error e. Four self-biased buffers drive the mixer switch
+gates. The cores, tails, coupling pair, banks and trim are drawn and extracted. The two 3 nH
+coils, the bias block and the buffers are schematic.
+
+Every figure below names the run that made it and whether it comes from the extracted core,
+the schematic or the Verilog-A model. The sign-off rows come from ``signoff run
+signoff/luar_quad.toml`` in a clean clone (.ci/run). The curves come from make targets that
+run outside CI, listed under each curve.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V nominal
+   * - en
+     - input
+     - enable, active high
+   * - iref
+     - input
+     - 100 uA reference current sunk by the macro
+   * - tune
+     - input
+     - 0.2 to 1.6 V, driven through 1 kohm
+   * - band[2:0]
+     - input
+     - static band code, 0 is the highest frequency
+   * - trim[3:0]
+     - input
+     - static trim code of the Q tank, 8 matches the I tank
+   * - out_ip, out_in, out_qp, out_qn
+     - output
+     - rail-to-rail LO, each into a 150 fF mixer switch gate
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply vdd
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -20 to 85 C
+   * - Process corners
+     - tt at 1.8 V and 27 C, ss at 1.7 V and -20 or 85 C with high passives, ff at 1.9 V and -20 C with low passives
+   * - Load on each output
+     - 150 fF
+   * - Band and trim codes
+     - static, chosen per part by the band pick and the trim search (make trim)
+
+Performance
+-----------
+
+Each row is held at the four corners unless it names fewer, with the drawn cells simulated
+from their extraction (capacitance only). The buffers and the bias block are schematic in
+every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Value
+     - Worst corner
+     - Run, netlist
+   * - quadrature_tt
+     - at most 1.0 deg
+     - 0.035 deg
+     - tt
+     - qvco, extracted core
+   * - quadrature
+     - at most 1.0 deg
+     - 0.051 deg
+     - ss_hot
+     - qvco, extracted core
+   * - band_low
+     - at most 2.38 GHz
+     - 2.356 GHz
+     - ff_cold
+     - band, extracted core
+   * - band_high
+     - at least 2.50 GHz
+     - 2.507 GHz
+     - ss_cold
+     - band, extracted core
+   * - phase_error_trimmed
+     - at most 1.0 deg
+     - not met: 1.70 deg worst of the searched seeds, seeds 5 and 9 not settled
+     - tt, seeds 1 and 10
+     - make trim, extracted core
+   * - amplitude_imbalance
+     - at most 0.5 dB
+     - not measured by the bench (no stored codes): 0.036 dB in the search runs
+     - tt, seed 1
+     - make trim, extracted core
+   * - startup
+     - at most 150 ns
+     - 75.5 ns
+     - ss_hot
+     - qvco, extracted core
+   * - buffer_swing
+     - at least 1.4 Vpp
+     - 1.475 Vpp
+     - ss_cold
+     - band, extracted core
+   * - power
+     - at most 30 mW
+     - 25.5 mW at tt, 29.3 mW at ff_cold
+     - tt
+     - qvco, extracted core
+   * - buffer_stability
+     - at least 60 deg
+     - 115.3 deg
+     - ff_cold
+     - buffer_loop, schematic buffer
+   * - buffer_startup
+     - at most 150 ns
+     - 11.9 ns
+     - ss_cold
+     - buffer_start, schematic buffer
+   * - model_agreement
+     - at most 1 %
+     - 0.25%
+     - ss_cold
+     - model, extracted core and the model
+   * - phase_noise (stretch)
+     - at most -110 dBc/Hz
+     - -120.1 dBc/Hz, an estimate
+     - ss_hot
+     - noise, extracted core
+   * - sequence (record)
+     - none
+     - +1 at tt, ss_cold and ff_cold, -1 at ss_hot
+     -
+     - qvco, extracted core
+   * - device_stress
+     - at most 1.95 V
+     - 1.940 V
+     - ff_cold
+     - qvco, extracted core
+   * - device_stress_band
+     - at most 1.95 V
+     - 1.940 V
+     - ff_cold
+     - band, extracted core
+   * - buffer_delay_spread
+     - at most 0.40 ps sigma
+     - 0.281 ps
+     - tt, 10 seeds
+     - buffer_match, schematic buffer
+   * - core_split
+     - at most 0.3% sigma
+     - 0.12%
+     - tt, 10 seeds
+     - couple_split, extracted core
+   * - tail_split
+     - at most 1.0%
+     - 0.38%
+     - tt, seed 9
+     - couple_split, extracted core
+
+The last three rows are our own and hold the matching that the trimmed rows rest on. The
+trimmed rows are open. On the extracted core the coupling is weaker than on the schematic, so
+one trim code moves e by more than a degree at the ends of the tune range and no code holds
+e within 1.0 degree across tune for every seed. signoff/pending gives the figures and the
+attempts.
+
+Curves
+------
+
+All curves are at tt. doc/plots.py draws them from the summaries that the record targets
+leave in build/records (``make datasheet_plots``).
+
+**Frequency against tune.** ``make tune_curve``, one transistor run of the extracted core per
+band code at trim code 8, tune stepped from 0.2 to 1.6 V in 0.2 V steps, each frequency taken
+over the last 20 ns of its step. The crosses are the model at 0.2, 0.9 and 1.6 V from ``make
+model_records``. The grey band is the BLE range that band_low and band_high hold.
+
+.. image:: curve_tune.png
+
+Each code tunes over 174 MHz (code 7) to 243 MHz (code 0), and neighbouring codes overlap
+by more than half their range, so every corner keeps a spare code at each end of the BLE
+range. At band code 4 the frequency runs from 2.3126 to 2.5193 GHz and the tune gain at 0.9
+V is 158 MHz/V (129 to 206 MHz/V from code 7 to code 0). The tune input settles with a time
+constant of about 40 ns after a step, so each point is a run of its own with the tune held
+from the start.
+
+**Quadrature over band and tune.** The runs of the tune curve record, |e| at the buffer
+outputs over 95 to 115 ns after enable, with no settling check.
+
+.. image:: curve_band_quadrature.png
+
+Below about 2.3 Vpp of tank swing every run reaches quadrature within 3 degrees by 115 ns.
+Above it the coupling is too weak to pull the cores apart in time, and some runs stay near in
+phase. At band code 3, the code that the band pick uses at tt, e reads -39, +55 and +76
+degrees at 1.2, 1.4 and 1.6 V tune, and at band code 4 it reads +73 degrees at 1.6 V. Band
+codes 5 to 7 are in quadrature at every tune. No row of the specification measures e away
+from band code 4 at 0.9 V tune, so this stands on the open list (quadrature_high_swing), and
+the macro must not be used above 1.0 V tune at band code 3 or above 1.2 V at band code 4 at
+tt until it is mended.
+
+**Quadrature error against trim code.** ``make trim_curve``, one transistor run of the
+extracted core per trim code, band code 4, 0.9 V tune, no mismatch, e at the buffer outputs.
+The model's e of the tanks at the same point is drawn beside it (``make model_records``).
+
+.. image:: curve_trim.png
+
+The transistors move e by 1.6 degrees per code about code 8 (1.86 at code 0), from -13.5
+degrees at code 0 to +11.6 at code 15, and every code settled within 360 ns with sequence +1.
+The model moves e by 1.04 degrees per code, so it understates the trim step, and with it the
+error that a given tank mismatch leaves, by a factor of about 1.5. Its coupling comes from
+driven block runs in which both tanks follow pure sines, and the weakening that the whole
+core shows on top of that is not in it (the pull-in item of the open list). The model's step
+grows with tune as the transistors' does (0.67, 1.04 and 1.65 degrees per code at 0.2, 0.9
+and 1.6 V, against 1.1, 2.1 and 3.0 on the extracted core under mismatch).
+
+**Untrimmed error spread.** ``make untrimmed_spread``, transistor runs of the extracted core
+for mismatch seeds 1 to 30 at band code 4, trim code 8 and 0.9 V tune.
+
+.. image:: curve_untrimmed.png
+
+Every seed settled within 360 ns. e has a mean of -0.60 degree and a sigma of 2.05 degrees,
+from -3.58 (seed 13) to +5.13 degrees (seed 15). The sequence is +1 in 15 seeds and -1 in 15.
+The trim spans -13.5 to +11.6 degrees about code 8 on the same core (trim curve above), about
+six sigma of this spread each way.
+
+**Supply pushing.** ``make pushing``, transistor runs of the extracted core at 1.7, 1.8 and
+1.9 V, band code 4, trim code 8, 0.9 V tune, each frequency over the last 20 ns of a 100 ns
+run from enable.
+
+.. image:: curve_pushing.png
+
+The frequency falls from 2.4317 to 2.4251 GHz from 1.7 to 1.9 V, a pushing of -33.3 MHz/V
+(a straight line through the three runs). Referred to the tune input at a
+tune gain of 158 MHz/V, this is 0.21 V of tune per volt of supply, which the synthesiser's
+loop must hold below its bandwidth.
+
+**Start-up.** The 1.8 V run of ``make pushing``, differential tank voltages from the enable
+edge.
+
+.. image:: curve_startup.png
+
+**Phase noise.** ``make noise_record``, the noise bench at tt. ngspice has no periodic noise
+analysis, so the curve is Leeson's equation with the noise factor, loaded Q and tank power
+that .noise of the core at its balanced bias gives (the bench's own estimate at 1 MHz). It
+has no flicker term, so it is an estimate of the thermal region only.
+
+.. image:: curve_phase_noise.png
+
+At tt the bench reads a noise factor of 7.2, a loaded Q of 8.9 and 1.48 mW in each tank, which
+gives -121.2 dBc/Hz at 1 MHz (the phase_noise row, an estimate, -120.1 dBc/Hz at ss_hot).
+
+**Quadrature error against tank mismatch, model.** ``make model_records``, the model with the
+Q tank's charge scaled by the mismatch, at trim code 8 and at the code that a successive
+approximation on the model's own e picks.
+
+.. image:: curve_mismatch.png
+
+In the model, e moves by 4.2 degrees per 0.1% of Q tank charge at code 8, and the trim
+brings it within 0.2 degree for mismatches up to 0.2% either way (0.08 and 0.15 degree at
++0.1% and +0.2%). Beyond that the trim runs out of range at code 0 or 15. By the factor
+above, the transistors' e per mismatch is larger still, so these figures are the model's and
+not a range of the built trim.
+
+Model
+-----
+
+model/luar_quad.va describes each core by its differential tank voltage v and coil current.
+OpenVAF compiles it in the build, and signoff loads it into ngspice. Each tank is
+
+.. math::
+
+   \frac{d}{dt} q(v) + g(v) - I_{lim} \tanh\left(\frac{v}{v_k}\right)
+   \left(1 + k(a)\,\Delta + k_q(a)\,\frac{\dot\Delta}{2\omega_0}\right) + i_L = 0,
+   \qquad v = L \frac{di_L}{dt} + R\, i_L
+
+with the other core's terms mirrored, and
+
+- q(v) = c1 v + c3 v^3 + c5 v^5 for the fixed part (bank at code 0, trim units at code 0,
+  buffers, pair and wiring), plus the band code times one band step and the trim code times one
+  trim unit. The Q tank's charge is scaled by the mismatch parameter.
+- g(v) = g1 v + g3 v^3, the losses of the same parts.
+- I_lim tanh(v / v_k), the limited negative conductance of pair and tail.
+- Delta = v_own^2 - v_other^2, the second harmonic that the coupling pair compares, and its
+  slope. Their gains fall with the core's own amplitude a, k(a) = k0 + k2 a^2, because the
+  coupling weakens as the pair leaves saturation.
+- L and R, the coil and its loss, read from the hand-written coil model.
+
+Phase and amplitude nodes are built only from ddt, because OpenVAF compiles cross, timer,
+transition, idtmod and absdelay wrongly.
+
+The model bench (``signoff sim signoff/luar_quad.toml model``) fits the parameters at each
+corner from block runs in the same bench. Every block is driven differentially about vdd by a
+2.44 GHz sine at 0.6, 1.0 and 1.4 V amplitude, and the fundamental of its current gives its
+describing-function capacitance and conductance, from which the odd charge and loss
+polynomials follow exactly.
+
+- lq_bank at code 0 at 0.2, 0.9 and 1.6 V tune, and at code 1 at 0.9 V, for the band step
+- lq_trim with every bit driver low and every bit driver high, for the trim unit
+- two lq_buffer cells with their 150 fF loads
+- both lq_pair cells with lq_tails, lq_couple and lq_bias, the two tanks driven in quadrature
+  and again with the Q drive 8 degrees later, for the limited conductance, the pair's charge
+  and the coupling
+
+The model then runs at band code 4, trim code 8 and 0.9 V tune, and one 100 ns transistor run
+of the macro at the same point gives the frequency it is compared with.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (GHz)
+     - Transistors (GHz)
+     - Error (%)
+     - Tank swing, model / transistors (Vpp)
+   * - tt
+     - 2.4268
+     - 2.4284
+     - 0.068
+     - 2.204 / 2.193
+   * - ss_cold
+     - 2.3348
+     - 2.3406
+     - 0.250
+     - 2.045 / 2.047
+   * - ss_hot
+     - 2.3423
+     - 2.3478
+     - 0.235
+     - 1.958 / 1.958
+   * - ff_cold
+     - 2.5159
+     - 2.5132
+     - 0.109
+     - 2.414 / 2.376
+
+These are the model bench's runs at each corner (``signoff sim signoff/luar_quad.toml model
+--corner CORNER``) from the extracted core. The model lies within 0.25% of the transistors at
+every corner and its tank swing within 1.6%. Over band and tune at tt (``make
+model_records``), it lies within 0.4% of the fixed-tune transistor runs of the tune curve
+record at band codes 2 to 7 (-0.40% worst, at band code 7 and 0.2 V). At band codes 0 and 1 at 1.6 V tune, where the
+swing passes 1.3 V amplitude, the model's coupling changes sign and it settles in phase, and
+at band code 0 at 0.9 V it holds 27 degrees from quadrature. The transistors lose quadrature
+at high swing too, at lower swings than the model (see Quadrature over band and tune), so the
+model's coupling is too strong there as it is at band code 4.
+
+The planted fault of the model row exchanges band[2] and band[1] where luar_quad.spice wires
+both banks. The transistors at code 4 then switch in the two-unit bit, and the model, whose
+bank comes from lq_bank alone, does not follow. In the model bench at tt the transistors ran
+at 2.5339 GHz against the model's 2.4291 GHz, 4.1% apart, and signoff catches the fault at
+every corner (the fault run of ``signoff run``).
+
+Layout
+------
+
+The five drawn cells, from build/layout (``make layout_png``). doc/layout.rst describes them.
+
+.. image:: layout_lq_pair.png
+.. image:: layout_lq_tails.png
+.. image:: layout_lq_couple.png
+.. image:: layout_lq_bank.png
+.. image:: layout_lq_trim.png

@@ -76,7 +76,7 @@ inside the trimmed bench, at the codes it found, because no code table was store
 | power | at most 30 mW | 25.5 mW (29.3 mW at ff_cold) | tt | qvco, extracted |
 | buffer_stability | at least 60 deg | 115.3 deg worst | ff_cold | buffer_loop, schematic buffer |
 | buffer_startup | at most 150 ns | 11.9 ns worst | ss_cold | buffer_start, schematic buffer |
-| model_agreement | at most 1 % | MODEL_ROW | ff_cold | model, extracted and the model |
+| model_agreement | at most 1 % | 0.25% worst (tt 0.07%) | ss_cold | model, extracted and the model |
 | sequence | record | +1 at tt, ss_cold and ff_cold, -1 at ss_hot | | qvco, extracted |
 | sequence_mismatch | record | +1 in 4 and -1 in 4 of the eight seeds with a searched code, at 0.9 V tune | | make trim, extracted |
 | phase_noise (stretch) | at most -110 dBc/Hz | -120.1 dBc/Hz worst, an estimate from .noise and Leeson's equation | ss_hot | noise, extracted |
@@ -159,7 +159,7 @@ Longer records are make targets, run outside CI, whose results are in doc/:
 | `make coupling_off` | the whole circuit with the coupling pair off, its phase every 10 ns |
 | `make bank_cv` | large-signal capacitance and Q of the bank and trim cells at tt |
 | `make layout_png` | doc/layout_CELL.png of the five drawn cells, from build/layout |
-| `make tune_curve` | frequency against tune for every band code at tt, transistors |
+| `make tune_curve` | frequency and e against tune for every band code at tt, one run per point with the tune held, transistors |
 | `make trim_curve` | e against trim code at tt, band code 4, 0.9 V tune, transistors |
 | `make pushing` | frequency at 1.7, 1.8 and 1.9 V at tt and the start-up waveform, transistors |
 | `make untrimmed_spread` | e at trim code 8 of mismatch seeds 1 to 30 at tt and 0.9 V tune, transistors |
