@@ -12,8 +12,8 @@ coils, the bias block and the buffers are schematic.
 
 Every figure below names the run that made it and whether it comes from the extracted core,
 the schematic or the Verilog-A model. The sign-off rows come from ``signoff run
-signoff/luar_quad.toml`` in a clean clone (.ci/run). The curves come from make targets that
-run outside CI, listed under each curve.
+signoff/luar_quad.toml`` in a clean clone (.ci/run, the run that the README gives). The
+curves come from make targets that run outside CI, listed under each curve.
 
 Pins
 ----
@@ -59,7 +59,7 @@ Operating conditions
    * - Temperature
      - -20 to 85 C
    * - Process corners
-     - tt at 1.8 V and 27 C, ss at 1.7 V and -20 or 85 C with high passives, ff at 1.9 V and -20 C with low passives
+     - tt at 1.8 V and 27 C, ss at 1.7 V and -20 or 85 C (high passives), ff at 1.9 V and -20 C (low passives)
    * - Load on each output
      - 150 fF
    * - Band and trim codes
@@ -97,7 +97,7 @@ every run.
      - band, extracted core
    * - band_high
      - at least 2.50 GHz
-     - 2.507 GHz
+     - 2.532 GHz
      - ss_cold
      - band, extracted core
    * - phase_error_trimmed
@@ -117,7 +117,7 @@ every run.
      - qvco, extracted core
    * - buffer_swing
      - at least 1.4 Vpp
-     - 1.475 Vpp
+     - 1.464 Vpp
      - ss_cold
      - band, extracted core
    * - power
@@ -176,9 +176,12 @@ every run.
      - tt, seed 9
      - couple_split, extracted core
 
-The last three rows are our own and hold the matching that the trimmed rows rest on. The
-trimmed rows are open. On the extracted core the coupling is weaker than on the schematic, so
-one trim code moves e by more than a degree at the ends of the tune range and no code holds
+The last three rows are our own and hold the matching that the trimmed rows rest on. The band
+pick uses code 3 at tt, 2 at ss_cold and ss_hot and 5 at ff_cold. At tt the cores do not reach
+quadrature within the band bench's 1.6 V run at code 3 (e +76 degrees at 95 to 115 ns), so
+band_high and buffer_swing at tt are read in that state (see Quadrature over band and tune).
+The trimmed rows are open. On the extracted core the coupling is weaker than on the schematic,
+so one trim code moves e by more than a degree at the ends of the tune range and no code holds
 e within 1.0 degree across tune for every seed. signoff/pending gives the figures and the
 attempts.
 
@@ -188,19 +191,19 @@ Curves
 All curves are at tt. doc/plots.py draws them from the summaries that the record targets
 leave in build/records (``make datasheet_plots``).
 
-**Frequency against tune.** ``make tune_curve``, one transistor run of the extracted core per
-band code at trim code 8, tune stepped from 0.2 to 1.6 V in 0.2 V steps, each frequency taken
-over the last 20 ns of its step. The crosses are the model at 0.2, 0.9 and 1.6 V from ``make
-model_records``. The grey band is the BLE range that band_low and band_high hold.
+**Frequency against tune.** ``make tune_curve``, one transistor run of the extracted core for
+every band code and tune (0.2 to 1.6 V in 0.2 V steps) at trim code 8, with the tune held from
+the start and each frequency taken over 95 to 115 ns after enable. The crosses are the model at
+0.2, 0.9 and 1.6 V from ``make model_records``. The grey band is the BLE range that band_low
+and band_high hold.
 
 .. image:: curve_tune.png
 
-Each code tunes over 174 MHz (code 7) to 243 MHz (code 0), and neighbouring codes overlap
-by more than half their range, so every corner keeps a spare code at each end of the BLE
-range. At band code 4 the frequency runs from 2.3126 to 2.5193 GHz and the tune gain at 0.9
-V is 158 MHz/V (129 to 206 MHz/V from code 7 to code 0). The tune input settles with a time
-constant of about 40 ns after a step, so each point is a run of its own with the tune held
-from the start.
+Each code tunes over 174 MHz (code 7) to 243 MHz (code 0), and neighbouring codes overlap by
+more than half their range. At band code 4 the frequency runs from 2.3126 to 2.5193 GHz and the
+tune gain at 0.9 V is 158 MHz/V (129 to 206 MHz/V from code 7 to code 0). The tune input
+settles with a time constant of about 40 ns after a step (Design failures, "Band runs read the
+high frequency before the tune had settled"), which is why each point is a run of its own.
 
 **Quadrature over band and tune.** The runs of the tune curve record, |e| at the buffer
 outputs over 95 to 115 ns after enable, with no settling check.
@@ -229,7 +232,7 @@ error that a given tank mismatch leaves, by a factor of about 1.5. Its coupling 
 driven block runs in which both tanks follow pure sines, and the weakening that the whole
 core shows on top of that is not in it (the pull-in item of the open list). The model's step
 grows with tune as the transistors' does (0.67, 1.04 and 1.65 degrees per code at 0.2, 0.9
-and 1.6 V, against 1.1, 2.1 and 3.0 on the extracted core under mismatch).
+and 1.6 V, against 1.1, 2.1 and 3.0 in the code search of seed 3 on the extracted core).
 
 **Untrimmed error spread.** ``make untrimmed_spread``, transistor runs of the extracted core
 for mismatch seeds 1 to 30 at band code 4, trim code 8 and 0.9 V tune.
@@ -242,8 +245,8 @@ The trim spans -13.5 to +11.6 degrees about code 8 on the same core (trim curve 
 six sigma of this spread each way.
 
 **Supply pushing.** ``make pushing``, transistor runs of the extracted core at 1.7, 1.8 and
-1.9 V, band code 4, trim code 8, 0.9 V tune, each frequency over the last 20 ns of a 100 ns
-run from enable.
+1.9 V, band code 4, trim code 8, 0.9 V tune, each frequency over the last 20 ns of a run of
+100 ns from enable.
 
 .. image:: curve_pushing.png
 
@@ -299,8 +302,9 @@ with the other core's terms mirrored, and
 - g(v) = g1 v + g3 v^3, the losses of the same parts.
 - I_lim tanh(v / v_k), the limited negative conductance of pair and tail.
 - Delta = v_own^2 - v_other^2, the second harmonic that the coupling pair compares, and its
-  slope. Their gains fall with the core's own amplitude a, k(a) = k0 + k2 a^2, because the
-  coupling weakens as the pair leaves saturation.
+  slope. Their gains fall with the core's own amplitude a, k(a) = k0 + k2 a^2 + k4 a^4,
+  because the coupling weakens as the pair leaves saturation. The amplitude comes from v and
+  its derivative.
 - L and R, the coil and its loss, read from the hand-written coil model.
 
 Phase and amplitude nodes are built only from ddt, because OpenVAF compiles cross, timer,
@@ -308,9 +312,10 @@ transition, idtmod and absdelay wrongly.
 
 The model bench (``signoff sim signoff/luar_quad.toml model``) fits the parameters at each
 corner from block runs in the same bench. Every block is driven differentially about vdd by a
-2.44 GHz sine at 0.6, 1.0 and 1.4 V amplitude, and the fundamental of its current gives its
-describing-function capacitance and conductance, from which the odd charge and loss
-polynomials follow exactly.
+2.44 GHz sine, and the fundamental of its current gives its describing-function capacitance
+and conductance. The passive blocks run at 0.6, 1.0 and 1.4 V amplitude, from which the odd
+charge polynomial follows exactly. The driven pairs run at seven amplitudes from 0.6 to 1.4 V,
+because their coupling falls steeply above 0.9 V.
 
 - lq_bank at code 0 at 0.2, 0.9 and 1.6 V tune, and at code 1 at 0.9 V, for the band step
 - lq_trim with every bit driver low and every bit driver high, for the trim unit
@@ -351,21 +356,22 @@ of the macro at the same point gives the frequency it is compared with.
      - 0.109
      - 2.414 / 2.376
 
-These are the model bench's runs at each corner (``signoff sim signoff/luar_quad.toml model
---corner CORNER``) from the extracted core. The model lies within 0.25% of the transistors at
-every corner and its tank swing within 1.6%. Over band and tune at tt (``make
-model_records``), it lies within 0.4% of the fixed-tune transistor runs of the tune curve
-record at band codes 2 to 7 (-0.40% worst, at band code 7 and 0.2 V). At band codes 0 and 1 at 1.6 V tune, where the
-swing passes 1.3 V amplitude, the model's coupling changes sign and it settles in phase, and
-at band code 0 at 0.9 V it holds 27 degrees from quadrature. The transistors lose quadrature
-at high swing too, at lower swings than the model (see Quadrature over band and tune), so the
+These are the model bench's runs at each corner in ``signoff run signoff/luar_quad.toml``
+(.ci/run), with the drawn cells extracted. The model lies within 0.25% of the transistors at
+every corner and its tank swing within 1.6%. Over band and tune at tt (``make model_records``),
+it lies within 0.4% of the fixed-tune transistor runs of the tune curve record at band codes 2
+to 7 (-0.40% worst, at band code 7 and 0.2 V). At band codes 0 and 1 at 1.6 V tune, where the
+swing passes 1.3 V amplitude, the model's coupling changes sign and it settles in phase, and at
+band code 0 at 0.9 V it holds 27 degrees from quadrature. The transistors lose quadrature at
+high swing too, at lower swings than the model (see Quadrature over band and tune), so the
 model's coupling is too strong there as it is at band code 4.
 
 The planted fault of the model row exchanges band[2] and band[1] where luar_quad.spice wires
 both banks. The transistors at code 4 then switch in the two-unit bit, and the model, whose
-bank comes from lq_bank alone, does not follow. In the model bench at tt the transistors ran
-at 2.5339 GHz against the model's 2.4291 GHz, 4.1% apart, and signoff catches the fault at
-every corner (the fault run of ``signoff run``).
+bank comes from lq_bank alone, does not follow. In the fault run of ``signoff run`` the
+model ran 4.23% below the transistors at tt (2.4268 against 2.5339 GHz), and 4.48%, 4.51% and
+3.46% below them at ss_cold, ss_hot and ff_cold, so the row fails at every corner and the
+fault is caught.
 
 Layout
 ------

@@ -67,8 +67,9 @@ Findings on the architecture
    * - 8
      - The CI budget did not close (220 core-minutes).
      - medium
-     - One trimmed run per seed steps the tune, band runs step the tune inside each run, noise
-       is injected only in the first 20 ns, and every window is checked against start-up.
+     - Each trimmed and band run holds one tune from the start (a tune step inside a run left
+       the varactor gates settling through the window), noise is injected only in the first
+       20 ns, and every window is checked against start-up.
      - run times in the README
    * - 9
      - Buffer swing is never checked with slow buffers at the top of the band.

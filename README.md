@@ -68,11 +68,11 @@ inside the trimmed bench, at the codes it found, because no code table was store
 | quadrature_tt | at most 1.0 deg | 0.035 deg | tt | qvco, extracted |
 | quadrature | at most 1.0 deg | 0.051 deg worst of four corners | ss_hot | qvco, extracted |
 | band_low | at most 2.38 GHz | 2.356 GHz worst | ff_cold | band, extracted |
-| band_high | at least 2.50 GHz | 2.507 GHz worst | ss_cold | band, extracted |
+| band_high | at least 2.50 GHz | 2.532 GHz worst | ss_cold | band, extracted |
 | phase_error_trimmed | at most 1.0 deg | open: 1.70 deg worst of seeds 1 to 4 and 6 to 10 at their searched codes, seeds 5 and 9 not settled in 720 ns at 1.6 V (0.877 deg on the schematic) | tt, seeds 1 and 10 | make trim, extracted |
 | amplitude_imbalance | at most 0.5 dB | open: 0.036 dB worst of the eight seeds with a searched code, no code table stored (0.067 dB on the schematic) | tt, seed 1 | make trim, extracted |
 | startup | at most 150 ns | 75.5 ns worst (tt 33.7 ns) | ss_hot | qvco, extracted |
-| buffer_swing | at least 1.4 V | 1.47 Vpp worst | ss_cold | band, extracted |
+| buffer_swing | at least 1.4 V | 1.46 Vpp worst | ss_cold | band, extracted |
 | power | at most 30 mW | 25.5 mW (29.3 mW at ff_cold) | tt | qvco, extracted |
 | buffer_stability | at least 60 deg | 115.3 deg worst | ff_cold | buffer_loop, schematic buffer |
 | buffer_startup | at most 150 ns | 11.9 ns worst | ss_cold | buffer_start, schematic buffer |
@@ -91,15 +91,24 @@ on. The band procedure picks code 3 at tt, 2 at ss_cold and ss_hot and 5 at ff_c
 corner keeps at least one spare code at each end. On the extracted core the pull-in time
 constant is 16.9 ns at tt, 11.8 ns at ss_cold, 19.1 ns at ss_hot and 26.9 ns at ff_cold
 (qvco, the same runs), against 7.7, 7.4, 14.9 and 7.7 ns on the schematic. Capacitance on
-the common-source nodes causes it (doc/failures.rst), and it is the first item on the open
-list. The quadrature error of a mismatched part grows with it. One trim code moves e by 1.1,
+the common-source nodes and the tank swing weaken the coupling (doc/failures.rst), and this
+is the first item on the open list. The quadrature error of a mismatched part grows with it. One trim code moves e by 1.1,
 2.1 and 3.0 degrees at 0.2, 0.9 and 1.6 V tune, against 0.93 degree on the schematic, so e
 changes by up to 3.3 degrees across tune at one code and the trimmed error is not met.
 
+The coupling weakens further as the tank swing grows. Started from enable with the tune held,
+the cores reach quadrature wherever the swing stays below about 2.3 Vpp, but at band code 3,
+the code picked at tt, e reads -39 to +76 degrees at 1.2 to 1.6 V tune after
+115 ns, and at band codes 0 to 2 most tunes above 0.6 V stay near in phase (`make
+tune_curve`, doc/datasheet.rst). No row measures e there, and the item stands on the open
+list. The band bench's 1.6 V run at tt is in that state, so band_high and buffer_swing at tt
+are read from it.
+
 Run times: one 335 ns qvco run at tt takes 2 min 16 s on one core on the extracted core (105 s
 on the schematic; the architecture allows 4 minutes for 250 ns). The whole of `.ci/run` took
-9 min 32 s of wall time and 37 core-minutes (user time) on 8 cores in a clean clone, with the
-trimmed bench stopping at its code lookup.
+12 min 0 s of wall time and 67 core-minutes (user time) on 8 cores in a clean clone at commit
+e271ffc, with the trimmed bench stopping at its code lookup. The model bench takes about 3
+core-minutes a corner at tt, half of it in the passive block runs.
 
 ## Drawn cells
 
