@@ -147,6 +147,21 @@ def swing(time, signal, start=None, stop=None, reference=None):
     return float(swings.mean())
 
 
+STEADY = 0.95             # least cycle swing in a window, as a share of the window's mean
+
+
+def steady_swing(time, tanks, start, stop):
+    """Fail when a tank swing still moves in the window from start to stop (s)."""
+    for name, signal in tanks.items():
+        _, swings = cycle_swings(time, signal, start, stop)
+        if len(swings) == 0:
+            raise MeasureError(f"no oscillation: no full {name} tank cycle from "
+                               f"{start * 1e9:g} to {stop * 1e9:g} ns")
+        if swings.min() < STEADY * swings.mean():
+            raise MeasureError(f"the {name} tank swing still moves in the window from "
+                               f"{start * 1e9:g} to {stop * 1e9:g} ns ({swings.min():.3f} Vpp "
+                               f"against a mean of {swings.mean():.3f} Vpp)")
+
 def amplitude(time, signal, start=None, stop=None, reference=None):
     return swing(time, signal, start, stop, reference) / 2
 

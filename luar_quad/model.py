@@ -7,12 +7,13 @@ import os
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+from multiprocessing import Pool
 
 import numpy as np
 
 from . import measure
 from .bench import ROOT, BenchError, deck, environment_file, simulate
+from .run import folder
 
 LEVELS = ROOT / "spice" / "luar_quad.spice"
 COIL = ROOT / "spice" / "lq_inductor.spice"
@@ -468,10 +469,6 @@ def transistor_run(where):
 
 # BENCH
 
-def folder():
-    return Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
-
-
 def bench(args):
     where = folder()
     parameters = block_parameters(where, FIRST_GUESS_HZ)
@@ -515,12 +512,6 @@ def _record_run(job):
     return name, found
 
 
-def _run_all(jobs):
-    from multiprocessing import Pool
-    with Pool(RECORD_WORKERS) as pool:
-        return dict(pool.map(_record_run, jobs))
-
-
 def search_code(error):
     """Trim code of smallest |e|: successive approximation on the sign of e(code), which rises
     with the code, then the code found and its two neighbours. Returns (code, e, codes run)."""
@@ -552,9 +543,9 @@ def _trimmed(parameters, mismatch):
 
 
 def _search_job(job):
-    pickled, mismatch = job
+    parameters, mismatch = job
     try:
-        code, error = _trimmed(pickled, mismatch)
+        code, error = _trimmed(parameters, mismatch)
     except (BenchError, measure.MeasureError) as problem:
         return mismatch, {"failed": str(problem)}
     return mismatch, {"trim": code, "error_deg": error}
@@ -566,10 +557,8 @@ def records(args):
     jobs = [(f"band_{band}_{tune}", parameters.card(tune=tune, band=band)) for band in range(8) for tune in TUNES]
     jobs += [(f"trim_{code}_{tune}", parameters.card(tune=tune, trim=code)) for code in range(16) for tune in TUNES]
     jobs += [(f"mismatch_{pct:+.1f}", parameters.card(mismatch=pct / 100)) for pct in RECORD_MISMATCH_PCT]
-    runs = _run_all(jobs)
-
-    from multiprocessing import Pool
     with Pool(RECORD_WORKERS) as pool:
+        runs = dict(pool.map(_record_run, jobs))
         searched = dict(pool.map(_search_job, [(parameters, pct / 100) for pct in RECORD_MISMATCH_PCT]))
 
     summary = {
@@ -592,7 +581,8 @@ def records(args):
         untrimmed, trimmed = runs[f"mismatch_{pct:+.1f}"], searched[pct / 100]
         print(f"mismatch {pct:+.1f}%: e {untrimmed.get('error_deg', float('nan')):+.2f} deg at code 8, "
               f"{trimmed.get('error_deg', float('nan')):+.2f} deg at code {trimmed.get('trim', '-')}")
-    print(f"model_runs = {len(runs) + sum(1 for _ in searched)}")
+    print(f"model_runs = {len(runs)}")
+    print(f"model_searches = {len(searched)}")
     print(f"model_failures = {len(failed)}")
     if failed:
         print("failed: " + ", ".join(failed), file=sys.stderr)

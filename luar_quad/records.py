@@ -1,6 +1,5 @@
 import argparse
 import json
-import math
 import os
 import sys
 from pathlib import Path
@@ -24,7 +23,6 @@ CURVE_TRIM = 8
 TUNE_LEVELS = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 CURVE_STOP_NS = 115.0
 WINDOW_NS = 20.0
-STEADY = 0.95             # least cycle swing in a window, as a share of the window's mean
 
 # QUADRATURE RUNS
 QUADRATURE_BAND = run.UNTRIMMED_BAND
@@ -56,7 +54,7 @@ def recorded(name, fields, work):
 
     The record is written as running before the simulation, so that a run stopped from
     outside is still found by the summary."""
-    where = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
+    where = run.folder()
     where.mkdir(parents=True, exist_ok=True)
     record = {"record": name, **fields, "status": "running", "failure": None}
     write_json(where / RECORD, record)
@@ -88,19 +86,6 @@ def code_from(variable, what, allowed=None):
     return int(number)
 
 
-def steady_swing(time, tanks, start, stop):
-    """Fail when a tank swing still moves in the window from start to stop (s)."""
-    for name, signal in tanks.items():
-        _, swings = measure.cycle_swings(time, signal, start, stop)
-        if len(swings) == 0:
-            raise measure.MeasureError(f"no oscillation: no full {name} tank cycle from "
-                                       f"{start * 1e9:g} to {stop * 1e9:g} ns")
-        if swings.min() < STEADY * swings.mean():
-            raise measure.MeasureError(f"the {name} tank swing still moves in the window from "
-                                       f"{start * 1e9:g} to {stop * 1e9:g} ns ({swings.min():.3f} Vpp "
-                                       f"against a mean of {swings.mean():.3f} Vpp)")
-
-
 def _tag(tune):
     return f"{tune:g}".replace(".", "p")
 
@@ -119,7 +104,7 @@ def tune_curve_work(band):
             start, stop = CURVE_STOP_NS - WINDOW_NS, CURVE_STOP_NS
             level = {"tune": tune, "window_ns": [start, stop]}
             try:
-                steady_swing(waves.time, {"I": tank_i, "Q": tank_q}, start * 1e-9, stop * 1e-9)
+                measure.steady_swing(waves.time, {"I": tank_i, "Q": tank_q}, start * 1e-9, stop * 1e-9)
                 level["frequency_ghz"] = measure.frequency(waves.time, tank_i, start * 1e-9, stop * 1e-9) * 1e-9
                 level["swing_v"] = measure.swing(waves.time, tank_i, start * 1e-9, stop * 1e-9)
                 # e at the run's end, with no settling check, to show which runs reach quadrature
@@ -172,7 +157,7 @@ def pushing_work(vdd):
 
         stop = time[-1]
         start = stop - WINDOW_NS * 1e-9
-        steady_swing(time, {"I": tank_i, "Q": tank_q}, start, stop)
+        measure.steady_swing(time, {"I": tank_i, "Q": tank_q}, start, stop)
         frequency = measure.frequency(time, tank_i, start, stop) * 1e-9
         print(f"frequency_ghz = {frequency:.6g}")
         return {"frequency_ghz": frequency, "window_ns": [start * 1e9, stop * 1e9], "startup": startup}
@@ -210,11 +195,6 @@ def _last_line(where):
 
 def _missing(name, key):
     return {"stage": "missing", "reason": f"no {RECORD} of {name} for {KEYS[name]} {key}"}
-
-
-def _sigma(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1))
 
 
 def tune_curve_summary(records, bands=BANDS):
@@ -291,7 +271,7 @@ def untrimmed_summary(records, seeds=SEEDS):
         errors = [entry["error_deg"] for entry in settled]
         lowest = min(settled, key=lambda entry: entry["error_deg"])
         highest = max(settled, key=lambda entry: entry["error_deg"])
-        summary["spread"] = {"mean_deg": sum(errors) / len(errors), "sigma_deg": _sigma(errors),
+        summary["spread"] = {"mean_deg": sum(errors) / len(errors), "sigma_deg": run._sigma(errors),
                              "min_deg": lowest["error_deg"], "min_seed": lowest["seed"],
                              "max_deg": highest["error_deg"], "max_seed": highest["seed"]}
     else:

@@ -67,11 +67,10 @@ def band_run(code, where):
         waves = measure.read_wrdata(run_folder / "qvco.dat")
         time = waves.time
         tank_i, tank_q, out_i, out_q = measure.macro_signals(waves)
-        for name, signal in (("I", tank_i), ("Q", tank_q)):
-            _, cycle = measure.cycle_swings(time, signal, start * 1e-9, stop * 1e-9)
-            if cycle.min() < 0.95 * cycle.mean():
-                raise BenchError(f"band code {code} at {tune} V: the {name} tank swing still moves in the window "
-                                 f"from {start:g} to {stop:g} ns")
+        try:
+            measure.steady_swing(time, {"I": tank_i, "Q": tank_q}, start * 1e-9, stop * 1e-9)
+        except measure.MeasureError as problem:
+            raise BenchError(f"band code {code} at {tune} V: {problem}") from None
         outputs = measure.buffer_outputs(waves, out_i, out_q)
         frequencies.append(measure.frequency(time, tank_i, start * 1e-9, stop * 1e-9) * 1e-9)
         swings.append(measure.buffer_swing(time, outputs, start * 1e-9, stop * 1e-9)[0])
