@@ -1,4 +1,9 @@
-PYTHON ?= python3
+# PYTHON
+# The project's packages go into a virtual environment of the build, because a Debian python3
+# refuses a system-wide pip install. Its bin leads PATH, so the benches' python3 is this one.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/luar_quad.toml
@@ -44,17 +49,17 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
 # MERGED FINGERS
 # The whole-circuit benches simulate these: Magic's extraction with parallel fingers merged.
 MERGED := $(DRAWN:%=build/merged/%.spice)
-build/merged/%.spice: build/extracted/%.spice luar_quad/merge.py
+build/merged/%.spice: build/extracted/%.spice luar_quad/merge.py | $(PYTHON)
 	$(PYTHON) -m luar_quad.merge $< $@
 
 # DEVICE STRESS CARDS
 # The benches instantiate the macro with exactly this line. The drawn cells' devices come from
 # their merged extraction, so the cards watch every node that a simulated device touches.
-DUT := xdut vdd 0 en iref tune b2 b1 b0 t3 t2 t1 t0 out_ip out_in out_qp out_qn luar_quad
+DUT := xdut vdd vss en iref tune b2 b1 b0 t3 t2 t1 t0 out_ip out_in out_qp out_qn luar_quad
 STRESS := build/stress/luar_quad.save build/stress/luar_quad.ctl
 SIMULATED := $(MERGED) $(filter-out $(DRAWN:%=build/xschem/%.spice),$(NETLISTS))
-$(STRESS) &: $(SIMULATED) spice/luar_quad.spice spice/lq_inductor.spice luar_quad/netlist.py
-	$(PYTHON) -m luar_quad.netlist "$(DUT)" spice/luar_quad.spice spice/lq_inductor.spice $(SIMULATED) \
+$(STRESS) &: $(SIMULATED) spice/luar_quad.spice spice/lq_inductor.spice spice/lq_cs_inductor.spice luar_quad/netlist.py | $(PYTHON)
+	$(PYTHON) -m luar_quad.netlist "$(DUT)" spice/luar_quad.spice spice/lq_inductor.spice spice/lq_cs_inductor.spice $(SIMULATED) \
 		--saves build/stress/luar_quad.save --control build/stress/luar_quad.ctl
 
 # VERILOG-A MODEL
@@ -63,10 +68,13 @@ $(MODEL): model/luar_quad.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-all: netlists $(STRESS) $(MODEL)
+all: deps netlists $(STRESS) $(MODEL)
 
 # PYTHON PACKAGES
-deps:
+$(PYTHON):
+	python3 -m venv $(VENV)
+
+deps: | $(PYTHON)
 	$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
 
 # MAIN JOB AND TESTS
@@ -113,7 +121,7 @@ coupling_off: all
 	rm -rf $(OFF) && mkdir -p $(OFF)/spice $(OFF)/benches $(OFF)/build
 	sed '/^xcouple /s/ bias_c / vss /' spice/luar_quad.spice > $(OFF)/spice/luar_quad.spice
 	grep -q '^xcouple cs_i cs_q vss ' $(OFF)/spice/luar_quad.spice
-	cp spice/lq_inductor.spice $(OFF)/spice/
+	cp spice/lq_inductor.spice spice/lq_cs_inductor.spice $(OFF)/spice/
 	cp -r build/xschem $(OFF)/build/
 	sed -i 's/^\(XR[12] gate_[iq]\) gate_bias /\1 vss /' $(OFF)/build/xschem/lq_couple.spice
 	test $$(grep -c '^XR[12] gate_[iq] vss ' $(OFF)/build/xschem/lq_couple.spice) -eq 2
@@ -159,7 +167,7 @@ noise_record: all
 
 # DATASHEET PLOTS
 # doc/curve_*.png from the summaries of the record targets above, which must have run first
-datasheet_plots:
+datasheet_plots: deps
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots.py
 

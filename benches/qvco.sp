@@ -1,6 +1,7 @@
 * LUAR-QUAD quadrature start-up at mid codes, 330 ns from the enable edge
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/lq_inductor.spice
+.include ../spice/lq_cs_inductor.spice
 .include ../spice/luar_quad.spice
 .include ../build/xschem/lq_pair.spice
 .include ../build/xschem/lq_tails.spice
@@ -21,8 +22,20 @@
 .csparam noise_delay={noise_delay}
 
 * SUPPLY AND REFERENCE
+* An on-chip regulator senses the macro's pins and integrates the error with a 10 MHz loop, so
+* its DC drop and the routing's are made up and the mean pin voltage is the corner's. Above the
+* loop bandwidth it looks like r_reg, and each rail adds its routing.
+.param r_reg=1 l_route=0.5n r_route=0.2
 vsup vdd_src 0 {vdd}
-rsup vdd_src vdd 0.1
+breg 0 reg_int i = 62.8m * (v(vdd_src) - v(vdd, vss))
+creg reg_int 0 1n
+ereg reg_out 0 reg_int 0 1
+rreg reg_out reg_a {r_reg}
+lvdd reg_a vdd_b {l_route}
+rvdd vdd_b vdd_c {r_route}
+vpin vdd_c vdd 0
+lvss vss vss_b {l_route}
+rvss vss_b 0 {r_route}
 vref_sup ref_src 0 {vdd}
 iref ref_src iref 100u
 rref ref_src iref 1meg
@@ -49,16 +62,16 @@ rt2 t2_src t2 1k
 rt1 t1_src t1 1k
 rt0 t0_src t0 1k
 
-xdut vdd 0 en iref tune b2 b1 b0 t3 t2 t1 t0 out_ip out_in out_qp out_qn luar_quad
+xdut vdd vss en iref tune b2 b1 b0 t3 t2 t1 t0 out_ip out_in out_qp out_qn luar_quad
 
 * MIXER GATE LOADS
-xload_ip out_ip 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
-xload_in out_in 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
-xload_qp out_qp 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
-xload_qn out_qn 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
+xload_ip out_ip vss sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
+xload_in out_in vss sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
+xload_qp out_qp vss sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
+xload_qn out_qn vss sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1
 
 * MEASURED VECTORS
-.save i(vsup) i(vref_sup) v(vdd_src) v(en) inoise_spectrum onoise_spectrum
+.save i(vpin) i(vref_sup) v(vdd) v(vss) v(en) inoise_spectrum onoise_spectrum
 
 * START-UP NOISE
 * Devices are silent in transient, so seeded Gaussian current noise at the tank nodes stands
@@ -118,9 +131,9 @@ let tank_ip = v(xdut.tank_ip)
 let tank_in = v(xdut.tank_in)
 let tank_qp = v(xdut.tank_qp)
 let tank_qn = v(xdut.tank_qn)
-let i_vdd = -i(vsup)
+let i_vdd = i(vpin)
 let i_ref = -i(vref_sup)
-let v_vdd = v(vdd_src)
+let v_vdd = v(vdd) - v(vss)
 set wr_singlescale
 set wr_vecnames
 wrdata qvco.dat tank_ip tank_in tank_qp tank_qn out_ip out_in out_qp out_qn i_vdd i_ref v_vdd

@@ -17,6 +17,7 @@ from .run import folder
 
 LEVELS = ROOT / "spice" / "luar_quad.spice"
 COIL = ROOT / "spice" / "lq_inductor.spice"
+CS_COIL = ROOT / "spice" / "lq_cs_inductor.spice"
 
 # OPERATING POINT OF THE COMPARISON
 BAND_CODE = 4
@@ -82,6 +83,21 @@ def levels():
         raise BenchError(f"{LEVELS}: the four tank nodes must carry one and the same wire load")
     return Levels(sum(value for _, value in inductors.values()), sum(value for _, value in resistors.values()),
                   tank.pop(), {node: value for node, value in wires.items() if not node.startswith("tank_")})
+
+
+def resonators(tag):
+    """The common-source coils and bypass units of luar_quad.spice, renamed for one driven set."""
+    lines = []
+    for line in LEVELS.read_text().splitlines():
+        fields = line.split()
+        if not fields or not re.match(r"(?i)xcs[lb]_[iq]\w*$", fields[0]):
+            continue
+        nodes = [("0" if node == "vss" else f"{node}{tag}") for node in fields[1:3]]
+        rest = ["0" if field == "vss" else field for field in fields[3:]]
+        lines.append(" ".join([fields[0] + tag, *nodes, *rest]))
+    if not any(line.lower().startswith("xcsl_i") for line in lines):
+        raise BenchError(f"{LEVELS}: no common-source coil (xcsl_i) found")
+    return lines
 
 
 # FUNDAMENTALS
@@ -182,6 +198,7 @@ def active_deck(frequency, levels_):
                   f"xpairq{tag} tqp{tag} tqn{tag} cs_q{tag} vdd 0 lq_pair",
                   f"xcouple{tag} cs_i{tag} cs_q{tag} bias_c{tag} bias_v{tag} vdd 0 lq_couple",
                   f"xtails{tag} cs_i{tag} cs_q{tag} bias_t{tag} vdd 0 lq_tails"]
+        lines += resonators(tag)
         for node in ("cs_i", "cs_q"):
             if node in levels_.wires:
                 lines.append(f"cw_{node}{tag} {node}{tag} 0 {levels_.wires[node]:.6g}")
@@ -198,7 +215,7 @@ def block_deck(lines, saves):
     control = [".control", f"tran 5p {BLOCK_STOP_NS}n {BLOCK_STOP_NS - BLOCK_WINDOW_NS - 1}n 5p"]
     control += [f"let {save}" for save in saves]
     control += ["set wr_singlescale", "set wr_vecnames", f"wrdata blocks.dat {' '.join(names)}", ".endc"]
-    return "\n".join(["* LUAR-QUAD block runs for the model", header, netlist, f".param vdd={vdd}",
+    return "\n".join(["* LUAR-QUAD block runs for the model", header, netlist, CS_COIL.read_text(), f".param vdd={vdd}",
                       *lines, *control, ".end", ""])
 
 

@@ -15,7 +15,7 @@ from .bench import ROOT, TEMPLATE, BenchError, deck, environment_file, simulate
 ENABLE_NS = 5.05          # 50% point of the enable edge in the qvco deck
 TABLE = ROOT / "trim" / "codes.json"
 RESULTS = ROOT / "build" / "trim"
-LEVELS = [ROOT / "spice" / "luar_quad.spice", ROOT / "spice" / "lq_inductor.spice"]
+LEVELS = [ROOT / "spice" / "luar_quad.spice", ROOT / "spice" / "lq_inductor.spice", ROOT / "spice" / "lq_cs_inductor.spice"]
 BOLTZMANN = 1.380649e-23
 COIL_HENRY = 3.0e-9       # across the tank, from lq_inductor
 

@@ -16,6 +16,35 @@ xpair_q tank_qp tank_qn cs_q vdd vss lq_pair
 xbank_q tank_qp tank_qn tune band[2] band[1] band[0] bias_v vdd vss lq_bank
 xtrim_q tank_qp tank_qn trim[3] trim[2] trim[1] trim[0] bias_v vdd vss lq_trim
 
+* COMMON-SOURCE RESONATORS
+* Each cs node resonates with its coil near twice the oscillation frequency, so the coupling
+* pair's second-harmonic current meets a high impedance there and the superharmonic pull is
+* strong. Without them the node's own capacitance shunts that current, and the cores lock in
+* phase at the top of the band. Ten 30 um MIM units hold the coil's far end at ground at 2f0
+* (1.8 ohm against the coil's 49 ohm) and keep DC off it.
+xcsl_i cs_i csb_i vss lq_cs_inductor
+xcsl_q cs_q csb_q vss lq_cs_inductor
+xcsb_i0 csb_i vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_i1 csb_i vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_i2 csb_i vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_i3 csb_i vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_i4 csb_i vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_i5 csb_i vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_i6 csb_i vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_i7 csb_i vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_i8 csb_i vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_i9 csb_i vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_q0 csb_q vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_q1 csb_q vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_q2 csb_q vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_q3 csb_q vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_q4 csb_q vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_q5 csb_q vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_q6 csb_q vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_q7 csb_q vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_q8 csb_q vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xcsb_q9 csb_q vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
 * COUPLING, TAILS, BIAS
 xcouple cs_i cs_q bias_c bias_v vdd vss lq_couple
 xtails cs_i cs_q bias_t vdd vss lq_tails

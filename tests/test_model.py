@@ -138,3 +138,23 @@ def test_search_code_finds_the_smallest_error(offset, expected):
 def test_search_code_runs_few_codes():
     _, _, codes = model.search_code(lambda code: code - 5.4)
     assert len(codes) <= 7
+
+
+# COMMON-SOURCE RESONATORS
+
+def test_resonators_follow_the_macro_and_take_the_set_tag():
+    lines = model.resonators("7")
+    coils = [line for line in lines if line.startswith("xcsl_")]
+    assert coils == ["xcsl_i7 cs_i7 csb_i7 0 lq_cs_inductor", "xcsl_q7 cs_q7 csb_q7 0 lq_cs_inductor"]
+    bypass_i = [line for line in lines if line.startswith("xcsb_i")]
+    bypass_q = [line for line in lines if line.startswith("xcsb_q")]
+    assert len(bypass_i) == len(bypass_q) > 0
+    assert all(line.split()[1:3] == ["csb_i7", "0"] for line in bypass_i)
+
+
+def test_resonators_fail_without_a_coil(tmp_path, monkeypatch):
+    levels = tmp_path / "luar_quad.spice"
+    levels.write_text(".subckt luar_quad vdd vss\nxpair_i a b cs_i vdd vss lq_pair\n.ends\n")
+    monkeypatch.setattr(model, "LEVELS", levels)
+    with pytest.raises(model.BenchError, match="no common-source coil"):
+        model.resonators("0")
