@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv \
-	tune_curve trim_curve pushing untrimmed_spread model_records noise_record datasheet_plots clean
+	tune_curve trim_curve pushing untrimmed_spread model_records noise_record datasheet_plots cs_node clean
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -156,6 +156,13 @@ noise_record: all
 	signoff sim $(CONFIG) noise --corner tt --out build/records/noise_run
 	mkdir -p build/records/noise
 	cp build/records/noise_run/spec/noise/tt/noise.json build/records/noise/summary.json
+
+# COMMON-SOURCE NODE RECORD
+# The driven-pair runs and the cs_i admittance runs of the extracted core at tt, one ngspice
+# run at a time, each in its own folder under build/records/cs_node.
+cs_node: deps all
+	rm -rf build/records/cs_node
+	$(PYTHON) -m luar_quad.csnode record build/records/cs_node
 
 # DATASHEET PLOTS
 # doc/curve_*.png from the summaries of the record targets above, which must have run first
