@@ -19,6 +19,14 @@ class WindowError(MeasureError):
     """The run settles too late for its measuring window."""
 
 
+class PullinError(MeasureError):
+    """The pull-in time constant cannot be fitted."""
+
+
+class HeldError(PullinError):
+    """e held within FIT_FLOOR_DEG of its final value from the moment the swing settled."""
+
+
 # WAVEFORM FILES
 
 class Waveforms:
@@ -239,7 +247,7 @@ def settled_error(time, signal_i, signal_q, cycles=20, start=None, stop=None):
         raise MeasureError(f"no oscillation: {len(error)} cycles with a phase, {cycles} needed")
     error, sequence = error[-cycles:], sequence[-cycles:]
     if np.any(sequence != sequence[0]):
-        raise MeasureError(f"sequence changes within the last {cycles} cycles")
+        raise SettlingError(f"sequence changes within the last {cycles} cycles")
     return float(error.mean()), int(sequence[0])
 
 
@@ -255,20 +263,17 @@ def _seconds(ns):
     return None if ns is None else ns * 1e-9
 
 
-def startup_ns(time, tank_i, tank_q, signal_i, signal_q, enable_ns, stop_ns=None,
-               final_ns=20.0, floor_v=0.05, fraction=0.9, limit_deg=5.0):
-    """Time after enable from which both tank swings hold fraction of their final
-    value and |e| between signal_i and signal_q holds within limit_deg."""
-    enable = enable_ns * 1e-9
-    stop = time[-1] if stop_ns is None else stop_ns * 1e-9
+def swing_settled(time, tank_i, tank_q, start, stop, final_ns=20.0, floor_v=0.05, fraction=0.9):
+    """Time (s) from which both tank swings hold fraction of their final value, the final
+    value being the mean cycle swing over the last final_ns before stop (s)."""
     final_start = stop - final_ns * 1e-9
-    if final_start <= enable:
-        raise MeasureError(f"too short for start-up: {(stop - enable) * 1e9:.1f} ns after enable, "
+    if final_start <= start:
+        raise MeasureError(f"too short for start-up: {(stop - start) * 1e9:.1f} ns after enable, "
                            f"more than the {final_ns:g} ns of final swing needed")
 
     tanks = {}
     for name, tank in (("I tank", tank_i), ("Q tank", tank_q)):
-        starts, swings = cycle_swings(time, tank, enable, stop)
+        starts, swings = cycle_swings(time, tank, start, stop)
         final = swings[starts >= final_start]
         if len(final) == 0 or final.mean() < floor_v:
             reached = final.mean() if len(final) else 0.0
@@ -281,15 +286,25 @@ def startup_ns(time, tank_i, tank_q, signal_i, signal_q, enable_ns, stop_ns=None
         low = np.nonzero(swings < target)[0]
         settled.append(_holds_from(starts, low, f"{name} swing ({swings[-1]:.3f} Vpp in the last cycle, "
                                                 f"{target:.3f} Vpp needed)"))
+    return max(settled)
+
+
+def startup_ns(time, tank_i, tank_q, signal_i, signal_q, enable_ns, stop_ns=None,
+               final_ns=20.0, floor_v=0.05, fraction=0.9, limit_deg=5.0):
+    """Time after enable from which both tank swings hold fraction of their final
+    value and |e| between signal_i and signal_q holds within limit_deg."""
+    enable = enable_ns * 1e-9
+    stop = time[-1] if stop_ns is None else stop_ns * 1e-9
+    swing_from = swing_settled(time, tank_i, tank_q, enable, stop, final_ns, floor_v, fraction)
 
     times, error, _ = phase_errors(time, signal_i, signal_q, enable, stop)
     if len(error) == 0:
         raise MeasureError("no oscillation: no phase found between I and Q")
     outside = np.nonzero(np.abs(error) > limit_deg)[0]
-    settled.append(_holds_from(times, outside, f"phase error ({error[-1]:.2f} deg in the last cycle, "
-                                               f"{limit_deg:g} deg allowed)"))
+    phase_from = _holds_from(times, outside, f"phase error ({error[-1]:.2f} deg in the last cycle, "
+                                             f"{limit_deg:g} deg allowed)")
 
-    return (max(settled) - enable) * 1e9
+    return (max(swing_from, phase_from) - enable) * 1e9
 
 
 def phase_settling_ns(time, signal_i, signal_q, start_ns, stop_ns=None, cycles=20, limit_deg=5.0):
@@ -312,26 +327,52 @@ def _holds_from(starts, failing, what):
     return starts[failing[-1] + 1]
 
 
-def pullin_ns(time, signal_i, signal_q, enable_ns, stop_ns=None, cycles=20, lowest_deg=1.0, highest_deg=30.0):
-    """Pull-in time constant in ns from a log-linear fit of |e - e_final| against time."""
-    times, error, _ = phase_errors(time, signal_i, signal_q, enable_ns * 1e-9, _seconds(stop_ns))
+FIT_FLOOR_DEG = 0.3       # least |e - e_final| that the pull-in fit reads
+FIT_CEILING_DEG = 30.0    # the fit starts after the last cycle farther than this from e_final
+
+
+def pullin_ns(time, tank_i, tank_q, signal_i, signal_q, start_ns, stop_ns=None, cycles=20, final_ns=20.0,
+              lowest_deg=FIT_FLOOR_DEG, highest_deg=FIT_CEILING_DEG):
+    """Pull-in time constant in ns from a log-linear fit of |e - e_final| against time, over the
+    cycles after both tank swings hold 90% of their final swing and after the last such cycle
+    farther than highest_deg from e_final, leaving out those within lowest_deg of it."""
+    start = start_ns * 1e-9
+    stop = time[-1] if stop_ns is None else stop_ns * 1e-9
+    swing_from = swing_settled(time, tank_i, tank_q, start, stop, final_ns)
+    times, error, _ = phase_errors(time, signal_i, signal_q, start, stop)
     if len(error) < cycles:
-        raise MeasureError(f"pull-in time constant: {len(error)} cycles with a phase, {cycles} needed")
+        raise PullinError(f"pull-in time constant: {len(error)} cycles with a phase, {cycles} needed")
     distance = np.abs(error - error[-cycles:].mean())
 
-    # Start after the last cycle far from quadrature, so the phase drift during growth is left out.
-    far = np.nonzero(distance > highest_deg)[0]
-    first = far[-1] + 1 if len(far) else 0
-    chosen = np.arange(first, len(distance))
+    # Growth is left out, because at small swing the coupling pulls far faster than once the swing holds.
+    after = np.nonzero(times >= swing_from)[0]
+    if len(after) == 0:
+        raise PullinError(f"pull-in time constant: no cycle with a phase after the swing settled at "
+                          f"{(swing_from - start) * 1e9:.2f} ns")
+    far = after[distance[after] > highest_deg]
+    chosen = np.arange(far[-1] + 1 if len(far) else after[0], len(distance))
     chosen = chosen[distance[chosen] >= lowest_deg]
+
+    when = f"the swing settled at {(swing_from - start) * 1e9:.2f} ns"
+    if len(chosen) == 0 and len(far) == 0:
+        raise HeldError(f"pull-in time constant: e held within {lowest_deg:g} deg of its final value from the "
+                        f"moment {when} ({distance[after[0]]:.3f} deg then)")
     if len(chosen) < 3:
-        raise MeasureError(f"pull-in time constant: {len(chosen)} cycles with |e - e_final| between "
-                           f"{lowest_deg:g} and {highest_deg:g} deg, 3 needed")
+        raise PullinError(f"pull-in time constant: {len(chosen)} cycles at least {lowest_deg:g} deg from e_final "
+                          f"after {when}, 3 needed; e was {distance[after[0]]:.3f} deg from its final value then")
 
     slope = np.polyfit(times[chosen], np.log(distance[chosen]), 1)[0]
     if not slope < 0:
-        raise MeasureError("pull-in time constant: |e - e_final| does not decay")
+        raise PullinError("pull-in time constant: |e - e_final| does not decay")
     return -1e9 / slope
+
+
+def fitted_pullin(time, tank_i, tank_q, signal_i, signal_q, start_ns, stop_ns=None, cycles=20, final_ns=20.0):
+    """pullin_ns, or None where e held within FIT_FLOOR_DEG of e_final once the swing settled."""
+    try:
+        return pullin_ns(time, tank_i, tank_q, signal_i, signal_q, start_ns, stop_ns, cycles, final_ns)
+    except HeldError:
+        return None
 
 
 def settling(time, tank_i, tank_q, signal_i, signal_q, start_ns, stop_ns=None, cycles=20, final_ns=20.0):
@@ -345,11 +386,28 @@ def settling(time, tank_i, tank_q, signal_i, signal_q, start_ns, stop_ns=None, c
 
 
 def check_window(window_ns, settled_ns, pullin, settled_by="startup", origin="enable"):
-    """Fail a window that starts before settling + 5 T (all in ns after origin)."""
+    """Fail a window that starts before settling + 5 T (all in ns after origin). A pullin of
+    None stands for a run whose e held within FIT_FLOOR_DEG of e_final once the swing settled."""
+    # Such a run's residual is below 0.3 deg and only decays, so it counts as settled from start-up.
+    if pullin is None:
+        if window_ns < settled_ns:
+            raise WindowError(f"measuring window starts too early: {window_ns:.2f} ns after {origin}, before "
+                              f"{settled_by} = {settled_ns:.2f} ns (e within {FIT_FLOOR_DEG:g} deg of final "
+                              f"once the swing settled)")
+        return
     earliest = settled_ns + 5 * pullin
     if window_ns < earliest:
         raise WindowError(f"measuring window starts too early: {window_ns:.2f} ns after {origin}, "
-                           f"before {settled_by} + 5 T = {settled_ns:.2f} + 5 x {pullin:.2f} = {earliest:.2f} ns")
+                          f"before {settled_by} + 5 T = {settled_ns:.2f} + 5 x {pullin:.2f} = {earliest:.2f} ns")
+
+
+def check_settled(time, tank_i, tank_q, signal_i, signal_q, start_ns, window_ns, pullin, stop_ns=None,
+                  cycles=20, final_ns=20.0, origin="enable"):
+    """Settled-quadrature check of a window that starts window_ns after start_ns: it must start
+    after the run's start-up (or phase settling) plus 5 pullin. Returns settling()'s triple."""
+    startup, problem, settled = settling(time, tank_i, tank_q, signal_i, signal_q, start_ns, stop_ns, cycles, final_ns)
+    check_window(window_ns, settled, pullin, "phase settling" if startup is None else "startup", origin)
+    return startup, problem, settled
 
 
 # SUPPLY
@@ -377,7 +435,7 @@ class Segment:
     error_deg: float    # signed mean e over the last cycles
     sequence: int
     imbalance_db: float
-    pullin_ns: float
+    pullin_ns: object   # None where e held within FIT_FLOOR_DEG of final once the swing settled
     settled_ns: float   # after start_ns
     tank_error_deg: float = 0.0
     balance_db: float = 0.0     # signed, I over Q
@@ -412,12 +470,10 @@ def segments(path, enable_ns, boundaries_ns, cycles=20, final_ns=20.0):
     for number, start_ns in enumerate(edges[:-1], 1):
         stop_ns = edges[number] if number < len(edges) - 1 else None
         try:
-            startup, _, settled = settling(time, tank_i, tank_q, out_i, out_q, start_ns, stop_ns, cycles, final_ns)
-
             # A step too small to fit borrows the start-up time constant.
             try:
-                pullin = pullin_ns(time, out_i, out_q, start_ns, stop_ns, cycles)
-            except MeasureError:
+                pullin = fitted_pullin(time, tank_i, tank_q, out_i, out_q, start_ns, stop_ns, cycles, final_ns)
+            except PullinError:
                 if not found:
                     raise
                 pullin = found[0].pullin_ns
@@ -425,9 +481,9 @@ def segments(path, enable_ns, boundaries_ns, cycles=20, final_ns=20.0):
             error, sequence = settled_error(time, out_i, out_q, cycles, start_ns * 1e-9, _seconds(stop_ns))
             times, _, _ = phase_errors(time, out_i, out_q, start_ns * 1e-9, _seconds(stop_ns))
             window = times[-cycles]
-            settled_by = "phase settling" if startup is None else "startup"
             origin = "enable" if number == 1 else "the tune step"
-            check_window(window * 1e9 - start_ns, settled, pullin, settled_by, origin)
+            _, _, settled = check_settled(time, tank_i, tank_q, out_i, out_q, start_ns, window * 1e9 - start_ns,
+                                          pullin, stop_ns, cycles, final_ns, origin)
             balance = 20 * math.log10(amplitude(time, tank_i, window, _seconds(stop_ns))
                                       / amplitude(time, tank_q, window, _seconds(stop_ns)))
             imbalance = abs(balance)
@@ -435,8 +491,8 @@ def segments(path, enable_ns, boundaries_ns, cycles=20, final_ns=20.0):
         except MeasureError as problem:
             raise type(problem)(f"{path}: segment {number} ({start_ns:.2f} to {edges[number]:.2f} ns): "
                                f"{problem}") from None
-        found.append(Segment(start_ns, float(edges[number]), error, sequence, imbalance, float(pullin), float(settled),
-                             tank_error, balance))
+        found.append(Segment(start_ns, float(edges[number]), error, sequence, imbalance,
+                             None if pullin is None else float(pullin), float(settled), tank_error, balance))
     return found
 
 
@@ -450,13 +506,12 @@ def measure_qvco(path, enable_ns, cycles=20, final_ns=20.0):
     enable = enable_ns * 1e-9
     final_start = time[-1] - final_ns * 1e-9
 
-    startup, problem, settled = settling(time, tank_i, tank_q, out_i, out_q, enable_ns,
-                                         cycles=cycles, final_ns=final_ns)
-    pullin = pullin_ns(time, out_i, out_q, enable_ns, cycles=cycles)
+    pullin = fitted_pullin(time, tank_i, tank_q, out_i, out_q, enable_ns, cycles=cycles, final_ns=final_ns)
     phase_error, sequence = quadrature(time, out_i, out_q, cycles, start=enable)
     times, _, _ = phase_errors(time, out_i, out_q, start=enable)
     window = min(times[-cycles], final_start)
-    check_window((window - enable) * 1e9, settled, pullin, "phase settling" if startup is None else "startup")
+    startup, problem, _ = check_settled(time, tank_i, tank_q, out_i, out_q, enable_ns, (window - enable) * 1e9,
+                                        pullin, cycles=cycles, final_ns=final_ns)
 
     outputs = buffer_outputs(waves, out_i, out_q)
     figures = [("phase_error_deg", phase_error), ("sequence", sequence)]
@@ -468,8 +523,9 @@ def measure_qvco(path, enable_ns, cycles=20, final_ns=20.0):
         ("swing_q_v", swing(time, tank_q, final_start)),
         ("buffer_swing_vpp", buffer_swing(time, outputs, final_start)[0]),
         ("power_mw", power_mw(time, waves["v_vdd"], waves["i_vdd"], waves["i_ref"], final_start)),
-        ("pullin_ns", pullin),
     ]
+    if pullin is not None:
+        figures.append(("pullin_ns", pullin))
     return figures, problem
 
 
@@ -484,10 +540,12 @@ def signed_figures(path, enable_ns, cycles=20, final_ns=20.0):
     tank_error, sequence = settled_error(time, tank_i, tank_q, cycles, start=enable)
     output_error, _ = settled_error(time, out_i, out_q, cycles, start=enable)
     ratio = amplitude(time, tank_i, final_start) / amplitude(time, tank_q, final_start)
-    return [("tank_error_deg", tank_error), ("output_error_deg", output_error),
-            ("imbalance_db", 20 * math.log10(ratio)), ("sequence", sequence),
-            ("pullin_ns", pullin_ns(time, out_i, out_q, enable_ns, cycles=cycles)),
-            ("frequency_ghz", frequency(time, tank_i, final_start) * 1e-9)]
+    pullin = fitted_pullin(time, tank_i, tank_q, out_i, out_q, enable_ns, cycles=cycles, final_ns=final_ns)
+    figures = [("tank_error_deg", tank_error), ("output_error_deg", output_error),
+               ("imbalance_db", 20 * math.log10(ratio)), ("sequence", sequence)]
+    if pullin is not None:
+        figures.append(("pullin_ns", pullin))
+    return figures + [("frequency_ghz", frequency(time, tank_i, final_start) * 1e-9)]
 
 
 def trace(path, enable_ns, step_ns=10.0):

@@ -133,7 +133,8 @@ def quadrature_work(trim_code):
                    "settled_ns": segment.settled_ns, "tank_error_deg": segment.tank_error_deg,
                    "balance_db": segment.balance_db, "stop_ns": round(segment.stop_ns, 1)}
         for name, value in figures.items():
-            print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
+            if value is not None:
+                print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
         return figures
     return work
 
@@ -307,6 +308,11 @@ def failures(summary):
 
 # TABLES
 
+def _pullin_text(pullin):
+    """A pull-in constant, or 'held' where e held within 0.3 deg of final once the swing settled."""
+    return "held" if pullin is None else f"{pullin:.1f}"
+
+
 def _quadrature_rows(entries, key):
     lines = [f"{key:>5}  {'e (deg)':>9}  {'sequence':>8}  {'pull-in (ns)':>12}  {'run (ns)':>8}"]
     for entry in entries:
@@ -314,7 +320,7 @@ def _quadrature_rows(entries, key):
             lines.append(f"{entry[key]:5d}  failed ({entry['failure']['stage']}): {entry['failure']['reason']}")
         else:
             lines.append(f"{entry[key]:5d}  {entry['error_deg']:+9.3f}  {entry['sequence']:+8d}  "
-                         f"{entry['pullin_ns']:12.1f}  {entry['stop_ns']:8.0f}")
+                         f"{_pullin_text(entry['pullin_ns']):>12}  {entry['stop_ns']:8.0f}")
     return lines
 
 

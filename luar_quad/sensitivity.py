@@ -219,8 +219,9 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    pullin = f"{nominal['pullin_ns']:.1f} ns" if "pullin_ns" in nominal else "none, e within 0.3 deg once the swing held"
     print(f"nominal: tank e {nominal['tank_error_deg']:+.4f} deg, output e {nominal['output_error_deg']:+.4f} deg, "
-          f"imbalance {nominal['imbalance_db']:+.5f} dB, pull-in {nominal['pullin_ns']:.1f} ns")
+          f"imbalance {nominal['imbalance_db']:+.5f} dB, pull-in {pullin}")
     print(f"{'group':30s} {'block':10s} {'sigma':>11s} {'n':>3s} {'de tank':>9s} {'de out':>9s} {'dimb dB':>9s} "
           f"{'tank sd':>8s} {'out sd':>8s} {'imb sd':>8s}")
     rows = table(results, nominal)

@@ -23,17 +23,18 @@ def quadrature_pair(time, phi_deg, amplitude_i=1.0, amplitude_q=1.0, frequency=F
 
 def qvco_columns(enable_ns=5.0, stop_ns=255.0, sequence=1, error_final=0.3, error_start=40.0,
                  pullin_ns=10.0, phase_start_ns=30.0, growth_mid_ns=25.0, growth_ns=2.0,
-                 amplitude_i=1.0, amplitude_q=0.95, steps=(), seed=3):
+                 amplitude_i=1.0, amplitude_q=0.95, steps=(), seed=3, error_of=None):
     """Columns of a synthetic qvco run. The tank envelope grows as a logistic curve and
-    e decays exponentially from error_start + error_final to error_final. Each step
-    (time_ns, error_final, pullin_ns, amplitude_q) stands for a tune step, after which
-    e decays to its new final value with its own time constant and the Q amplitude changes."""
+    e decays exponentially from error_start + error_final to error_final, or follows
+    error_of(time in ns) where that is given. Each step (time_ns, error_final, pullin_ns,
+    amplitude_q) stands for a tune step, after which e decays to its new final value with
+    its own time constant and the Q amplitude changes."""
     time = uneven_time(stop_ns * 1e-9, mean_step=4e-12, seed=seed)
     t_ns = time * 1e9
     envelope = 1 / (1 + np.exp(-(t_ns - growth_mid_ns) / growth_ns))
     envelope[t_ns < enable_ns] = 0.0
     decay = np.exp(-np.clip(t_ns - phase_start_ns, 0, None) / pullin_ns)
-    error = error_final + error_start * decay
+    error = error_final + error_start * decay if error_of is None else error_of(t_ns)
     amplitude_q = np.full_like(time, amplitude_q)
     for step_ns, step_final, step_pullin, step_amplitude in steps:
         after = t_ns >= step_ns

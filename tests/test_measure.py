@@ -234,7 +234,7 @@ def test_startup_set_by_phase(signals, sequence, sign):
                                                error_start=40.0 * sign)
     expected = 30 + 10 * np.log(40 / 4.7) - 5
     assert measure.startup_ns(time, tank_i, tank_q, out_i, out_q, 5.0) == pytest.approx(expected, abs=0.5)
-    assert measure.pullin_ns(time, out_i, out_q, 5.0) == pytest.approx(10.0, rel=0.02)
+    assert measure.pullin_ns(time, tank_i, tank_q, out_i, out_q, 5.0) == pytest.approx(10.0, rel=0.02)
 
 
 def test_startup_set_by_swing(signals):
@@ -290,10 +290,78 @@ def test_settling_prefers_startup(signals):
     assert startup == settled == pytest.approx(30 + 10 * np.log(40 / 1.0) - 5, abs=0.5)
 
 
-def test_pullin_needs_a_decay(signals):
-    time, _, _, out_i, out_q = _run(signals, error_start=0.5)
-    with pytest.raises(MeasureError, match="0 cycles with \\|e - e_final\\| between 1 and 30 deg"):
-        measure.pullin_ns(time, out_i, out_q, 5.0)
+def _pullin_run(signals, slow_deg, pullin, swing_mid_ns=40.0, stop_ns=200.0):
+    """A swing that holds 90% of final from about 46.6 ns, e that falls from 50 deg with 1 ns
+    during growth, and from slow_deg with pullin once the swing holds."""
+    held_ns = swing_mid_ns + 3.0 * np.log(9)
+
+    def error_of(t_ns):
+        fast = 50.0 * np.exp(-np.clip(t_ns - 30.0, 0, None) / 1.0)
+        slow = slow_deg * np.exp(-np.clip(t_ns - held_ns, 0, None) / pullin)
+        return -0.4 + fast + slow
+
+    return _run(signals, stop_ns=stop_ns, growth_mid_ns=swing_mid_ns, growth_ns=3.0, error_of=error_of)
+
+
+@pytest.mark.parametrize("pullin", [7.0, 14.0])
+@pytest.mark.parametrize("slow_deg", [30.0, 10.0])
+@pytest.mark.parametrize("sequence", [1, -1])
+def test_pullin_leaves_out_growth(signals, pullin, slow_deg, sequence):
+    # With 10 deg left once the swing holds, the 1 ns decay falls below 30 deg during growth,
+    # so only the swing bound keeps it out of the fit.
+    time, tank_i, tank_q, out_i, out_q = _pullin_run(signals, slow_deg, pullin)
+    if sequence < 0:
+        out_q = -out_q
+    found = measure.pullin_ns(time, tank_i, tank_q, out_i, out_q, 5.0)
+    assert found == pytest.approx(pullin, rel=0.05)
+
+
+def test_pullin_held_once_the_swing_settled(signals):
+    time, tank_i, tank_q, out_i, out_q = _run(signals, error_start=0.2)
+    with pytest.raises(measure.HeldError, match=r"held within 0.3 deg .* settled at 24.51 ns \(0.2\d+ deg then\)"):
+        measure.pullin_ns(time, tank_i, tank_q, out_i, out_q, 5.0)
+    assert measure.fitted_pullin(time, tank_i, tank_q, out_i, out_q, 5.0) is None
+
+
+def test_pullin_needs_three_cycles(signals):
+    time, tank_i, tank_q, out_i, out_q = _run(signals, error_start=0.5, pullin_ns=0.5)
+    with pytest.raises(measure.PullinError, match=r"1 cycles at least 0.3 deg from e_final after the swing "
+                                                  r"settled at 24.51 ns, 3 needed; e was 0.4\d+ deg") as caught:
+        measure.fitted_pullin(time, tank_i, tank_q, out_i, out_q, 5.0)
+    assert not isinstance(caught.value, measure.HeldError)
+
+
+def test_pullin_without_oscillation(signals):
+    time, tank_i, tank_q, out_i, out_q = _run(signals)
+    quiet = np.zeros_like(time)
+    with pytest.raises(MeasureError, match="0 cycles with a phase, 20 needed"):
+        measure.pullin_ns(time, tank_i, tank_q, quiet, quiet, 5.0)
+    with pytest.raises(MeasureError, match="no oscillation: Q tank"):
+        measure.pullin_ns(time, tank_i, quiet, out_i, out_q, 5.0)
+
+
+@pytest.mark.parametrize("sequence", [1, -1])
+def test_settled_from_startup_where_e_settles_first(signals, sequence):
+    # e is within 0.3 deg of final before the swing holds, so the window may open at start-up.
+    time, tank_i, tank_q, out_i, out_q = _run(signals, sequence=sequence, error_start=40.0, pullin_ns=1.0,
+                                               phase_start_ns=10.0, growth_mid_ns=60.0, growth_ns=5.0)
+    pullin = measure.fitted_pullin(time, tank_i, tank_q, out_i, out_q, 5.0)
+    assert pullin is None
+    startup = 60 + 5 * np.log(9) - 5
+    found, problem, settled = measure.check_settled(time, tank_i, tank_q, out_i, out_q, 5.0, startup + 0.5, pullin)
+    assert found == settled == pytest.approx(startup, abs=0.5) and problem is None
+    with pytest.raises(measure.WindowError, match=r"before startup = 6\d\.\d\d ns \(e within 0.3 deg"):
+        measure.check_settled(time, tank_i, tank_q, out_i, out_q, 5.0, startup - 1.0, pullin)
+
+
+def test_settled_check_with_a_fitted_pullin(signals):
+    time, tank_i, tank_q, out_i, out_q = _run(signals)
+    startup = 30 + 10 * np.log(40 / 4.7) - 5
+    measure.check_settled(time, tank_i, tank_q, out_i, out_q, 5.0, startup + 50.5, 10.0)
+    with pytest.raises(measure.WindowError, match="before startup \\+ 5 T"):
+        measure.check_settled(time, tank_i, tank_q, out_i, out_q, 5.0, startup + 49.5, 10.0)
+    with pytest.raises(measure.WindowError, match="before startup \\+ 5 T"):
+        measure.check_settled(time, tank_i, tank_q, out_i, out_q, 5.0, startup + 50.5, 20.0)
 
 
 def test_window_check():
@@ -313,7 +381,7 @@ STEPS = [150.0, 250.0]
 
 
 def _stepped(tmp_path, signals, last_pullin=4.0, **options):
-    steps = [(150.0, -0.7, 3.0, 0.9), (250.0, 6.5, last_pullin, 1.06)]
+    steps = [(150.0, -1.1, 0.5, 0.9), (250.0, 6.5, last_pullin, 1.06)]
     columns = signals.qvco_columns(stop_ns=350.0, error_final=0.4, steps=steps, **options)
     return signals.write_wrdata(tmp_path / "stepped.txt", columns)
 
@@ -324,7 +392,7 @@ def test_segments(tmp_path, signals, sequence):
     assert [(segment.start_ns, segment.stop_ns) for segment in found] == [
         (5.0, 150.0), (150.0, 250.0), (250.0, pytest.approx(350.0, abs=0.01))]
     assert [segment.error_deg for segment in found] == [
-        pytest.approx(0.4, abs=0.03), pytest.approx(-0.7, abs=0.03), pytest.approx(6.5, abs=0.05)]
+        pytest.approx(0.4, abs=0.03), pytest.approx(-1.1, abs=0.03), pytest.approx(6.5, abs=0.05)]
     assert [segment.sequence for segment in found] == [sequence] * 3
     assert [segment.imbalance_db for segment in found] == [
         pytest.approx(20 * np.log10(1 / 0.95), abs=0.005), pytest.approx(20 * np.log10(1 / 0.9), abs=0.005),
@@ -333,9 +401,9 @@ def test_segments(tmp_path, signals, sequence):
         pytest.approx(20 * np.log10(1 / 0.95), abs=0.005), pytest.approx(20 * np.log10(1 / 0.9), abs=0.005),
         pytest.approx(-20 * np.log10(1.06), abs=0.005)]
     assert [segment.tank_error_deg for segment in found] == [
-        pytest.approx(0.4, abs=0.03), pytest.approx(-0.7, abs=0.03), pytest.approx(6.5, abs=0.05)]
+        pytest.approx(0.4, abs=0.03), pytest.approx(-1.1, abs=0.03), pytest.approx(6.5, abs=0.05)]
 
-    # The second step is too small to fit, so it borrows the start-up time constant.
+    # The second step leaves too few cycles to fit, so it borrows the start-up time constant.
     assert found[0].pullin_ns == pytest.approx(10.0, rel=0.02)
     assert found[1].pullin_ns == found[0].pullin_ns
     assert found[2].pullin_ns == pytest.approx(4.0, rel=0.05)
@@ -345,7 +413,7 @@ def test_segments(tmp_path, signals, sequence):
     # cycle's start.
     assert found[0].settled_ns == pytest.approx(30 + 10 * np.log(40 / 4.6) - 5, abs=0.5)
     assert 0 < found[1].settled_ns < 0.45
-    assert 4 * np.log(7.1 / 5) - PERIOD / 2 * 1e9 < found[2].settled_ns < 4 * np.log(7.1 / 5) + 0.45
+    assert 4 * np.log(7.6 / 5) - PERIOD / 2 * 1e9 < found[2].settled_ns < 4 * np.log(7.6 / 5) + 0.45
 
 
 def test_segment_window_too_early(tmp_path, signals):
@@ -357,8 +425,15 @@ def test_segment_window_too_early(tmp_path, signals):
 
 
 def test_segment_pullin_falls_back_to_the_first_only(tmp_path, signals):
-    with pytest.raises(MeasureError, match=r"segment 1 \(5.00 to 150.00 ns\): pull-in time constant: 0 cycles"):
-        measure.segments(_stepped(tmp_path, signals, error_start=0.5), 5.0, STEPS)
+    with pytest.raises(MeasureError, match=r"segment 1 \(5.00 to 150.00 ns\): pull-in time constant: 1 cycles"):
+        measure.segments(_stepped(tmp_path, signals, error_start=0.5, pullin_ns=0.5), 5.0, STEPS)
+
+
+def test_segment_held_from_its_start(tmp_path, signals):
+    found = measure.segments(_stepped(tmp_path, signals, error_start=0.2), 5.0, STEPS)
+    assert found[0].pullin_ns is None
+    assert found[1].pullin_ns is None
+    assert found[2].pullin_ns == pytest.approx(4.0, rel=0.05)
 
 
 @pytest.mark.parametrize("boundaries", [[250.0, 150.0], [150.0, 400.0], [2.0]])
