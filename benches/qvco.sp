@@ -1,4 +1,4 @@
-* LUAR-QUAD quadrature start-up at mid codes, 330 ns from the enable edge
+* LUAR-QUAD quadrature start-up at mid codes, 330 ns from the enable edge, and its pull-in run
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/lq_inductor.spice
 .include ../spice/luar_quad.spice
@@ -19,6 +19,10 @@
 .param noise_pair=0 noise_delay=0
 .csparam noise_pair={noise_pair}
 .csparam noise_delay={noise_delay}
+.param pullin_run=1 t_pullin=330n pullin_delay=11.4f
+.csparam pullin_run={pullin_run}
+.csparam t_pullin={t_pullin}
+.csparam pullin_delay={pullin_delay}
 
 * SUPPLY AND REFERENCE
 vsup vdd_src 0 {vdd}
@@ -125,5 +129,43 @@ set wr_singlescale
 set wr_vecnames
 wrdata qvco.dat tank_ip tank_in tank_qp tank_qn out_ip out_in out_qp out_qn i_vdd i_ref v_vdd
 .include ../build/stress/luar_quad.ctl
+
+* PULL-IN RUN
+* A start from noise can reach quadrature while the swing still grows, which leaves nothing
+* to fit once it holds. This run starts 0.01 degree from in phase (the Q tank takes the I
+* noise pullin_delay later), so e leaves the in-phase point after the swing holds and its
+* decay gives the pull-in time constant. Each run prints its own peak_device_v and every
+* printed value is judged, so the stress row holds the larger of the two.
+if pullin_run > 0
+  setplot noise1
+  let draw_qp = draw_ip
+  let draw_qn = draw_in
+  let times_qp = times + pullin_delay
+  let times_qn = times + pullin_delay
+  foreach node qp qn
+    let draw = draw_{$node}
+    let draw[0] = 0
+    let draw[steps] = 0
+    let k = 0
+    while k <= steps
+      let pwl[2 * k] = times_{$node}[k]
+      let pwl[2 * k + 1] = draw[k]
+      let k = k + 1
+    end
+    alter @in_{$node}[pwl] = [ $&pwl ]
+  end
+  setplot const
+
+  tran 2p $&t_pullin 0 4p
+  let tank_ip = v(xdut.tank_ip)
+  let tank_in = v(xdut.tank_in)
+  let tank_qp = v(xdut.tank_qp)
+  let tank_qn = v(xdut.tank_qn)
+  let i_vdd = -i(vsup)
+  let i_ref = -i(vref_sup)
+  let v_vdd = v(vdd_src)
+  wrdata pullin.dat tank_ip tank_in tank_qp tank_qn out_ip out_in out_qp out_qn i_vdd i_ref v_vdd
+.include ../build/stress/luar_quad.ctl
+end
 .endc
 .end

@@ -24,7 +24,8 @@ def deck(params, control=None, template=TEMPLATE):
     """The qvco deck with signoff's header and cell netlist in place of its own models and cells.
 
     params override the deck's .param defaults and the corner's vdd; control, when given,
-    replaces the body of the control block.
+    replaces the body of the control block. The deck's pull-in run is off unless params
+    turn it on, so each deck makes one run.
     """
     header = environment_file("SIGNOFF_HEADER").read_text()
     netlist = environment_file("SIGNOFF_NETLIST").read_text()
@@ -40,7 +41,7 @@ def deck(params, control=None, template=TEMPLATE):
     if control is not None:
         head = re.split(r"(?mi)^\.control\b", body, maxsplit=1)[0]
         body = head + ".control\n" + "\n".join(control) + "\n.endc\n"
-    overrides = {"vdd": os.environ.get("SIGNOFF_VDD", "1.8"), **params}
+    overrides = {"vdd": os.environ.get("SIGNOFF_VDD", "1.8"), "pullin_run": 0, **params}
     # ngspice keeps the last definition of a parameter
     tail = "\n".join(f".param {name}={value}" for name, value in overrides.items())
     return f"* LUAR-QUAD command bench run\n{header}\n{netlist}\n{body}\n{tail}\n.end\n"

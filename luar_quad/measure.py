@@ -498,15 +498,32 @@ def segments(path, enable_ns, boundaries_ns, cycles=20, final_ns=20.0):
 
 # COMMAND LINE
 
-def measure_qvco(path, enable_ns, cycles=20, final_ns=20.0):
-    """Figures of the qvco bench as (name, value) pairs, and why startup_ns is missing if it is."""
+def pullin_run(path, enable_ns, cycles=20, final_ns=20.0):
+    """Pull-in time constant (None where e held within FIT_FLOOR_DEG of final once the swing
+    settled), start-up time and why it is missing, of the qvco bench's near-in-phase run."""
+    waves = read_wrdata(path)
+    signals = macro_signals(waves)
+    try:
+        pullin = fitted_pullin(waves.time, *signals, enable_ns, cycles=cycles, final_ns=final_ns)
+        try:
+            return pullin, startup_ns(waves.time, *signals, enable_ns, final_ns=final_ns), None
+        except SettlingError as problem:
+            return pullin, None, str(problem)
+    except MeasureError as problem:
+        raise type(problem)(f"{path}: {problem}") from None
+
+
+def measure_qvco(path, enable_ns, pullin_path, cycles=20, final_ns=20.0):
+    """Figures of the qvco bench as (name, value) pairs, and why startup_ns or near_startup_ns
+    is missing where one is. The window check of the main run takes its pull-in time
+    constant from the pull-in run at pullin_path."""
+    pullin, near_startup, near_problem = pullin_run(pullin_path, enable_ns, cycles, final_ns)
     waves = read_wrdata(path)
     time = waves.time
     tank_i, tank_q, out_i, out_q = macro_signals(waves)
     enable = enable_ns * 1e-9
     final_start = time[-1] - final_ns * 1e-9
 
-    pullin = fitted_pullin(time, tank_i, tank_q, out_i, out_q, enable_ns, cycles=cycles, final_ns=final_ns)
     phase_error, sequence = quadrature(time, out_i, out_q, cycles, start=enable)
     times, _, _ = phase_errors(time, out_i, out_q, start=enable)
     window = min(times[-cycles], final_start)
@@ -524,14 +541,21 @@ def measure_qvco(path, enable_ns, cycles=20, final_ns=20.0):
         ("buffer_swing_vpp", buffer_swing(time, outputs, final_start)[0]),
         ("power_mw", power_mw(time, waves["v_vdd"], waves["i_vdd"], waves["i_ref"], final_start)),
     ]
-    if pullin is not None:
+    problems = {"startup_ns": problem, "near_startup_ns": near_problem}
+    if pullin is None:
+        problems["pullin_ns"] = (f"e held within {FIT_FLOOR_DEG:g} deg of its final value once the swing settled "
+                                 f"in {pullin_path}")
+    else:
         figures.append(("pullin_ns", pullin))
-    return figures, problem
+    if near_startup is not None:
+        figures.append(("near_startup_ns", near_startup))
+    return figures, {name: reason for name, reason in problems.items() if reason is not None}
 
 
-def signed_figures(path, enable_ns, cycles=20, final_ns=20.0):
+def signed_figures(path, enable_ns, pullin_path=None, cycles=20, final_ns=20.0):
     """Signed e at the tanks and at the outputs, signed I over Q tank imbalance and the
-    pull-in time constant of one run, for mismatch and sensitivity records."""
+    pull-in time constant of one run, for mismatch and sensitivity records. The time
+    constant comes from the pull-in run at pullin_path where that is given."""
     waves = read_wrdata(path)
     time = waves.time
     tank_i, tank_q, out_i, out_q = macro_signals(waves)
@@ -540,7 +564,10 @@ def signed_figures(path, enable_ns, cycles=20, final_ns=20.0):
     tank_error, sequence = settled_error(time, tank_i, tank_q, cycles, start=enable)
     output_error, _ = settled_error(time, out_i, out_q, cycles, start=enable)
     ratio = amplitude(time, tank_i, final_start) / amplitude(time, tank_q, final_start)
-    pullin = fitted_pullin(time, tank_i, tank_q, out_i, out_q, enable_ns, cycles=cycles, final_ns=final_ns)
+    if pullin_path is None:
+        pullin = fitted_pullin(time, tank_i, tank_q, out_i, out_q, enable_ns, cycles=cycles, final_ns=final_ns)
+    else:
+        pullin = pullin_run(pullin_path, enable_ns, cycles, final_ns)[0]
     figures = [("tank_error_deg", tank_error), ("output_error_deg", output_error),
                ("imbalance_db", 20 * math.log10(ratio)), ("sequence", sequence)]
     if pullin is not None:
@@ -571,25 +598,27 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     qvco = commands.add_parser("qvco", help="figures of a qvco run")
     qvco.add_argument("file", help="wrdata file of the run")
+    qvco.add_argument("--pullin", required=True, help="wrdata file of the near-in-phase pull-in run")
     qvco.add_argument("--enable-ns", type=float, required=True, help="time of the enable edge")
     phases = commands.add_parser("trace", help="phase between I and Q every 10 ns of a run")
     phases.add_argument("file", help="wrdata file of the run")
     phases.add_argument("--enable-ns", type=float, required=True, help="time of the enable edge")
     signed = commands.add_parser("signed", help="signed tank and output e, imbalance and pull-in of a run")
     signed.add_argument("file", help="wrdata file of the run")
+    signed.add_argument("--pullin", help="wrdata file of a pull-in run to take the time constant from")
     signed.add_argument("--enable-ns", type=float, required=True, help="time of the enable edge")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "signed":
-            for name, value in signed_figures(args.file, args.enable_ns):
+            for name, value in signed_figures(args.file, args.enable_ns, args.pullin):
                 print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
             return 0
         if args.command == "trace":
             for mark, phase in trace(args.file, args.enable_ns):
                 print(f"{mark:6.1f} ns  {phase:8.2f} deg")
             return 0
-        figures, problem = measure_qvco(args.file, args.enable_ns)
+        figures, problems = measure_qvco(args.file, args.enable_ns, args.pullin)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -598,8 +627,8 @@ def main(argv=None):
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
 
     # The run still counts, so the startup row fails for want of its figure.
-    if problem is not None:
-        print(f"startup_ns not printed: {problem}", file=sys.stderr)
+    for name, reason in problems.items():
+        print(f"{name} not printed: {reason}", file=sys.stderr)
     return 0
 
 

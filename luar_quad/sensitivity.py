@@ -170,7 +170,7 @@ def run(where, stop_ns):
     found = sorted((out / "spec" / "qvco").glob("tt*/qvco.dat"))
     if done.returncode != 0 or len(found) != 1:
         raise SensitivityError(f"{where}: the qvco run failed (see {where / 'sim.log'})")
-    return dict(measure.signed_figures(found[0], ENABLE_NS))
+    return dict(measure.signed_figures(found[0], ENABLE_NS, found[0].parent / "pullin.dat"))
 
 
 def one(group, folder, stop_ns):

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -456,34 +457,48 @@ def _figures(text):
     return figures
 
 
-def _command(tmp_path, signals, capsys, **options):
+SWING_HELD_NS = 25 + 2 * np.log(9)     # qvco_columns' default growth, 90% of final
+
+
+def _near_in_phase(signals, pullin=10.0, error_final=0.3, **options):
+    """Columns of a pull-in run: e at 85 deg until the swing holds, then decaying with pullin."""
+    def error_of(t_ns):
+        return error_final + 85.0 * np.exp(-np.clip(t_ns - SWING_HELD_NS, 0, None) / pullin)
+    return signals.qvco_columns(error_of=error_of, **options)
+
+
+def _command(tmp_path, signals, capsys, pullin=None, **options):
     run = signals.write_wrdata(tmp_path / "qvco.txt", signals.qvco_columns(**options))
-    status = measure.main(["qvco", str(run), "--enable-ns", "5"])
+    near = signals.write_wrdata(tmp_path / "pullin.txt", pullin if pullin is not None else _near_in_phase(signals))
+    status = measure.main(["qvco", str(run), "--pullin", str(near), "--enable-ns", "5"])
     captured = capsys.readouterr()
     return status, captured.out, captured.err
 
 
 def test_qvco_command(tmp_path, signals, capsys):
-    status, out, err = _command(tmp_path, signals, capsys, sequence=-1)
+    status, out, err = _command(tmp_path, signals, capsys, sequence=-1, pullin_ns=4.0,
+                                pullin=_near_in_phase(signals, 7.0))
     assert status == 0 and err == ""
     figures = _figures(out)
     assert list(figures) == ["phase_error_deg", "sequence", "startup_ns", "frequency_ghz", "swing_i_v",
-                             "swing_q_v", "buffer_swing_vpp", "power_mw", "pullin_ns"]
+                             "swing_q_v", "buffer_swing_vpp", "power_mw", "pullin_ns", "near_startup_ns"]
     assert figures["phase_error_deg"] == pytest.approx(0.3, abs=0.02)
     assert figures["sequence"] == -1
-    assert figures["startup_ns"] == pytest.approx(30 + 10 * np.log(40 / 4.7) - 5, abs=0.5)
+    assert figures["startup_ns"] == pytest.approx(30 + 4 * np.log(40 / 4.7) - 5, abs=0.5)
     assert figures["frequency_ghz"] == pytest.approx(2.44, abs=1e-4)
     assert figures["swing_i_v"] == pytest.approx(2.0, rel=0.01)
     assert figures["swing_q_v"] == pytest.approx(1.9, rel=0.01)
     assert figures["buffer_swing_vpp"] == pytest.approx(1.52 * np.tanh(6), rel=0.005)
     assert figures["power_mw"] == pytest.approx(1.8 * 8.1, abs=0.02)
-    assert figures["pullin_ns"] == pytest.approx(10.0, rel=0.02)
+    assert figures["pullin_ns"] == pytest.approx(7.0, rel=0.05)
+    assert figures["near_startup_ns"] == pytest.approx(SWING_HELD_NS + 7 * np.log(85 / 4.7) - 5, abs=0.5)
 
 
 @pytest.mark.parametrize("sequence", [1, -1])
 def test_qvco_command_static_error(tmp_path, signals, capsys, sequence):
     # A reversed fixed trim copy in the I tank leaves about 6.5 deg.
-    status, out, err = _command(tmp_path, signals, capsys, sequence=sequence, error_final=6.5)
+    near = _near_in_phase(signals, error_final=6.5, sequence=sequence)
+    status, out, err = _command(tmp_path, signals, capsys, sequence=sequence, error_final=6.5, pullin=near)
     assert status == 0
     figures = _figures(out)
     assert list(figures) == ["phase_error_deg", "sequence", "frequency_ghz", "swing_i_v",
@@ -491,29 +506,45 @@ def test_qvco_command_static_error(tmp_path, signals, capsys, sequence):
     assert figures["phase_error_deg"] == pytest.approx(6.5, abs=0.05)
     assert figures["sequence"] == sequence
     assert figures["swing_q_v"] == pytest.approx(1.9, rel=0.01)
-    assert figures["pullin_ns"] == pytest.approx(10.0, rel=0.02)
-    assert err.startswith("startup_ns not printed: phase error (")
-    assert "5 deg allowed) never settles" in err
+    assert figures["pullin_ns"] == pytest.approx(10.0, rel=0.05)
+    lines = err.splitlines()
+    assert lines[0].startswith("startup_ns not printed: phase error (") and "5 deg allowed) never settles" in lines[0]
+    assert lines[1].startswith("near_startup_ns not printed: phase error (")
 
 
-def test_qvco_command_window_too_early(tmp_path, signals, capsys):
-    status, out, err = _command(tmp_path, signals, capsys, pullin_ns=40.0)
+def test_qvco_command_window_takes_the_pullin_run(tmp_path, signals, capsys):
+    # The main run's own 40 ns would put the window too early; the pull-in run's 10 ns does not.
+    status, out, _ = _command(tmp_path, signals, capsys, pullin_ns=40.0)
+    assert status == 0
+    assert _figures(out)["pullin_ns"] == pytest.approx(10.0, rel=0.05)
+
+    status, out, err = _command(tmp_path, signals, capsys, pullin=_near_in_phase(signals, 40.0, stop_ns=600.0))
     assert status != 0 and out == ""
     assert "measuring window starts too early" in err
-    assert "before startup + 5 T" in err
+    assert re.search(r"before startup \+ 5 T = 46\.\d+ \+ 5 x (39|40)\.\d+", err)
+
+
+def test_qvco_command_held_pullin_run(tmp_path, signals, capsys):
+    # e of the pull-in run settles while the swing still grows, so the window counts from start-up.
+    near = signals.qvco_columns(phase_start_ns=10.0, pullin_ns=1.0)
+    status, out, err = _command(tmp_path, signals, capsys, pullin=near)
+    assert status == 0
+    assert "pullin_ns" not in _figures(out)
+    assert "pullin_ns not printed: e held within 0.3 deg" in err
 
 
 def test_qvco_command_window_follows_startup(tmp_path, signals, capsys):
     # Slow growth sets start-up at about 121 ns, which leaves no room for 5 T after it,
     # though the phase alone settles at about 57 ns.
     status, out, err = _command(tmp_path, signals, capsys, growth_mid_ns=100.0, growth_ns=12.0,
-                                phase_start_ns=10.0, pullin_ns=25.0)
+                                phase_start_ns=10.0, pullin=_near_in_phase(signals, 25.0))
     assert status != 0 and out == ""
     assert "before startup + 5 T = 121." in err
 
 
 def test_qvco_command_static_error_window_too_early(tmp_path, signals, capsys):
-    status, out, err = _command(tmp_path, signals, capsys, error_final=6.5, pullin_ns=40.0)
+    near = _near_in_phase(signals, 40.0, error_final=6.5, stop_ns=600.0)
+    status, out, err = _command(tmp_path, signals, capsys, error_final=6.5, pullin=near)
     assert status != 0 and out == ""
     assert "measuring window starts too early: 230.00 ns after enable, before phase settling + 5 T" in err
 
@@ -524,31 +555,41 @@ def test_qvco_command_without_oscillation(tmp_path, signals, capsys):
         columns[name] = np.full_like(columns["time"], 1.8)
     for name in ("out_ip", "out_in", "out_qp", "out_qn"):
         columns[name] = np.full_like(columns["time"], 0.9)
-    run = signals.write_wrdata(tmp_path / "quiet.txt", columns)
-    assert measure.main(["qvco", str(run), "--enable-ns", "5"]) != 0
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "no oscillation: I tank swings 0.0 mVpp" in captured.err
+    status, out, err = _command(tmp_path, signals, capsys, pullin=columns)
+    assert status != 0 and out == ""
+    assert "pullin.txt: no oscillation: I tank swings 0.0 mVpp" in err
 
 
+@pytest.mark.parametrize("which", ["run", "pullin"])
 @pytest.mark.parametrize("text, problem", [
     ("", "file is empty"),
     (GOOD + " 3e-12 1.3x\n", "line 5 holds a value that is not a number"),
     (GOOD, "no column 'tank_ip'"),
 ])
-def test_qvco_command_bad_file(tmp_path, capsys, text, problem):
-    run = tmp_path / "bad.txt"
-    run.write_text(text)
-    assert measure.main(["qvco", str(run), "--enable-ns", "5"]) != 0
+def test_qvco_command_bad_file(tmp_path, signals, capsys, which, text, problem):
+    bad = tmp_path / "bad.txt"
+    bad.write_text(text)
+    good = signals.write_wrdata(tmp_path / "good.txt", _near_in_phase(signals))
+    files = [str(bad), "--pullin", str(good)] if which == "run" else [str(good), "--pullin", str(bad)]
+    assert measure.main(["qvco", *files, "--enable-ns", "5"]) != 0
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert f"{run}: {problem}" in captured.err
+    assert f"{bad}: {problem}" in captured.err
+
+
+def test_qvco_command_needs_the_pullin_run(tmp_path, signals, capsys):
+    run = signals.write_wrdata(tmp_path / "qvco.txt", signals.qvco_columns())
+    missing = tmp_path / "pullin.txt"
+    assert measure.main(["qvco", str(run), "--pullin", str(missing), "--enable-ns", "5"]) != 0
+    assert f"{missing}: file not found" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        measure.main(["qvco", str(run), "--enable-ns", "5"])
 
 
 def test_qvco_module_entry(tmp_path):
     missing = tmp_path / "absent.txt"
-    result = subprocess.run([sys.executable, "-m", "luar_quad.measure", "qvco", str(missing), "--enable-ns", "5"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    result = subprocess.run([sys.executable, "-m", "luar_quad.measure", "qvco", str(missing), "--pullin", str(missing),
+                             "--enable-ns", "5"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert result.stdout == ""
     assert f"{missing}: file not found" in result.stderr
