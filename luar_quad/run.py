@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import band, measure, table, trim
@@ -20,13 +21,16 @@ BOLTZMANN = 1.380649e-23
 COIL_HENRY = 3.0e-9       # across the tank, from lq_inductor
 
 # BAND RUN
-# One run at 0.2 V and one at 1.6 V tune, each frequency taken over the 20 ns before the end.
-# A tune step inside one run would leave the varactor gates settling with a 40 ns time
-# constant, and a window 40 ns after the step read 10 MHz low. Frequency and swing do not
-# wait for the phase, so the window is held only to a settled swing.
+# One run at 0.2 V and one at 1.6 V tune, each read over its last 20 ns. A tune step inside
+# one run would leave the varactor gates settling with a 40 ns time constant, and a window 40 ns
+# after the step read 10 MHz low. A frequency or swing is read only from a window in settled
+# quadrature, so a run that has not settled by BAND_STOP is repeated from the enable edge at
+# BAND_STOP_LONG.
 BAND_TUNES = (0.2, 1.6)
 BAND_STOP = "115n"
-BAND_WINDOW_NS = (95.0, 115.0)
+BAND_STOP_LONG = "300n"
+BAND_WINDOW_NS = 20.0
+NOT_SETTLED = (measure.SettlingError, measure.WindowError, measure.PullinError)
 
 
 # TRIMMED RUNS
@@ -56,26 +60,78 @@ def peak_device(log):
     return max(values)
 
 
-def band_run(code, where):
-    """(f_low_ghz, f_high_ghz, smallest buffer swing, peak device voltage) of one band code."""
-    frequencies, swings, peaks = [], [], []
-    start, stop = BAND_WINDOW_NS
-    for tune in BAND_TUNES:
-        run_folder = where / f"band_{code}_{str(tune).replace('.', 'p')}"
-        stimulus = {"tune_a": tune, "tune_b": tune, "tune_c": tune, "t_stop": BAND_STOP}
+@dataclass
+class BandReading:
+    frequency_ghz: float
+    buffer_swing_vpp: float
+    error_deg: float            # signed
+    sequence: int
+    pullin_ns: object           # None where e held within 0.3 deg of final once the swing settled
+    settled_ns: float
+    startup_ns: object          # None where start-up is not met
+    amplitude_i_v: float        # differential peak
+    amplitude_q_v: float
+
+
+def band_reading(path, window_ns=BAND_WINDOW_NS):
+    """Frequency, smallest buffer swing and signed e over the last window_ns of a fixed-tune
+    run, once its window is found in settled quadrature."""
+    waves = measure.read_wrdata(path)
+    time = waves.time
+    tank_i, tank_q, out_i, out_q = measure.macro_signals(waves)
+    stop = time[-1]
+    start = stop - window_ns * 1e-9
+
+    pullin = measure.fitted_pullin(time, tank_i, tank_q, out_i, out_q, ENABLE_NS)
+    error, sequence = measure.settled_error(time, out_i, out_q, start=start)
+    startup, _, settled = measure.check_settled(time, tank_i, tank_q, out_i, out_q, ENABLE_NS,
+                                                start * 1e9 - ENABLE_NS, pullin)
+
+    measure.steady_swing(time, {"I": tank_i, "Q": tank_q}, start, stop)
+    outputs = measure.buffer_outputs(waves, out_i, out_q)
+    return BandReading(measure.frequency(time, tank_i, start, stop) * 1e-9,
+                       measure.buffer_swing(time, outputs, start, stop)[0], error, sequence, pullin, settled,
+                       startup, measure.amplitude(time, tank_i, start, stop), measure.amplitude(time, tank_q, start, stop))
+
+
+def band_tune_run(code, tune, where):
+    """Reading and peak device voltage of one band code at one fixed tune."""
+    tag = str(tune).replace(".", "p")
+    for stop, suffix in ((BAND_STOP, ""), (BAND_STOP_LONG, "_long")):
+        run_folder = where / f"band_{code}_{tag}{suffix}"
+        stimulus = {"tune_a": tune, "tune_b": tune, "tune_c": tune, "t_stop": stop}
         log = simulate(deck({"band_code": code, **stimulus}), run_folder, "band")
-        waves = measure.read_wrdata(run_folder / "qvco.dat")
-        time = waves.time
-        tank_i, tank_q, out_i, out_q = measure.macro_signals(waves)
         try:
-            measure.steady_swing(time, {"I": tank_i, "Q": tank_q}, start * 1e-9, stop * 1e-9)
+            return band_reading(run_folder / "qvco.dat"), peak_device(log)
+        except NOT_SETTLED as problem:
+            if stop == BAND_STOP_LONG:
+                raise BenchError(f"band code {code} at {tune} V is not in settled quadrature over the last "
+                                 f"{BAND_WINDOW_NS:g} ns of {BAND_STOP} or of {BAND_STOP_LONG}, so no frequency "
+                                 f"or swing is read from it ({problem})") from None
         except measure.MeasureError as problem:
             raise BenchError(f"band code {code} at {tune} V: {problem}") from None
-        outputs = measure.buffer_outputs(waves, out_i, out_q)
-        frequencies.append(measure.frequency(time, tank_i, start * 1e-9, stop * 1e-9) * 1e-9)
-        swings.append(measure.buffer_swing(time, outputs, start * 1e-9, stop * 1e-9)[0])
-        peaks.append(peak_device(log))
-    return frequencies[0], frequencies[1], min(swings), max(peaks)
+
+
+@dataclass
+class BandRun:
+    f_low_ghz: float
+    f_high_ghz: float
+    buffer_swing_vpp: float     # smallest of the two runs
+    peak_device_v: float
+    readings: dict              # tune: BandReading
+
+    @property
+    def phase_error_deg(self):
+        return max(abs(reading.error_deg) for reading in self.readings.values())
+
+
+def band_run(code, where):
+    """Both fixed-tune runs of one band code."""
+    found = {tune: band_tune_run(code, tune, where) for tune in BAND_TUNES}
+    readings = {tune: reading for tune, (reading, _) in found.items()}
+    low, high = (readings[tune].frequency_ghz for tune in BAND_TUNES)
+    return BandRun(low, high, min(reading.buffer_swing_vpp for reading in readings.values()),
+                   max(peak for _, peak in found.values()), readings)
 
 
 def band_bench(args):
@@ -83,7 +139,7 @@ def band_bench(args):
 
     def run(code):
         runs[code] = band_run(code, where)
-        return runs[code][:2]
+        return runs[code].f_low_ghz, runs[code].f_high_ghz
 
     picked = band.pick(run)
     for code, (f_low, f_high) in picked.windows.items():
@@ -91,11 +147,15 @@ def band_bench(args):
         print(f"window_{code}_high_ghz = {f_high:.6g}")
     if not picked.covers:
         print(f"band: no code covers 2.38 to 2.50 GHz; code {picked.code} comes closest", file=sys.stderr)
+    chosen = runs[picked.code]
     print(f"band_code = {picked.code}")
     print(f"f_low_ghz = {picked.f_low_ghz:.6g}")
     print(f"f_high_ghz = {picked.f_high_ghz:.6g}")
-    print(f"buffer_swing_vpp = {runs[picked.code][2]:.6g}")
-    print(f"peak_device_v = {runs[picked.code][3]:.6g}")
+    print(f"buffer_swing_vpp = {chosen.buffer_swing_vpp:.6g}")
+    for tune, reading in chosen.readings.items():
+        print(f"error_{str(tune).replace('.', 'p')}_deg = {reading.error_deg:.6g}")
+    print(f"phase_error_deg = {chosen.phase_error_deg:.6g}")
+    print(f"peak_device_v = {chosen.peak_device_v:.6g}")
 
 
 # TRIMMED QUADRATURE
@@ -146,7 +206,7 @@ def trimmed_bench(args):
 
         def band_window(code):
             runs[code] = band_run(code, where)
-            return runs[code][:2]
+            return runs[code].f_low_ghz, runs[code].f_high_ghz
 
         picked = band.pick(band_window)
 

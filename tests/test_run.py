@@ -1,9 +1,11 @@
 import json
 import re
 
+import numpy as np
 import pytest
 
 from luar_quad import measure, run, table
+from luar_quad.bench import BenchError
 
 
 def _result(folder, seed, digest="abc", trim=9):
@@ -133,3 +135,118 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(measure.MeasureError, match="no oscillation"):
         run.tune_run(3, 9, 0.9, tmp_path)
     assert stops == [run.TRIM_STOP]
+
+
+# BAND RUNS
+
+def _band_file(tmp_path, signals, **options):
+    return signals.write_wrdata(tmp_path / "qvco.txt", signals.qvco_columns(stop_ns=115.0, **options))
+
+
+@pytest.mark.parametrize("sequence, error", [(1, 0.6), (-1, -0.6)])
+def test_band_reading_in_settled_quadrature(tmp_path, signals, sequence, error):
+    reading = run.band_reading(_band_file(tmp_path, signals, sequence=sequence, error_final=error, pullin_ns=5.0))
+    assert reading.frequency_ghz == pytest.approx(2.44, abs=1e-4)
+    assert reading.buffer_swing_vpp == pytest.approx(1.52 * np.tanh(6), rel=0.005)
+    assert reading.error_deg == pytest.approx(error, abs=0.03)
+    assert reading.sequence == sequence
+    assert reading.pullin_ns == pytest.approx(5.0, rel=0.05)
+    assert reading.startup_ns == reading.settled_ns == pytest.approx(30 + 5 * np.log(40 / (5 - error)) - 5, abs=0.5)
+    assert (reading.amplitude_i_v, reading.amplitude_q_v) == (pytest.approx(1.0, rel=0.01), pytest.approx(0.95, rel=0.01))
+
+
+def test_band_reading_held_from_startup(tmp_path, signals):
+    reading = run.band_reading(_band_file(tmp_path, signals, phase_start_ns=10.0, pullin_ns=1.0))
+    assert reading.pullin_ns is None
+    assert reading.settled_ns == pytest.approx(25 + 2 * np.log(9) - 5, abs=0.5)
+
+
+def test_band_reading_refuses_an_early_window(tmp_path, signals):
+    # start-up at about 46 ns plus 5 x 10 ns comes after the window opens at 90 ns
+    with pytest.raises(measure.WindowError, match="before startup \\+ 5 T"):
+        run.band_reading(_band_file(tmp_path, signals, pullin_ns=10.0))
+
+
+@pytest.mark.parametrize("text, problem", [("", "file is empty"), (" time v(a)\n 0 1\n 1e-12 1\n", "no column")])
+def test_band_reading_bad_file(tmp_path, text, problem):
+    path = tmp_path / "qvco.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=problem):
+        run.band_reading(path)
+
+
+def _fake_band(monkeypatch, outcomes):
+    stops = []
+
+    def simulate(text, folder, name):
+        stops.append(re.search(r"t_stop=(\S+)", text).group(1))
+        return "peak_device_v = 1.6\n"
+
+    def reading(path):
+        outcome = outcomes[len(stops) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    monkeypatch.setattr(run, "deck", lambda values: " ".join(f"{key}={value}" for key, value in values.items()))
+    monkeypatch.setattr(run, "band_reading", reading)
+    return stops
+
+
+@pytest.mark.parametrize("late", [measure.WindowError("measuring window starts too early"),
+                                  measure.SettlingError("sequence changes within the last 20 cycles"),
+                                  measure.PullinError("pull-in time constant: 2 cycles")])
+def test_band_run_not_settled_is_run_again_longer(tmp_path, monkeypatch, late):
+    stops = _fake_band(monkeypatch, [late, "settled"])
+    assert run.band_tune_run(3, 1.6, tmp_path) == ("settled", 1.6)
+    assert stops == [run.BAND_STOP, run.BAND_STOP_LONG]
+
+
+def test_band_run_still_not_settled_fails(tmp_path, monkeypatch):
+    late = measure.WindowError("measuring window starts too early")
+    _fake_band(monkeypatch, [late, late])
+    with pytest.raises(BenchError, match="band code 3 at 1.6 V is not in settled quadrature .* of 115n or of 300n, "
+                                         "so no frequency or swing is read from it"):
+        run.band_tune_run(3, 1.6, tmp_path)
+
+
+def test_band_run_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    stops = _fake_band(monkeypatch, [measure.MeasureError("no oscillation: I tank swings 0.0 mVpp")])
+    with pytest.raises(BenchError, match="band code 3 at 0.2 V: no oscillation"):
+        run.band_tune_run(3, 0.2, tmp_path)
+    assert stops == [run.BAND_STOP]
+
+
+def _reading(frequency, error, swing=1.5):
+    return run.BandReading(frequency, swing, error, 1 if error > 0 else -1, 12.0, 40.0, 40.0, 1.1, 1.1)
+
+
+@pytest.mark.parametrize("errors", [(-0.8, 0.5), (0.5, -0.8)])
+def test_band_bench_prints_the_larger_error(tmp_path, monkeypatch, capsys, errors):
+    def band_run(code, where):
+        low = 2.30 + 0.02 * (4 - code)
+        readings = {0.2: _reading(low, errors[0], 1.52), 1.6: _reading(low + 0.25, errors[1], 1.47)}
+        return run.BandRun(low, low + 0.25, 1.47, 1.8, readings)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(run, "band_run", band_run)
+    assert run.main(["band"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["band_code"] == "3"
+    assert float(printed["error_0p2_deg"]) == errors[0]
+    assert float(printed["error_1p6_deg"]) == errors[1]
+    assert float(printed["phase_error_deg"]) == 0.8
+    assert float(printed["buffer_swing_vpp"]) == 1.47
+
+
+def test_band_bench_fails_without_settled_quadrature(tmp_path, monkeypatch, capsys):
+    def band_run(code, where):
+        raise BenchError(f"band code {code} at 1.6 V is not in settled quadrature")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(run, "band_run", band_run)
+    assert run.main(["band"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "band code 4 at 1.6 V is not in settled quadrature" in captured.err
