@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv \
-	tune_curve trim_curve pushing untrimmed_spread model_records noise_record datasheet_plots clean
+	tune_curve trim_curve pushing untrimmed_spread band_quadrature model_records noise_record datasheet_plots clean
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -139,6 +139,17 @@ JOBS ?= 5
 $(RECORDS): deps all
 	-signoff sim records/datasheet.toml $@ -j $(JOBS) --out build/records/$@
 	$(PYTHON) -m luar_quad.records summary $@ build/records/$@
+
+# QUADRATURE OVER BAND AND TUNE
+# Every band code at every tune level at the four corners of records/band_quadrature.toml, one
+# run per point, gathered into build/records/band_quadrature/summary.json and written out as the
+# committed doc/band_quadrature.rst. The table is written even where a point failed, and the
+# target then fails where a point left no result.
+BAND_QUADRATURE := build/records/band_quadrature
+band_quadrature: deps all
+	-signoff sim records/band_quadrature.toml band_quadrature -j $(JOBS) --out $(BAND_QUADRATURE)
+	status=0; $(PYTHON) -m luar_quad.records summary band_quadrature $(BAND_QUADRATURE) || status=$$?; \
+	$(PYTHON) -m luar_quad.records document $(BAND_QUADRATURE)/summary.json doc/band_quadrature.rst && exit $$status
 
 # MODEL RECORDS
 # The model's sweeps at tt for the datasheet: frequency against tune for every band code, e

@@ -2,6 +2,7 @@
 
 Run from the project root after the records: make datasheet_plots. The runs behind each curve:
   tune_curve, trim_curve, pushing, untrimmed_spread    make targets of the same names, transistors
+  band_quadrature                                       make band_quadrature, transistors at four corners
   model                                                 make model_records, the Verilog-A model
   noise                                                 make noise_record, .noise and Leeson's equation
 """
@@ -67,21 +68,33 @@ def tune_curve(model):
 # QUADRATURE OVER BAND AND TUNE
 
 def band_quadrature():
-    record = summary("tune_curve")
-    figure, axes = plt.subplots(figsize=SIZE)
+    record = summary("band_quadrature")
+    figure, axes = plt.subplots(2, len(record["corners"]), figsize=(2.6 * len(record["corners"]), 4.6),
+                                sharex=True, sharey="row", squeeze=False)
     colours = plt.cm.viridis([code / 7 for code in range(8)])
-    for entry, colour in zip(record["codes"], colours):
-        points = entry.get("end_error_deg", [])
-        if points:
-            axes.plot([tune for tune, _ in points], [abs(error) for _, error in points], "o-", color=colour,
-                      markersize=3, label=f"{entry['band']}")
-    axes.axhline(5, color="0.6", linewidth=0.6, linestyle=":")
-    axes.set_yscale("symlog", linthresh=1)
-    axes.set_ylim(0, 100)
-    axes.set_xlabel("tune (V)")
-    axes.set_ylabel("|e| at 95 to 115 ns (deg)")
-    axes.set_title("tt, trim code 8, each point a run from enable, transistors", fontsize=9)
-    axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="center left")
+    for column, corner_table in enumerate(record["corners"]):
+        error_axes, pullin_axes = axes[0][column], axes[1][column]
+        for band, colour in enumerate(colours):
+            points = [entry for entry in corner_table["points"] if entry["band"] == band]
+            settled = [entry for entry in points if "failure" not in entry]
+            error_axes.plot([entry["tune"] for entry in settled], [entry["error_deg"] for entry in settled], "o-",
+                            color=colour, markersize=3, label=f"{band}")
+            fitted = [entry for entry in settled if entry["pullin_ns"] is not None]
+            pullin_axes.plot([entry["tune"] for entry in fitted], [entry["pullin_ns"] for entry in fitted], "o-",
+                             color=colour, markersize=3)
+            missed = [entry["tune"] for entry in points if "failure" in entry]
+            error_axes.plot(missed, [0] * len(missed), "x", color="red", markersize=6)
+        for limit in (-record["limit_deg"], record["limit_deg"]):
+            error_axes.axhline(limit, color="0.6", linewidth=0.6, linestyle=":")
+        error_axes.set_yscale("symlog", linthresh=1)
+        error_axes.set_title(corner_table["corner"], fontsize=9)
+        pullin_axes.set_xlabel("tune (V)")
+    axes[0][0].set_ylabel("e (deg)")
+    axes[1][0].set_ylabel("pull-in (ns)")
+    axes[0][0].legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="best")
+    commits = ", ".join(record["commits"])
+    figure.suptitle(f"make band_quadrature, transistors, extracted core, trim code {record['trim']}; red x: not settled "
+                    f"or no result\nat {commits}", fontsize=8)
     save(figure, "band_quadrature")
 
 

@@ -1,18 +1,21 @@
 import argparse
 import json
 import os
+import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
 
 from . import measure, run
-from .bench import BenchError, deck, simulate
+from .bench import ROOT, BenchError, deck, simulate
 
 RECORD = "record.json"
 SUMMARY = "summary.json"
-NAMES = ("tune_curve", "trim_curve", "pushing", "untrimmed_spread")
-KEYS = {"tune_curve": "band", "trim_curve": "trim", "pushing": "vdd", "untrimmed_spread": "seed"}
+NAMES = ("tune_curve", "trim_curve", "pushing", "untrimmed_spread", "band_quadrature")
+KEYS = {"tune_curve": "band", "trim_curve": "trim", "pushing": "vdd", "untrimmed_spread": "seed",
+        "band_quadrature": ("corner", "band", "tune")}
 
 # TUNE CURVE
 # One run from the enable edge at each fixed tune, read over its last 20 ns. Tune steps inside
@@ -30,6 +33,19 @@ QUADRATURE_TUNE = 0.9
 TRIMS = tuple(range(16))
 UNTRIMMED_TRIM = run.UNTRIMMED_TRIM
 SEEDS = tuple(range(1, 31))
+
+# BAND QUADRATURE
+# Every band code at every tune level at the four corners, one run from the enable edge per
+# point with the tune held. The Q tank takes the I tank's start-up noise 11.4 fs later, so e
+# leaves the in-phase point only once the swing holds and each run fits its own pull-in
+# constant. A point whose last 20 ns start before start-up plus five pull-in constants is run
+# again at the longer stop.
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+BAND_STOPS_NS = (300.0, 600.0)
+NEAR_IN_PHASE = {"noise_pair": 1, "noise_delay": "11.4f"}
+QUADRATURE_LIMIT_DEG = 1.0
+POINT_FIELDS = ("error_deg", "sequence", "pullin_ns", "startup_ns", "settled_ns", "amplitude_v",
+                "amplitude_q_v", "frequency_ghz", "buffer_swing_vpp", "stop_ns")
 
 # PUSHING
 SUPPLIES = (1.7, 1.8, 1.9)
@@ -86,6 +102,28 @@ def code_from(variable, what, allowed=None):
     return int(number)
 
 
+def tune_from(variable, allowed=TUNE_LEVELS):
+    value = os.environ.get(variable)
+    if not value:
+        raise BenchError(f"{variable} is not set, so this run has no tune level")
+    tune = float(value)
+    if not any(abs(tune - level) < 1e-9 for level in allowed):
+        raise BenchError(f"{variable} = {value} is not one of the tune levels {', '.join(f'{level:g}' for level in allowed)} V")
+    return round(tune, 3)
+
+
+def commit():
+    """Commit of the project that a run simulates, marked where tracked files differ from it."""
+    def git(*words):
+        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise RecordError(f"git {' '.join(words)} failed in {ROOT}: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    head = git("rev-parse", "--short=12", "HEAD")
+    return head + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+
 def _tag(tune):
     return f"{tune:g}".replace(".", "p")
 
@@ -139,6 +177,38 @@ def quadrature_work(trim_code):
     return work
 
 
+# BAND QUADRATURE BENCH
+
+def band_quadrature_work(band, tune):
+    def work(where):
+        stimulus = {"band_code": band, "trim_code": CURVE_TRIM, "tune_a": tune, "tune_b": tune, "tune_c": tune,
+                    **NEAR_IN_PHASE}
+        late = []
+        for stop in BAND_STOPS_NS:
+            run_folder = where / f"run_{stop:g}"
+            simulate(deck({**stimulus, "t_stop": f"{stop:g}n"}), run_folder, "band_quadrature")
+            try:
+                reading = run.band_reading(run_folder / "qvco.dat")
+            except run.NOT_SETTLED as problem:
+                late.append(f"{stop:g} ns: {problem}")
+                print(f"band code {band} at {tune:g} V not settled in {stop:g} ns: {problem}", file=sys.stderr)
+                continue
+            point = {"error_deg": reading.error_deg, "sequence": reading.sequence, "pullin_ns": reading.pullin_ns,
+                     "startup_ns": reading.startup_ns, "settled_ns": reading.settled_ns,
+                     "amplitude_v": reading.amplitude_i_v, "amplitude_q_v": reading.amplitude_q_v,
+                     "frequency_ghz": reading.frequency_ghz, "buffer_swing_vpp": reading.buffer_swing_vpp,
+                     "stop_ns": stop}
+            point = {name: value if value is None or isinstance(value, int) else float(value)
+                     for name, value in point.items()}
+            for name in ("error_deg", "sequence", "pullin_ns", "startup_ns", "amplitude_v", "frequency_ghz"):
+                value = point[name]
+                if value is not None:
+                    print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
+            return point
+        return {"failure": {"stage": "not settled", "reason": "; ".join(late)}}
+    return work
+
+
 # PUSHING BENCH
 
 def pushing_work(vdd):
@@ -177,7 +247,8 @@ def gather(name, folder):
             raise RecordError(f"{path}: cannot read ({error})") from None
         if record.get("record") != name:
             continue
-        key = record[KEYS[name]]
+        keys = KEYS[name]
+        key = tuple(record[field] for field in keys) if isinstance(keys, tuple) else record[keys]
         if key in found:
             raise RecordError(f"two records of {name} for {KEYS[name]} {key}: {found[key]['path']} and {path}")
         if record["status"] == "running":
@@ -280,8 +351,41 @@ def untrimmed_summary(records, seeds=SEEDS):
     return summary
 
 
+def band_quadrature_summary(records, corners=CORNERS, bands=BANDS, tunes=TUNE_LEVELS):
+    by_point = {(corner, band, round(float(tune), 3)): record for (corner, band, tune), record in records.items()}
+    tables, misses, commits = [], [], set()
+    for corner in corners:
+        points = []
+        for band in bands:
+            for tune in tunes:
+                record = by_point.get((corner, band, round(tune, 3)))
+                entry = {"band": band, "tune": tune}
+                if record is None:
+                    entry["failure"] = {"stage": "missing", "reason": f"no {RECORD} of band_quadrature at {corner}, "
+                                                                      f"band code {band}, {tune:.1f} V"}
+                else:
+                    commits.add(record.get("commit") or "unrecorded")
+                    if record["failure"]:
+                        entry["failure"] = record["failure"]
+                    else:
+                        entry.update({name: record[name] for name in POINT_FIELDS})
+                if "failure" in entry:
+                    reason = f"{entry['failure']['stage']}: {entry['failure']['reason']}"
+                elif abs(entry["error_deg"]) > QUADRATURE_LIMIT_DEG:
+                    reason = f"|e| {abs(entry['error_deg']):.2f} deg"
+                else:
+                    reason = None
+                if reason:
+                    misses.append({"corner": corner, "band": band, "tune": tune, "reason": reason})
+                points.append(entry)
+        tables.append({"corner": corner, "points": points})
+    return {"record": "band_quadrature", "trim": CURVE_TRIM, "limit_deg": QUADRATURE_LIMIT_DEG,
+            "stops_ns": list(BAND_STOPS_NS), "commits": sorted(commits), "corners": tables, "misses": misses}
+
+
 SUMMARIES = {"tune_curve": tune_curve_summary, "trim_curve": trim_curve_summary,
-             "pushing": pushing_summary, "untrimmed_spread": untrimmed_summary}
+             "pushing": pushing_summary, "untrimmed_spread": untrimmed_summary,
+             "band_quadrature": band_quadrature_summary}
 
 
 def failures(summary):
@@ -294,6 +398,12 @@ def failures(summary):
                 found.append((f"band {entry['band']}", entry["failure"]["stage"], entry["failure"]["reason"]))
             for level in entry["failures"]:
                 found.append((f"band {entry['band']} at {level['tune']:g} V", "measurement", level["reason"]))
+    elif name == "band_quadrature":
+        for corner_table in summary["corners"]:
+            for entry in corner_table["points"]:
+                if "failure" in entry:
+                    found.append((f"{corner_table['corner']}, band {entry['band']} at {entry['tune']:g} V",
+                                  entry["failure"]["stage"], entry["failure"]["reason"]))
     elif name in ("trim_curve", "untrimmed_spread"):
         key = KEYS[name]
         for entry in summary["codes" if name == "trim_curve" else "seeds"]:
@@ -324,8 +434,33 @@ def _quadrature_rows(entries, key):
     return lines
 
 
+POINT_HEADINGS = ("Band", "Tune (V)", "e (deg)", "Sequence", "Pull-in (ns)", "Start-up (ns)", "Amplitude (V)",
+                  "Frequency (GHz)", "Run (ns)")
+
+
+def _point_row(entry):
+    """Cells of one band quadrature point, in the order of POINT_HEADINGS."""
+    if "failure" in entry:
+        state = "not settled" if entry["failure"]["stage"] == "not settled" else "no result"
+        return [str(entry["band"]), f"{entry['tune']:.1f}", state] + ["-"] * 6
+    startup = "not met" if entry["startup_ns"] is None else f"{entry['startup_ns']:.1f}"
+    return [str(entry["band"]), f"{entry['tune']:.1f}", f"{entry['error_deg']:+.3f}", f"{entry['sequence']:+d}",
+            _pullin_text(entry["pullin_ns"]), startup, f"{entry['amplitude_v']:.3f}",
+            f"{entry['frequency_ghz']:.4f}", f"{entry['stop_ns']:.0f}"]
+
+
 def table(summary):
     name = summary["record"]
+    if name == "band_quadrature":
+        lines = []
+        for corner_table in summary["corners"]:
+            lines.append(corner_table["corner"])
+            rows = [POINT_HEADINGS] + [_point_row(entry) for entry in corner_table["points"]]
+            widths = [max(len(row[column]) for row in rows) for column in range(len(POINT_HEADINGS))]
+            lines += ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in rows]
+        lines.append(f"{len(summary['misses'])} points have |e| above {summary['limit_deg']:g} deg, did not settle "
+                     "or left no result")
+        return lines
     if name == "tune_curve":
         lines = ["band  " + "  ".join(f"{tune:>6g} V" for tune in TUNE_LEVELS) + "  (GHz)"]
         for entry in summary["codes"]:
@@ -366,6 +501,72 @@ def table(summary):
     return lines
 
 
+# BAND QUADRATURE DOCUMENT
+
+def _rst_table(rows):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
+    return lines + [rule]
+
+
+def band_quadrature_document(summary, width=92):
+    """Text of doc/band_quadrature.rst from a band_quadrature summary."""
+    if summary.get("record") != "band_quadrature":
+        raise RecordError(f"a band_quadrature summary is needed, not {summary.get('record')!r}")
+    limit = f"{summary['limit_deg']:.1f} deg"
+    first, second = (f"{stop:g} ns" for stop in summary["stops_ns"])
+    commits = summary["commits"]
+    made = (f"commit {commits[0]}" if len(commits) == 1 else
+            f"commits {', '.join(commits)}" if commits else "no commit, because no point left a record")
+    points = sum(len(corner_table["points"]) for corner_table in summary["corners"])
+    misses = summary["misses"]
+
+    def paragraph(text):
+        return textwrap.wrap(text, width) + [""]
+
+    lines = ["Quadrature over band and tune", "=============================", "",
+             ".. Generated by python3 -m luar_quad.records document from the summary that make",
+             "   band_quadrature writes. Edit the generator, not this file.", ""]
+    lines += paragraph("The superharmonic coupling weakens as the tank swing grows, and the swing rises with "
+                       "frequency, so we record the settled quadrature error at every band code and tune level "
+                       f"at the four corners. The band bench holds only the picked code's 0.2 V and 1.6 V runs "
+                       f"to {limit} (row quadrature_band).")
+    lines += paragraph(f"Each point is one run from the enable edge with the tune held, trim code {summary['trim']} "
+                       "and no mismatch. The Q tank takes the I tank's start-up noise 11.4 fs later, so the cores "
+                       "start 0.01 degree from in phase and e leaves the in-phase point only once the swing "
+                       f"holds. Every figure is read over the last 20 ns of a {first} run. Where that window "
+                       "starts before the run's start-up time plus five pull-in time constants, the point is run "
+                       f"again for {second}, and a point that has still not settled is listed as not settled and "
+                       "is not read.")
+    lines += paragraph(f"These tables come from make band_quadrature (records/band_quadrature.toml) at {made}. "
+                       "They are transistor runs in which the drawn cells are simulated from their extracted "
+                       "layout, and the inductors, the bias block and the buffers from their schematics.")
+    lines += ["The columns are:", ""]
+    for item in ("e, the signed quadrature error at the buffer outputs over the last 20 cycles, and the "
+                 "sequence, +1 when I leads Q.",
+                 "the pull-in time constant, fitted to the decay of e once both tank swings hold (held where e "
+                 "was already within 0.3 deg of its final value then).",
+                 "the start-up time, as the qvco bench defines it (not met where e stays more than 5 deg from "
+                 "quadrature).",
+                 "the differential peak amplitude and the frequency of the I tank."):
+        lines += textwrap.wrap(item, width, initial_indent="- ", subsequent_indent="  ")
+    lines += ["", "Misses", "------", ""]
+    if misses:
+        verb = "has" if len(misses) == 1 else "have"
+        lines += paragraph(f"{len(misses)} of {points} points {verb} |e| above {limit}, did not settle or left no "
+                           "result:")
+        lines += [f"- {miss['corner']}, band code {miss['band']}, {miss['tune']:.1f} V: {miss['reason']}"
+                  for miss in misses]
+    else:
+        lines.append(f"Every one of the {points} points settled with |e| within {limit}.")
+    for corner_table in summary["corners"]:
+        lines += ["", corner_table["corner"], "-" * len(corner_table["corner"]), ""]
+        lines += _rst_table([POINT_HEADINGS] + [_point_row(entry) for entry in corner_table["points"]])
+    return "\n".join(lines) + "\n"
+
+
 def summarize(name, folder):
     """Write folder/summary.json; return it."""
     summary = SUMMARIES[name](gather(name, folder))
@@ -382,12 +583,32 @@ def main(argv=None):
     commands.add_parser("trim_curve", help="e at one trim code (SIGNOFF_TRIM_CODE), band code 4, 0.9 V tune")
     commands.add_parser("pushing", help="frequency and start-up at the corner's supply, band 4, trim 8, 0.9 V tune")
     commands.add_parser("untrimmed_spread", help="e of one mismatch seed at trim code 8, band code 4, 0.9 V tune")
+    commands.add_parser("band_quadrature", help="e, pull-in, start-up, amplitude and frequency of one band code "
+                                               "(SIGNOFF_BAND_CODE) at one tune (SIGNOFF_TUNE)")
     summary = commands.add_parser("summary", help="gather the run records of a make target into summary.json")
     summary.add_argument("name", choices=NAMES)
     summary.add_argument("folder", help="output folder of the signoff sim run")
+    document = commands.add_parser("document", help="write doc/band_quadrature.rst from a band_quadrature summary")
+    document.add_argument("summary", help="summary.json of make band_quadrature")
+    document.add_argument("out", help="file to write")
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "document":
+            try:
+                written = json.loads(Path(args.summary).read_text())
+            except (OSError, ValueError) as error:
+                raise RecordError(f"{args.summary}: cannot read ({error})") from None
+            Path(args.out).write_text(band_quadrature_document(written))
+            return 0
+        if args.command == "band_quadrature":
+            corner = os.environ.get("SIGNOFF_CORNER")
+            if not corner:
+                raise BenchError("SIGNOFF_CORNER is not set, so this run has no corner")
+            band = code_from("SIGNOFF_BAND_CODE", "band code", BANDS)
+            tune = tune_from("SIGNOFF_TUNE")
+            fields = {"corner": corner, "band": band, "tune": tune, "trim": CURVE_TRIM, "commit": commit()}
+            return recorded("band_quadrature", fields, band_quadrature_work(band, tune))
         if args.command == "summary":
             written = summarize(args.name, args.folder)
             for line in table(written):

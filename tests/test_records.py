@@ -169,3 +169,158 @@ def test_untrimmed_spread_with_no_settled_seed(tmp_path):
     summary = records.untrimmed_summary(records.gather("untrimmed_spread", tmp_path), seeds=(1,))
     assert summary["spread"] == {"failure": "no seed settled"}
     assert summary["failed_seeds"] == [1]
+
+
+# BAND QUADRATURE
+
+def _point(folder, corner, band, tune, error=None, failure=None, pullin=12.0, startup=40.0, commit="abc123"):
+    figures = {} if failure else {"error_deg": error, "sequence": 1 if error > 0 else -1, "pullin_ns": pullin,
+                                  "startup_ns": startup, "settled_ns": startup, "amplitude_v": 1.05,
+                                  "amplitude_q_v": 1.04, "frequency_ghz": 2.6 - 0.05 * band,
+                                  "buffer_swing_vpp": 1.8, "stop_ns": 300.0}
+    _record(folder, f"{corner}_band_code_{band}_tune_{tune}", "band_quadrature", status="failed" if failure else "done",
+            failure=failure, corner=corner, band=band, tune=tune, trim=8, commit=commit, **figures)
+
+
+def test_band_quadrature_summary_lists_every_miss(tmp_path, capsys):
+    _point(tmp_path, "tt", 4, 1.0, error=0.4)
+    _point(tmp_path, "tt", 3, 1.6, failure={"stage": "not settled", "reason": "600 ns: window starts too early"})
+    _point(tmp_path, "ss_hot", 3, 1.6, error=-1.3, pullin=None, startup=None)
+    _point(tmp_path, "ss_hot", 4, 1.0, error=1.3)
+
+    summary = records.band_quadrature_summary(records.gather("band_quadrature", tmp_path),
+                                              corners=("tt", "ss_hot"), bands=(3, 4), tunes=(1.0, 1.6))
+    assert summary["commits"] == ["abc123"]
+    tt, ss_hot = summary["corners"]
+    assert [(entry["band"], entry["tune"]) for entry in tt["points"]] == [(3, 1.0), (3, 1.6), (4, 1.0), (4, 1.6)]
+    assert tt["points"][2]["error_deg"] == 0.4 and tt["points"][2]["pullin_ns"] == 12.0
+    assert ss_hot["points"][1]["pullin_ns"] is None
+    assert summary["misses"] == [
+        {"corner": "tt", "band": 3, "tune": 1.0, "reason": "missing: no record.json of band_quadrature at tt, band code 3, 1.0 V"},
+        {"corner": "tt", "band": 3, "tune": 1.6, "reason": "not settled: 600 ns: window starts too early"},
+        {"corner": "tt", "band": 4, "tune": 1.6, "reason": "missing: no record.json of band_quadrature at tt, band code 4, 1.6 V"},
+        {"corner": "ss_hot", "band": 3, "tune": 1.0, "reason": "missing: no record.json of band_quadrature at ss_hot, band code 3, 1.0 V"},
+        {"corner": "ss_hot", "band": 3, "tune": 1.6, "reason": "|e| 1.30 deg"},
+        {"corner": "ss_hot", "band": 4, "tune": 1.0, "reason": "|e| 1.30 deg"},
+        {"corner": "ss_hot", "band": 4, "tune": 1.6, "reason": "missing: no record.json of band_quadrature at ss_hot, band code 4, 1.6 V"},
+    ]
+
+    lines = records.table(summary)
+    assert lines[0] == "tt"
+    assert any(line.split()[:3] == ["3", "1.6", "not"] for line in lines)
+    assert any(line.split()[:7] == ["3", "1.6", "-1.300", "-1", "held", "not", "met"] for line in lines)
+
+
+def test_band_quadrature_summary_command(tmp_path, capsys):
+    for corner in records.CORNERS:
+        for band in records.BANDS:
+            for tune in records.TUNE_LEVELS:
+                _point(tmp_path, corner, band, tune, error=0.2 if band else 1.01)
+    assert records.main(["summary", "band_quadrature", str(tmp_path)]) == 0
+    summary = json.loads((tmp_path / "summary.json").read_text())
+    assert len(summary["misses"]) == 4 * 8
+    assert {miss["band"] for miss in summary["misses"]} == {0}
+
+    (tmp_path / "spec" / "band_quadrature" / "ff_cold_band_code_7_tune_1.6" / "record.json").unlink()
+    assert records.main(["summary", "band_quadrature", str(tmp_path)]) == 1
+    assert "failed (missing) at ff_cold, band 7 at 1.6 V" in capsys.readouterr().err
+
+
+def test_band_quadrature_two_records_of_one_point(tmp_path):
+    _point(tmp_path, "tt", 4, 1.0, error=0.4)
+    _record(tmp_path, "again", "band_quadrature", corner="tt", band=4, tune=1.0, error_deg=0.3)
+    with pytest.raises(records.RecordError, match=r"two records of band_quadrature for .*\('tt', 4, 1.0\)"):
+        records.gather("band_quadrature", tmp_path)
+
+
+def _fake_points(monkeypatch, outcomes):
+    stops = []
+
+    def simulate(text, folder, name):
+        stops.append(text.split("t_stop=")[1].split()[0])
+        assert "noise_pair=1" in text and "noise_delay=11.4f" in text and "tune_a=1.6" in text
+        return ""
+
+    def reading(path):
+        outcome = outcomes[len(stops) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(records, "simulate", simulate)
+    monkeypatch.setattr(records, "deck", lambda values: " ".join(f"{key}={value}" for key, value in values.items()))
+    monkeypatch.setattr(records.run, "band_reading", reading)
+    return stops
+
+
+def _band_reading(error=-0.45):
+    return records.run.BandReading(2.51, 1.8, error, -1, 14.5, 60.0, 60.0, 1.12, 1.11)
+
+
+def test_band_quadrature_point_run_again_longer(tmp_path, monkeypatch, capsys):
+    stops = _fake_points(monkeypatch, [records.measure.WindowError("measuring window starts too early"),
+                                       _band_reading()])
+    point = records.band_quadrature_work(3, 1.6)(tmp_path)
+    assert stops == ["300n", "600n"]
+    assert point["error_deg"] == -0.45 and point["stop_ns"] == 600.0 and point["pullin_ns"] == 14.5
+    captured = capsys.readouterr()
+    assert "band code 3 at 1.6 V not settled in 300 ns: measuring window starts too early" in captured.err
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert printed == {"error_deg": "-0.45", "sequence": "-1", "pullin_ns": "14.5", "startup_ns": "60",
+                       "amplitude_v": "1.12", "frequency_ghz": "2.51"}
+
+
+def test_band_quadrature_point_never_read_early(tmp_path, monkeypatch, capsys):
+    late = records.measure.SettlingError("sequence changes within the last 20 cycles")
+    stops = _fake_points(monkeypatch, [late, late])
+    point = records.band_quadrature_work(3, 1.6)(tmp_path)
+    assert stops == ["300n", "600n"]
+    assert point == {"failure": {"stage": "not settled", "reason": "300 ns: sequence changes within the last 20 "
+                                                                   "cycles; 600 ns: sequence changes within the last 20 cycles"}}
+    assert capsys.readouterr().out == ""
+
+
+def test_band_quadrature_point_needs_its_tune(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_BAND_CODE", "3")
+    monkeypatch.setenv("SIGNOFF_TUNE", "0.9")
+    assert records.main(["band_quadrature"]) == 1
+    assert "SIGNOFF_TUNE = 0.9 is not one of the tune levels" in capsys.readouterr().err
+    assert records.tune_from("SIGNOFF_TUNE", (0.2, 0.9)) == 0.9
+    monkeypatch.delenv("SIGNOFF_TUNE")
+    with pytest.raises(records.BenchError, match="SIGNOFF_TUNE is not set"):
+        records.tune_from("SIGNOFF_TUNE")
+
+
+def test_band_quadrature_document(tmp_path):
+    _point(tmp_path, "tt", 4, 1.0, error=0.4)
+    _point(tmp_path, "tt", 3, 1.6, failure={"stage": "not settled", "reason": "600 ns: too early"})
+    summary = records.band_quadrature_summary(records.gather("band_quadrature", tmp_path),
+                                              corners=("tt",), bands=(3, 4), tunes=(1.0, 1.6))
+    text = records.band_quadrature_document(summary)
+    lines = text.splitlines()
+    assert lines[0] == "Quadrature over band and tune"
+    assert ".. Generated by python3 -m luar_quad.records document" in text
+    assert "make band_quadrature (records/band_quadrature.toml) at commit abc123." in " ".join(lines)
+    assert "3 of 4 points have |e| above 1.0 deg, did not settle or left no result:" in " ".join(lines)
+    assert "- tt, band code 3, 1.6 V: not settled: 600 ns: too early" in text
+    rule = lines.index("tt") + 3
+    assert lines[rule].startswith("====")
+    assert lines[rule + 1].split()[:3] == ["Band", "Tune", "(V)"]
+    assert ["4", "1.0", "+0.400", "+1", "12.0", "40.0", "1.050", "2.4000", "300"] in [line.split() for line in lines]
+    assert ["3", "1.6", "not", "settled", "-", "-", "-", "-", "-", "-"] in [line.split() for line in lines]
+
+
+def test_band_quadrature_document_command(tmp_path, capsys):
+    out = tmp_path / "band_quadrature.rst"
+    assert records.main(["document", str(tmp_path / "absent.json"), str(out)]) == 1
+    assert "absent.json: cannot read" in capsys.readouterr().err
+    other = tmp_path / "other.json"
+    other.write_text(json.dumps({"record": "tune_curve"}))
+    assert records.main(["document", str(other), str(out)]) == 1
+    assert "a band_quadrature summary is needed" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"record\": ")
+    assert records.main(["document", str(garbled), str(out)]) == 1
+    assert not out.exists()

@@ -172,6 +172,7 @@ Longer records are make targets, run outside CI, whose results are in doc/:
 | `make trim_curve` | e against trim code at tt, band code 4, 0.9 V tune, transistors |
 | `make pushing` | frequency at 1.7, 1.8 and 1.9 V at tt and the start-up waveform, transistors |
 | `make untrimmed_spread` | e at trim code 8 of mismatch seeds 1 to 30 at tt and 0.9 V tune, transistors |
+| `make band_quadrature` | settled e, sequence, pull-in, start-up, amplitude and frequency at every band code and tune level (0.2 to 1.6 V) at the four corners, one run per point from the near-in-phase start, into `doc/band_quadrature.rst` (generated, committed with its generator), transistors |
 | `make model_records` | the model at tt: frequency against tune and band code, e against trim code, e against tank mismatch before and after its own trim |
 | `make noise_record` | the noise bench at tt, the terms of the phase-noise curve |
 | `make datasheet_plots` | doc/curve_*.png from the records above, by doc/plots.py |
@@ -187,7 +188,7 @@ Longer records are make targets, run outside CI, whose results are in doc/:
 | model/ | the Verilog-A model, compiled into build/model by the Makefile |
 | luar_quad/ | measurement, band pick, trim search, command benches, the model bench and its fits, datasheet records, offset runs, the stress cards and the finger merge of the extracted cells |
 | trim/ | stored band and trim codes, written by make trim |
-| records/ | configurations of the records: corner crossings, datasheet transistor records, model records |
+| records/ | configurations of the records: corner crossings, datasheet transistor records, quadrature over band and tune, model records |
 | signoff/ | the macro's sign-off configuration with the locked limits, one analog configuration per drawn cell, and the open items |
 | tests/ | Python tests and the planted faults |
 | doc/ | datasheet with its curves and their script, design review, mismatch and trim, drawn core with its layout plots and their script, design failures |
