@@ -14,13 +14,13 @@
 
 .param vdd=1.8
 .param t_en=5n
-.param t_stop=335n
+.param t_stop=250n
 .csparam t_stop={t_stop}
 .csparam t_en={t_en}
 .param noise_pair=0 noise_delay=0
 .csparam noise_pair={noise_pair}
 .csparam noise_delay={noise_delay}
-.param pullin_run=1 t_pullin=330n pullin_delay=11.4f
+.param pullin_run=1 t_pullin=300n pullin_delay=11.4f
 .csparam pullin_run={pullin_run}
 .csparam t_pullin={t_pullin}
 .csparam pullin_delay={pullin_delay}
@@ -174,9 +174,9 @@ if pullin_run > 0
   let tank_in = v(xdut.tank_in)
   let tank_qp = v(xdut.tank_qp)
   let tank_qn = v(xdut.tank_qn)
-  let i_vdd = -i(vsup)
+  let i_vdd = i(vpin)
   let i_ref = -i(vref_sup)
-  let v_vdd = v(vdd_src)
+  let v_vdd = v(vdd) - v(vss)
   wrdata pullin.dat tank_ip tank_in tank_qp tank_qn out_ip out_in out_qp out_qn i_vdd i_ref v_vdd
 .include ../build/stress/luar_quad.ctl
 end
