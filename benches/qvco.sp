@@ -1,4 +1,4 @@
-* LUAR-QUAD quadrature start-up at mid codes, 330 ns from the enable edge, and its pull-in run
+* LUAR-QUAD quadrature start-up at mid codes, 250 ns from the enable edge, and its pull-in run
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/lq_inductor.spice
 .include ../spice/lq_cs_inductor.spice
