@@ -14,7 +14,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv \
-	tune_curve trim_curve pushing untrimmed_spread band_quadrature model_records noise_record datasheet_plots cs_node clean
+	tune_curve trim_curve pushing untrimmed_spread band_quadrature swing_ceiling model_records noise_record datasheet_plots cs_node clean
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -158,6 +158,13 @@ band_quadrature: deps all
 	-signoff sim records/band_quadrature.toml band_quadrature -j $(JOBS) --out $(BAND_QUADRATURE)
 	status=0; $(PYTHON) -m luar_quad.records summary band_quadrature $(BAND_QUADRATURE) || status=$$?; \
 	$(PYTHON) -m luar_quad.records document $(BAND_QUADRATURE)/summary.json doc/band_quadrature.rst && exit $$status
+
+# SWING CEILING
+# Pull-in and swing at band code 0 and 1.6 V with the tails at 0.5 to 2 times their current,
+# at the four corners, into build/records/swing_ceiling/summary.json.
+swing_ceiling: deps all
+	-signoff sim records/swing_ceiling.toml swing_ceiling -j $(JOBS) --out build/records/swing_ceiling
+	$(PYTHON) -m luar_quad.records summary swing_ceiling build/records/swing_ceiling
 
 # MODEL RECORDS
 # The model's sweeps at tt for the datasheet: frequency against tune for every band code, e

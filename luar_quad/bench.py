@@ -20,15 +20,16 @@ def environment_file(name):
     return Path(value)
 
 
-def deck(params, control=None, template=TEMPLATE):
+def deck(params, control=None, template=TEMPLATE, netlist=None):
     """The qvco deck with signoff's header and cell netlist in place of its own models and cells.
 
     params override the deck's .param defaults and the corner's vdd; control, when given,
     replaces the body of the control block. The deck's pull-in run is off unless params
-    turn it on, so each deck makes one run.
+    turn it on, so each deck makes one run. netlist, when given, replaces the cell netlist.
     """
     header = environment_file("SIGNOFF_HEADER").read_text()
-    netlist = environment_file("SIGNOFF_NETLIST").read_text()
+    if netlist is None:
+        netlist = environment_file("SIGNOFF_NETLIST").read_text()
     lines = []
     for line in template.read_text().split("\n")[1:]:
         if re.match(r"(?i)\.lib\b", line) or re.match(r"(?i)\.include\s+\.\./build/xschem/", line):

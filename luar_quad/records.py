@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import textwrap
@@ -9,13 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, run
-from .bench import ROOT, BenchError, deck, simulate
+from .bench import ROOT, BenchError, deck, environment_file, simulate
 
 RECORD = "record.json"
 SUMMARY = "summary.json"
-NAMES = ("tune_curve", "trim_curve", "pushing", "untrimmed_spread", "band_quadrature")
+NAMES = ("tune_curve", "trim_curve", "pushing", "untrimmed_spread", "band_quadrature", "swing_ceiling")
 KEYS = {"tune_curve": "band", "trim_curve": "trim", "pushing": "vdd", "untrimmed_spread": "seed",
-        "band_quadrature": ("corner", "band", "tune")}
+        "band_quadrature": ("corner", "band", "tune"), "swing_ceiling": ("corner", "tail_scale")}
 
 # TUNE CURVE
 # One run from the enable edge at each fixed tune, read over its last 20 ns. Tune steps inside
@@ -209,6 +210,71 @@ def band_quadrature_work(band, tune):
     return work
 
 
+# SWING CEILING BENCH
+# The pull-in constant against core current at the highest swing of the band, band code 0 at
+# 1.6 V tune, from the near-in-phase start. The tails follow the width of the bias block's
+# bias_t diode, so a scratch copy of the cell netlist scales that width by 1 / tail_scale;
+# the coupling share stays as built.
+CEILING_BAND = 0
+CEILING_TUNE = 1.6
+TAIL_SCALES = (0.5, 1.0, 1.5, 2.0)
+TAIL_MA = 0.8
+DIODE = re.compile(r"(?mi)^(xmdt\s+bias_t\s+bias_t\s+\S+\s+\S+\s+sky130_fd_pr__nfet_01v8\b.*?\bw=)([0-9.]+)")
+
+
+def scaled_tails(netlist, scale):
+    """The cell netlist with the tail bias diode of lq_bias widened by 1 / scale."""
+    found = DIODE.findall(netlist)
+    if len(found) != 1:
+        raise BenchError(f"the cell netlist holds {len(found)} bias_t diodes of lq_bias, not one")
+    return DIODE.sub(lambda match: f"{match[1]}{float(match[2]) / scale:.6g}", netlist)
+
+
+def swing_ceiling_work(scale):
+    def work(where):
+        netlist = scaled_tails(environment_file("SIGNOFF_NETLIST").read_text(), scale)
+        stimulus = {"band_code": CEILING_BAND, "trim_code": CURVE_TRIM, "tune_a": CEILING_TUNE,
+                    "tune_b": CEILING_TUNE, "tune_c": CEILING_TUNE, **NEAR_IN_PHASE}
+        late = []
+        for stop in BAND_STOPS_NS:
+            run_folder = where / f"run_{stop:g}"
+            simulate(deck({**stimulus, "t_stop": f"{stop:g}n"}, netlist=netlist), run_folder, "swing_ceiling")
+            try:
+                reading = run.band_reading(run_folder / "qvco.dat")
+            except run.NOT_SETTLED as problem:
+                late.append(f"{stop:g} ns: {problem}")
+                continue
+            point = {"tail_ma": TAIL_MA * scale, "error_deg": float(reading.error_deg), "sequence": reading.sequence,
+                     "pullin_ns": None if reading.pullin_ns is None else float(reading.pullin_ns),
+                     "startup_ns": None if reading.startup_ns is None else float(reading.startup_ns),
+                     "amplitude_v": float(reading.amplitude_i_v), "frequency_ghz": float(reading.frequency_ghz),
+                     "stop_ns": stop}
+            for name, value in point.items():
+                if value is not None:
+                    print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
+            return point
+        return {"tail_ma": TAIL_MA * scale, "failure": {"stage": "not settled", "reason": "; ".join(late)}}
+    return work
+
+
+def swing_ceiling_summary(records, corners=CORNERS, scales=TAIL_SCALES):
+    rows = []
+    for corner in corners:
+        for scale in scales:
+            record = records.get((corner, scale))
+            entry = {"corner": corner, "tail_scale": scale, "tail_ma": TAIL_MA * scale}
+            if record is None:
+                entry["failure"] = {"stage": "missing", "reason": f"no {RECORD} of swing_ceiling at {corner}, "
+                                                                  f"tail scale {scale:g}"}
+            elif record["failure"]:
+                entry["failure"] = record["failure"]
+            else:
+                entry.update({name: record[name] for name in ("error_deg", "sequence", "pullin_ns", "startup_ns",
+                                                              "amplitude_v", "frequency_ghz")})
+            rows.append(entry)
+    return {"record": "swing_ceiling", "band": CEILING_BAND, "tune_v": CEILING_TUNE, "rows": rows}
+
+
 # PUSHING BENCH
 
 def pushing_work(vdd):
@@ -383,7 +449,7 @@ def band_quadrature_summary(records, corners=CORNERS, bands=BANDS, tunes=TUNE_LE
             "stops_ns": list(BAND_STOPS_NS), "commits": sorted(commits), "corners": tables, "misses": misses}
 
 
-SUMMARIES = {"tune_curve": tune_curve_summary, "trim_curve": trim_curve_summary,
+SUMMARIES = {"swing_ceiling": swing_ceiling_summary, "tune_curve": tune_curve_summary, "trim_curve": trim_curve_summary,
              "pushing": pushing_summary, "untrimmed_spread": untrimmed_summary,
              "band_quadrature": band_quadrature_summary}
 
@@ -404,6 +470,11 @@ def failures(summary):
                 if "failure" in entry:
                     found.append((f"{corner_table['corner']}, band {entry['band']} at {entry['tune']:g} V",
                                   entry["failure"]["stage"], entry["failure"]["reason"]))
+    elif name == "swing_ceiling":
+        for entry in summary["rows"]:
+            if "failure" in entry:
+                found.append((f"{entry['corner']}, tails {entry['tail_ma']:g} mA", entry["failure"]["stage"],
+                              entry["failure"]["reason"]))
     elif name in ("trim_curve", "untrimmed_spread"):
         key = KEYS[name]
         for entry in summary["codes" if name == "trim_curve" else "seeds"]:
@@ -460,6 +531,17 @@ def table(summary):
             lines += ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in rows]
         lines.append(f"{len(summary['misses'])} points have |e| above {summary['limit_deg']:g} deg, did not settle "
                      "or left no result")
+        return lines
+    if name == "swing_ceiling":
+        lines = [f"band code {summary['band']} at {summary['tune_v']:g} V, near-in-phase start"]
+        for entry in summary["rows"]:
+            head = f"{entry['corner']:8s} tails {entry['tail_ma']:4.2f} mA  "
+            if "failure" in entry:
+                lines.append(head + f"failed ({entry['failure']['stage']}): {entry['failure']['reason']}")
+            else:
+                lines.append(head + f"amplitude {entry['amplitude_v']:.3f} V  pull-in "
+                             f"{_pullin_text(entry['pullin_ns'])}  e {entry['error_deg']:+.3f} deg  "
+                             f"{entry['frequency_ghz']:.4f} GHz")
         return lines
     if name == "tune_curve":
         lines = ["band  " + "  ".join(f"{tune:>6g} V" for tune in TUNE_LEVELS) + "  (GHz)"]
@@ -585,6 +667,8 @@ def main(argv=None):
     commands.add_parser("untrimmed_spread", help="e of one mismatch seed at trim code 8, band code 4, 0.9 V tune")
     commands.add_parser("band_quadrature", help="e, pull-in, start-up, amplitude and frequency of one band code "
                                                "(SIGNOFF_BAND_CODE) at one tune (SIGNOFF_TUNE)")
+    commands.add_parser("swing_ceiling", help="pull-in and swing at band code 0 and 1.6 V with the tails scaled by "
+                                             "SIGNOFF_TAIL_SCALE")
     summary = commands.add_parser("summary", help="gather the run records of a make target into summary.json")
     summary.add_argument("name", choices=NAMES)
     summary.add_argument("folder", help="output folder of the signoff sim run")
@@ -609,6 +693,17 @@ def main(argv=None):
             tune = tune_from("SIGNOFF_TUNE")
             fields = {"corner": corner, "band": band, "tune": tune, "trim": CURVE_TRIM, "commit": commit()}
             return recorded("band_quadrature", fields, band_quadrature_work(band, tune))
+        if args.command == "swing_ceiling":
+            corner = os.environ.get("SIGNOFF_CORNER")
+            if not corner:
+                raise BenchError("SIGNOFF_CORNER is not set, so this run has no corner")
+            value = os.environ.get("SIGNOFF_TAIL_SCALE")
+            scale = float(value) if value else None
+            if scale not in TAIL_SCALES:
+                raise BenchError(f"SIGNOFF_TAIL_SCALE = {value} is not one of {', '.join(f'{x:g}' for x in TAIL_SCALES)}")
+            fields = {"corner": corner, "tail_scale": scale, "band": CEILING_BAND, "tune": CEILING_TUNE,
+                      "commit": commit()}
+            return recorded("swing_ceiling", fields, swing_ceiling_work(scale))
         if args.command == "summary":
             written = summarize(args.name, args.folder)
             for line in table(written):

@@ -324,3 +324,37 @@ def test_band_quadrature_document_command(tmp_path, capsys):
     garbled.write_text("{\"record\": ")
     assert records.main(["document", str(garbled), str(out)]) == 1
     assert not out.exists()
+
+
+# SWING CEILING
+
+DIODES = """.subckt lq_bias iref en bias_t bias_c bias_v vdd vss
+XMdt bias_t bias_t vss vss sky130_fd_pr__nfet_01v8 l=0.75 w=10 nf=2 ad=1
+XMdc bias_c bias_c vss vss sky130_fd_pr__nfet_01v8 l=0.75 w=10 nf=2 ad=1
+.ends
+"""
+
+
+@pytest.mark.parametrize("scale, width", [(0.5, "w=20 "), (2.0, "w=5 "), (1.5, "w=6.66667 ")])
+def test_scaled_tails_widens_only_the_tail_diode(scale, width):
+    scaled = records.scaled_tails(DIODES, scale)
+    tail, coupling = [line for line in scaled.splitlines() if line.startswith("XMd")]
+    assert width in tail
+    assert "w=10 " in coupling
+
+
+@pytest.mark.parametrize("text", [DIODES.replace("XMdt", "XMdx"), DIODES + DIODES])
+def test_scaled_tails_needs_exactly_one_diode(text):
+    with pytest.raises(records.BenchError, match="bias_t diodes"):
+        records.scaled_tails(text, 0.5)
+
+
+def test_swing_ceiling_summary_lists_a_missing_run():
+    done = {"failure": None, "error_deg": 0.03, "sequence": 1, "pullin_ns": 5.8, "startup_ns": 60.2,
+            "amplitude_v": 1.06, "frequency_ghz": 2.78}
+    summary = records.swing_ceiling_summary({("tt", 1.0): done}, corners=("tt",), scales=(0.5, 1.0))
+    first, second = summary["rows"]
+    assert first["failure"]["stage"] == "missing" and first["tail_ma"] == pytest.approx(0.4)
+    assert second["pullin_ns"] == 5.8 and second["tail_ma"] == pytest.approx(0.8)
+    assert records.failures(summary) == [("tt, tails 0.4 mA", "missing", first["failure"]["reason"])]
+    assert "held" not in "\n".join(records.table(summary))
