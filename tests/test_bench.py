@@ -46,4 +46,4 @@ def test_template_pullin_run():
     assert re.search(r"(?m)^\s*tran 2p \$&t_pullin\b", body)
     assert re.search(r"(?m)^\s*wrdata pullin\.dat tank_ip tank_in tank_qp tank_qn out_ip", body)
     assert "luar_quad.ctl" in body
-    assert re.search(r"(?m)^\.param pullin_run=1 t_pullin=330n pullin_delay=11\.4f$", text)
+    assert re.search(r"(?m)^\.param pullin_run=1 t_pullin=300n pullin_delay=11\.4f$", text)
