@@ -13,7 +13,7 @@ DRAWN := lq_pair lq_tails lq_couple lq_bank lq_trim
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off bank_cv \
+.PHONY: all netlists layouts layout_png deps test qvco trim untrimmed contributions crossings near_in_phase coupling_off no_decap bank_cv \
 	tune_curve trim_curve pushing untrimmed_spread band_quadrature swing_ceiling model_records noise_record datasheet_plots cs_node clean
 
 # NETLISTS
@@ -130,6 +130,20 @@ coupling_off: all
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > $(OFF)/benches/.spiceinit
 	cd $(OFF)/benches && SPICE_USERINIT_DIR=$$PWD ngspice -b qvco.sp > qvco.log 2>&1
 	$(PYTHON) -m luar_quad.measure trace $(OFF)/benches/qvco.dat --enable-ns 5.05
+
+# RECORDED RUN WITHOUT SUPPLY DECOUPLING
+# A copy of the macro without its ten decoupling MIMs, run from the qvco deck and its supply
+# network at tt and ff_cold on the extracted core.
+NODECAP := build/no_decap
+no_decap: deps all
+	rm -rf $(NODECAP) && mkdir -p $(NODECAP)/spice $(NODECAP)/benches $(NODECAP)/build
+	sed '/^xdecap[0-9]/d' spice/luar_quad.spice > $(NODECAP)/spice/luar_quad.spice
+	test $$(grep -c '^xdecap' spice/luar_quad.spice) -eq 10
+	! grep -q '^xdecap' $(NODECAP)/spice/luar_quad.spice
+	cp spice/lq_inductor.spice spice/lq_cs_inductor.spice $(NODECAP)/spice/
+	cp benches/qvco.sp $(NODECAP)/benches/
+	ln -s $(CURDIR)/build/stress $(NODECAP)/build/
+	-signoff sim records/no_decap.toml qvco -j 2 --out $(NODECAP)/signoff
 
 # BANK CHARACTERISATION
 # Large-signal capacitance and Q of one lq_bank and one lq_trim at tt, printed to the terminal.
