@@ -184,6 +184,15 @@ for {set i 0} {$i < 4} {incr i} {
 }
 pair metal2 [expr {$tail_dummy_left - 1.31}] 1.95 [expr {$tail_dummy_right + 1.31}] 2.45
 
+# Each half's 2.3 mA runs to the left end on a met3 strap over its vss strap, joined to it by
+# a via2 row, and drops to the dummy ring there. A 0.5 um met2 strap alone would carry
+# 4.6 mA/um.
+set vss_start [expr {$tail_dummy_left - 0.5}]
+set vss_end [expr {$tail_last + $tail_half}]
+pair via2 $vss_start 1.97 $vss_end 2.43
+pair metal3 [expr {$tap_left - 0.9}] 1.95 $vss_end 2.75
+pair metal3 [expr {$tap_left - 0.9}] 1.95 [expr {$tap_left - 0.2}] [expr {$row_edge + 0.3}]
+
 # taps between the units, tied to the vss straps, so no diffusion is 15 um from one
 for {set i 0} {$i < 3} {incr i} {
     set x [expr {[lindex $tail_centres $i] + $tail_step / 2}]
@@ -239,13 +248,18 @@ for {set i 0} {$i < 4} {incr i} {
         mos pair_$i $pair_l $pair_nf $x 0 upsidedown +20 20
     }
     for {set k 0} {$k <= $pair_nf} {incr k 2} {
-        via1 [strip_x $pair_l $pair_nf $x $k] [expr {$side * 2.2}]
+        set xs [strip_x $pair_l $pair_nf $x $k]
+        set y [expr {$side * 2.12}]
+        rect via1 [expr {$xs - 0.13}] [expr {$y - 0.32}] [expr {$xs + 0.13}] [expr {$y + 0.32}]
     }
+    # Every inner strip carries two fingers' current, a quarter of the unit's 1.15 mA, so
+    # its via1 has two cuts.
     for {set k 1} {$k < $pair_nf} {incr k 2} {
-        via1 [strip_x $pair_l $pair_nf $x $k] 0
+        set xs [strip_x $pair_l $pair_nf $x $k]
+        rect via1 [expr {$xs - 0.13}] -0.32 [expr {$xs + 0.13}] 0.32
     }
-    rect metal2 [expr {[strip_x $pair_l $pair_nf $x 1] - 0.13}] -0.25 \
-        [expr {[strip_x $pair_l $pair_nf $x [expr {$pair_nf - 1}]] + 0.13}] 0.25
+    rect metal2 [expr {[strip_x $pair_l $pair_nf $x 1] - 0.13}] -0.38 \
+        [expr {[strip_x $pair_l $pair_nf $x [expr {$pair_nf - 1}]] + 0.13}] 0.38
 
     # gate bars, the link and its way up to the gate line
     set link [expr {$x + 2.33}]
@@ -257,20 +271,34 @@ for {set i 0} {$i < 4} {incr i} {
 }
 
 # mid straps along the row and out to the cascodes past the ring
+# The met2 strap joins the two units of each half, and the half's 2.3 mA rises through a via2
+# row at its unit nearer the cascode (the last A unit, the second B unit) onto met3, which
+# runs to the cascode. Both met3 lines start at the second unit, so they stay mirror images.
 set cascode_x [expr {$couple_x1 + 9.14}]
 set mid_end [expr {$cascode_x - 5.25}]
-pair metal2 [expr {[strip_x $pair_l $pair_nf $pair_first 0] - 0.13}] 1.95 $mid_end 2.45
+set mid_first [expr {[strip_x $pair_l $pair_nf $pair_first 0] - 0.13}]
+set mid_last [expr {[strip_x $pair_l $pair_nf $pair_last $pair_nf] + 0.13}]
+set inner_unit [lindex $pair_centres 2]
+set mid_b0 [expr {[strip_x $pair_l $pair_nf $inner_unit 0] - 0.13}]
+set mid_b1 [expr {[strip_x $pair_l $pair_nf $inner_unit $pair_nf] + 0.13}]
+set mid_a0 [expr {[strip_x $pair_l $pair_nf $pair_last 0] - 0.13}]
+pair metal2 $mid_first 1.76 $mid_last 2.55
+rect via2 $mid_a0 -2.43 $mid_last -1.97
+rect via2 $mid_b0 1.97 $mid_b1 2.43
+pair metal3 $mid_b0 1.95 $mid_end 2.45
 
 # SOURCE STUBS
 # Each unit's source strap goes up through via2 and via3 and drops on metal4 onto the top
 # plate of the coupling unit beside it: A units onto XC3 below, B units onto XC4 above.
 # x is kept where the drop meets a top plate and clears the crossings.
+# Each stub carries one unit's 1.15 mA, so it has four via2 and four via3 cuts.
 proc stub {x side} {
-    via2 $x 0
-    rect metal3 [expr {$x - 0.2}] -0.2 [expr {$x + 0.8}] 0.2
-    via3 [expr {$x + 0.6}] 0
+    rect metal2 [expr {$x - 0.66}] -0.44 [expr {$x + 0.26}] 0.44
+    rect via2 [expr {$x - 0.54}] -0.34 [expr {$x + 0.14}] 0.34
+    rect metal3 [expr {$x - 0.66}] -0.44 [expr {$x + 1.25}] 0.44
+    rect via3 [expr {$x + 0.39}] -0.36 [expr {$x + 1.11}] 0.36
     set reach [expr {$side * ($::row_edge + 0.7)}]
-    rect metal4 [expr {$x + 0.35}] [expr {min(0, $reach)}] [expr {$x + 0.85}] [expr {max(0, $reach)}]
+    rect metal4 [expr {$x + 0.35}] [expr {min(-0.38, $reach)}] [expr {$x + 1.15}] [expr {max(0.38, $reach)}]
 }
 
 foreach x $tail_centres kind $units {
@@ -339,8 +367,9 @@ foreach c {0 5} {
     pair metal3 $x [expr {$inner_row - $gap - 0.1}] [expr {$x + 2}] [expr {$inner_row + 0.1}]
 }
 
-# ring to the row's taps at both ends, each tie turned away from the active units
-foreach x [list [expr {$tap_left + 0.3}] [expr {$tap_right + 0.3}]] dir {-1 1} {
+# ring to the row's taps, each tie turned away from the active units. The left tap reaches
+# the ring through the dummy and the vss strap, so no tie there runs beside the met3 drop.
+foreach x [list [expr {$tap_right + 0.3}]] dir {1} {
     pair metal1 [expr {$x - 0.3}] -3.85 [expr {$x + 0.3}] -2.4
     pair metal2 [expr {$x - 0.3 * $dir}] -3.85 [expr {$x + 1.1 * $dir}] -3.35
     foreach side {-1 1} {
@@ -349,6 +378,9 @@ foreach x [list [expr {$tap_left + 0.3}] [expr {$tap_right + 0.3}]] dir {-1 1} {
     }
     pair metal3 [expr {$x + 0.5 * $dir}] [expr {-$row_edge - 0.3}] [expr {$x + 1.2 * $dir}] -3.35
 }
+
+# The Q half's tail current crosses to the I half's bus, which holds the vss port.
+rect metal3 6.0 [expr {-$row_edge - 0.1}] 10.0 [expr {$row_edge + 0.1}]
 
 # CASCODES
 # XM3 below the centre line and XM4 above it as its mirror image, twenty fingers in one
@@ -405,7 +437,11 @@ pair locali $body_x [expr {$cascode_y - 2.5}] [expr {$body_x + 0.5}] [expr {$cas
 pair mcon [expr {$body_x + 0.12}] [expr {$cascode_y - 2.38}] [expr {$body_x + 0.38}] [expr {$cascode_y + 2.38}]
 pair metal1 $body_x [expr {$cascode_y - 2.5}] [expr {$body_x + 0.5}] [expr {$cascode_y + 2.5}]
 pair via1 [expr {$body_x + 0.12}] [expr {$cascode_y + 1.84}] [expr {$body_x + 0.38}] [expr {$cascode_y + 2.16}]
-pair metal2 [expr {$mid_end - 0.5}] [expr {$cascode_y + 1.95}] $mid_end -1.95
+pair metal3 [expr {$mid_end - 0.5}] [expr {$cascode_y + 1.95}] $mid_end -1.95
+set cascode_first [expr {[strip_x $cascode_l $cascode_nf $cascode_x 1] - 0.13}]
+set cascode_last [expr {[strip_x $cascode_l $cascode_nf $cascode_x [expr {$cascode_nf - 1}]] + 0.13}]
+pair via2 $cascode_first [expr {$cascode_y + 1.97}] $cascode_last [expr {$cascode_y + 2.43}]
+pair metal3 [expr {$mid_end - 0.5}] [expr {$cascode_y + 1.95}] $cascode_last [expr {$cascode_y + 2.45}]
 
 # gate bars joined on the right past the dummy, cascode_gate out on metal2
 set cascode_link [expr {$cascode_x + 5.25 + $dummy_grow}]
@@ -417,9 +453,8 @@ pair via1 [expr {$cascode_link - 0.13}] [expr {$cascode_y - 0.16}] [expr {$casco
 # cs strap, out to the right on metal3
 set cs_via [expr {$cascode_x + 5.9}]
 pair metal2 [expr {$cascode_x - 4.93}] [expr {$cascode_y - 2.45}] [expr {$cs_via + 0.2}] [expr {$cascode_y - 1.95}]
-foreach side {1 -1} {
-    via2 $cs_via [expr {$side * ($cascode_y - 2.2)}]
-}
+pair via2 [expr {$cascode_x - 4.9}] [expr {$cascode_y - 2.43}] [expr {$cs_via + 0.18}] [expr {$cascode_y - 1.97}]
+pair metal3 [expr {$cascode_x - 4.93}] [expr {$cascode_y - 2.45}] [expr {$cs_via + 0.2}] [expr {$cascode_y - 1.95}]
 
 # p-well and deep n-well; the kit's generator paints the n-well ring and its li tap
 set well_x0 [expr {$body_x - 0.34 - 1.03}]
@@ -577,6 +612,7 @@ foreach c {0 2} {
 # A metal3 bus along each long side meets both dummy rings, C5 and C6 and the foot of R4.
 set bus_y -42.8
 pair metal3 0 $bus_y $gate_x1 [expr {$bus_y + 0.8}]
+rect metal3 0 $bus_y 4 [expr {$bus_y + 1.5}]
 pair metal3 2 [expr {$bus_y + 0.5}] 4 [expr {$outer_row + 0.1}]
 pair metal3 [expr {$gate_x0 + 2}] [expr {$bus_y + 0.5}] [expr {$gate_x0 + 4}] [expr {$gate_outer + 0.1}]
 pair metal3 [expr {$decap_x + 1}] [expr {$bus_y + 0.5}] [expr {$decap_x + 3}] [expr {-$decap_y - $decap_size - 0.3}]

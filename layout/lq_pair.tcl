@@ -1,4 +1,4 @@
-# Cross-coupled pair: twenty 4 um fingers a side in one row, ABBA order, a dummy at each end.
+# Cross-coupled pair: twenty 6 um fingers a side in one row, ABBA order, a dummy at each end.
 # A fingers (drain tank_p, gate tank_n) have their gate contact on top and B fingers
 # (drain tank_n, gate tank_p) at the bottom, so each tank net has one gate track and one
 # drain track, and the two nets are drawn as the same shapes turned half a turn.
@@ -21,7 +21,7 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ROW
-set finger 4.0
+set finger 6.0
 set pitch 1.1
 set order [concat D [lrepeat 10 A B B A] D]
 set units [llength $order]
@@ -30,15 +30,16 @@ set centre [expr {$width / 2.0}]
 
 # tracks, y extents
 set top [expr {$finger + 0.13}]
-# cs runs narrow and 1 um from both drain tracks, because capacitance on cs weakens the
-# coupling at the second harmonic
+# cs runs narrow and about 1.8 um from both drain tracks, because capacitance on cs weakens
+# the coupling at the second harmonic. It leaves at the centre of the row, so each half of
+# the track carries half the core current.
 set gate_n [list [expr {$top + 1.3}] [expr {$top + 1.9}]]
-set drain_p [list [expr {$top - 0.77}] [expr {$top - 0.17}]]
-set source [list [expr {$top / 2.0 - 0.2}] [expr {$top / 2.0 + 0.2}]]
-set drain_n {0.30 0.90}
+set drain_p [list [expr {$top - 0.87}] [expr {$top - 0.07}]]
+set source [list [expr {$top / 2.0 - 0.32}] [expr {$top / 2.0 + 0.32}]]
+set drain_n {0.20 1.00}
 set gate_p {-1.70 -1.10}
-set left -3.6
-set right [expr {2 * $centre + 3.6}]
+set left -4.0
+set right [expr {2 * $centre + 4.0}]
 
 # one via1 from a 0.23 um met1 strip starting at x to the middle of a track
 proc via_on {x track} {
@@ -59,10 +60,13 @@ for {set u 0} {$u < $units} {incr u} {
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 M$u w $finger l 0.15 nf 1 guard 0 topc 1 botc 0 full_metal 1
     }
 
-    # strips: the drain is the strip nearer the centre line
+    # strips
+    # Odd fingers have their drain on the right and even ones on the left, so neighbouring
+    # fingers face drain to drain or source to source. A source strip beside a drain strip
+    # put about 13 fF of sidewall between cs and each tank net.
     set strip_left [expr {$x + 0.03}]
     set strip_right [expr {$x + 0.47}]
-    if {$x + 0.365 < $centre} {
+    if {$u % 2} {
         set drain $strip_right
         set src $strip_left
     } else {
@@ -103,17 +107,29 @@ foreach track [list $gate_n $drain_p $drain_n $gate_p] {
 rect metal2 -1.0 [lindex $source 0] [expr {$width + 1.0}] [lindex $source 1]
 
 # TANK VERTICALS
-# One far and one near vertical per net, so both nets carry the same metal
+# One far and one near vertical per net, so both nets carry the same metal. Each is wide
+# enough for the tank's circulating current, in case the coil and the bank join there, and
+# lands on each track with a via2 array.
+set vertical_width 1.3
 proc vertical {x bottom top} {
-    rect metal3 $x [lindex $bottom 0] [expr {$x + 0.6}] [lindex $top 1]
+    global vertical_width
+    rect metal3 $x [lindex $bottom 0] [expr {$x + $vertical_width}] [lindex $top 1]
     foreach track [list $bottom $top] {
-        rect via2 [expr {$x + 0.1}] [expr {[lindex $track 0] + 0.1}] [expr {$x + 0.5}] [expr {[lindex $track 1] - 0.1}]
+        rect via2 [expr {$x + 0.05}] [expr {[lindex $track 0] + 0.02}] [expr {$x + $vertical_width - 0.05}] [expr {[lindex $track 1] - 0.02}]
     }
 }
 vertical $left $drain_n $gate_n
-vertical [expr {$left + 1.2}] $gate_p $drain_p
-vertical [expr {$right - 0.6}] $gate_p $drain_p
-vertical [expr {$right - 1.8}] $drain_n $gate_n
+vertical [expr {$left + $vertical_width + 0.3}] $gate_p $drain_p
+vertical [expr {$right - $vertical_width}] $gate_p $drain_p
+vertical [expr {$right - 2 * $vertical_width - 0.3}] $drain_n $gate_n
+
+# CS EXIT
+# A via2 array at the centre of the cs track and one met3 line straight down to the port
+set exit_pad [list [expr {$centre - 0.8}] [expr {$centre + 0.8}]]
+set exit_y [list [expr {$top / 2.0 - 0.38}] [expr {$top / 2.0 + 0.38}]]
+rect metal2 [lindex $exit_pad 0] [lindex $exit_y 0] [lindex $exit_pad 1] [lindex $exit_y 1]
+rect via2 [lindex $exit_pad 0] [lindex $exit_y 0] [lindex $exit_pad 1] [lindex $exit_y 1]
+rect metal3 [lindex $exit_pad 0] [lindex $exit_y 0] [lindex $exit_pad 1] [lindex $exit_y 1]
 
 # WELL TAP ON CS
 proc tap {x1 y1 x2 y2} {
@@ -158,10 +174,14 @@ tap [expr {$x1 - 0.6}] $y2 [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
 tap [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] $x1 [expr {$y2 + 0.6}]
 tap $x2 [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
 
+# cs line from the exit down to the port
+rect metal3 [expr {$centre - 0.3}] [expr {$y1 - 0.6}] [expr {$centre + 0.3}] [lindex $exit_y 1]
+
 # PORTS
-pin tank_p metal3 [expr {$left + 1.2}] [lindex $gate_p 0] [expr {$left + 1.8}] [lindex $gate_p 1]
-pin tank_n metal3 $left [lindex $gate_n 0] [expr {$left + 0.6}] [lindex $gate_n 1]
-pin cs metal2 -1.0 [lindex $source 0] -0.4 [lindex $source 1]
+set near [expr {$left + $vertical_width + 0.3}]
+pin tank_p metal3 $near [lindex $gate_p 0] [expr {$near + $vertical_width}] [lindex $gate_p 1]
+pin tank_n metal3 $left [lindex $gate_n 0] [expr {$left + $vertical_width}] [lindex $gate_n 1]
+pin cs metal3 [expr {$centre - 0.3}] [expr {$y1 - 0.6}] [expr {$centre + 0.3}] $y1
 pin vdd metal1 [expr {[lindex $deep 0] + 1.0}] [expr {$tap_y - 0.145}] [expr {[lindex $deep 0] + 1.6}] [expr {$tap_y + 0.145}]
 pin vss metal1 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] $x1 $y1
 

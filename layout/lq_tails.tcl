@@ -1,7 +1,7 @@
-# Tails: both 100/0.75 tail sources as twenty 5 um fingers each in one ABBA row, a dummy at
-# each end. The 50/0.15 cascodes sit above in two mirrored deep n-wells, each p-well on its
+# Tails: both 40/0.75 tail sources as eight 5 um fingers each in one ABBA row, a dummy at
+# each end. The 20/0.15 cascodes sit above in two mirrored deep n-wells, each p-well on its
 # own tail node, because cs rises to 2.05 V at the tank peaks. The cascode gate divider and
-# its MIM sit between them.
+# its MIM sit above them.
 
 cellname rename (UNNAMED) lq_tails
 load lq_tails
@@ -24,13 +24,13 @@ proc via_on {x track} {
     rect via1 [expr {$x - 0.015}] [expr {$middle - 0.16}] [expr {$x + 0.245}] [expr {$middle + 0.16}]
 }
 
-# met3 from one met2 track to another, with a via2 on each
-proc vertical {x from to} {
+# met3 from one met2 track to another, with a via2 array on each
+proc vertical {x from to {width 0.6}} {
     set bottom [expr {min([lindex $from 0], [lindex $to 0])}]
     set top [expr {max([lindex $from 1], [lindex $to 1])}]
-    rect metal3 $x $bottom [expr {$x + 0.6}] $top
+    rect metal3 $x $bottom [expr {$x + $width}] $top
     foreach track [list $from $to] {
-        rect via2 [expr {$x + 0.1}] [expr {[lindex $track 0] + 0.1}] [expr {$x + 0.5}] [expr {[lindex $track 1] - 0.1}]
+        rect via2 [expr {$x + 0.05}] [expr {[lindex $track 0] + 0.05}] [expr {$x + $width - 0.05}] [expr {[lindex $track 1] - 0.05}]
     }
 }
 
@@ -66,19 +66,20 @@ proc fingers {prefix x0 y0 pitch order w l} {
 
 # TAIL ROW
 set tail_pitch 1.7
-set tail_order [concat D [lrepeat 10 A B B A] D]
+set tail_order [concat D [lrepeat 4 A B B A] D]
 set tail_x [fingers T 0 0 $tail_pitch $tail_order 5 0.75]
 set tail_width [expr {[lindex $tail_x end] + 1.33}]
 set centre [expr {$tail_width / 2.0}]
 set left -3.0
 set right [expr {$tail_width + 3.0}]
 
-set ground {0.90 1.50}
+set ground {0.70 1.50}
 set tail_i {2.20 2.80}
 set tail_q {3.50 4.10}
-foreach track [list $ground $tail_i $tail_q] {
+foreach track [list $tail_i $tail_q] {
     rect metal2 $left [lindex $track 0] $right [lindex $track 1]
 }
+rect metal2 0 [lindex $ground 0] $tail_width [lindex $ground 1]
 
 foreach kind $tail_order x $tail_x {
     if {$x + 0.665 < $centre} {
@@ -108,19 +109,29 @@ set gate_left [expr {[lindex $tail_x 1] + 0.31}]
 set gate_right [expr {[lindex $tail_x end-1] + 1.02}]
 rect metal1 $gate_left 5.29 $gate_right 5.75
 
-# substrate ring on vss, dummies and the ground track tied to it
+# substrate ring on vss with the dummies tied to it
 set tail_ring [list -1.6 -1.2 [expr {$tail_width + 1.6}] 6.9]
 ring {*}$tail_ring
 rect metal1 -1.0 2.0 0.03 3.0
 rect metal1 [expr {$tail_width - 0.03}] 2.0 [expr {$tail_width + 1.0}] 3.0
-rect via1 -1.6 [lindex $ground 0] -1.0 [lindex $ground 1]
-rect via1 [expr {$tail_width + 1.0}] [lindex $ground 0] [expr {$tail_width + 1.6}] [lindex $ground 1]
+
+# VSS EXIT
+# Both tails' current leaves the ground track at the centre through a via2 array and one met3
+# line down to the port, so each half of the track carries one tail. The ring is tied to the
+# line at that one place only, to keep the tail current out of its 0.6 um metal1.
+rect metal2 [expr {$centre - 0.6}] [lindex $ground 0] [expr {$centre + 0.6}] [lindex $ground 1]
+rect via2 [expr {$centre - 0.6}] [expr {[lindex $ground 0] + 0.02}] [expr {$centre + 0.6}] [expr {[lindex $ground 1] - 0.02}]
+rect metal3 [expr {$centre - 0.6}] [lindex $ground 0] [expr {$centre + 0.6}] [lindex $ground 1]
+rect metal3 [expr {$centre - 0.3}] -1.2 [expr {$centre + 0.3}] [lindex $ground 1]
+rect metal2 [expr {$centre - 0.3}] -1.2 [expr {$centre + 0.3}] -0.6
+rect via1 [expr {$centre - 0.2}] -1.15 [expr {$centre + 0.2}] -0.65
+rect via2 [expr {$centre - 0.3}] -1.2 [expr {$centre + 0.3}] -0.6
 
 # CASCODES
-# Ten 5 um fingers and two dummies per side; the Q block mirrors the I block
+# Four 5 um fingers and two dummies per side; the Q block mirrors the I block
 set cascode_pitch 1.1
-set cascode_order [concat D [lrepeat 10 A] D]
-set cascode_width [expr {11 * $cascode_pitch + 0.73}]
+set cascode_order [concat D [lrepeat 4 A] D]
+set cascode_width [expr {5 * $cascode_pitch + 0.73}]
 set cascode_y 13.0
 set source_track [list [expr {$cascode_y + 0.9}] [expr {$cascode_y + 1.5}]]
 set drain_track [list [expr {$cascode_y + 3.5}] [expr {$cascode_y + 4.1}]]
@@ -192,20 +203,23 @@ set cascode_i [cascode I 0 0]
 set cascode_q [cascode Q [expr {$tail_width - $cascode_width}] 1]
 
 # tail nodes up to the cascode sources, one at each end
-vertical [expr {$left}] $tail_i $source_track
-vertical [expr {$right - 0.6}] $tail_q $source_track
+vertical $left $tail_i $source_track 1.3
+vertical [expr {$right - 1.3}] $tail_q $source_track 1.3
 
 # cascode gate bus
 rect metal3 $left [lindex $gate_bus 0] $right [lindex $gate_bus 1]
 
 # GATE DIVIDER AND MIM
-# R1 (30 um) from vdd and R2 (150 um) to vss set the cascode gate at 5/6 of vdd
+# R1 (30 um) from vdd and R2 (150 um) to vss set the cascode gate at 5/6 of vdd. R2's vss
+# line drops between the two cascode wells.
+set divider_x 1.0
 set divider_y 28.0
-box 18um ${divider_y}um 18um ${divider_y}um
+set mim_x [expr {$divider_x + 13.0}]
+box ${divider_x}um ${divider_y}um ${divider_x}um ${divider_y}um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 R1 l 17.015 nx 2 snake 1 guard 0
-box 22um ${divider_y}um 22um ${divider_y}um
+box [expr {$divider_x + 4.0}]um ${divider_y}um [expr {$divider_x + 4.0}]um ${divider_y}um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 R2 l 15.299 nx 10 snake 1 guard 0
-box 34um ${divider_y}um 34um ${divider_y}um
+box ${mim_x}um ${divider_y}um ${mim_x}um ${divider_y}um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 20 l 20
 
 # heads: li pads 0.35 x 2.16 at the bottom corners of each snake
@@ -213,8 +227,8 @@ proc head {x y} {
     rect metal1 $x $y [expr {$x + 0.35}] [expr {$y + 2.16}]
     rect mcon [expr {$x + 0.09}] [expr {$y + 0.2}] [expr {$x + 0.26}] [expr {$y + 1.96}]
 }
-set r1 {18.0 18.83}
-set r2 {22.0 29.47}
+set r1 [list $divider_x [expr {$divider_x + 0.83}]]
+set r2 [list [expr {$divider_x + 4.0}] [expr {$divider_x + 11.47}]]
 foreach x [concat $r1 $r2] {
     head $x $divider_y
 }
@@ -226,32 +240,34 @@ rect metal1 [lindex $r1 0] [lindex $vdd_bar 0] [expr {[lindex $r1 0] + 0.35}] $d
 rect via1 [expr {[lindex $r1 0] + 0.045}] [expr {$cascode_q - 0.16}] [expr {[lindex $r1 0] + 0.305}] [expr {$cascode_q + 0.16}]
 
 # cascode gate: R1 to R2, down to the bus
+set link [expr {$divider_x + 2.8}]
 rect metal1 [lindex $r1 1] $divider_y [expr {[lindex $r2 0] + 0.35}] [expr {$divider_y + 0.6}]
-rect metal1 20.5 [lindex $gate_bus 0] 21.1 [expr {$divider_y + 0.6}]
-rect metal2 20.5 [lindex $gate_bus 0] 21.1 [expr {[lindex $gate_bus 1] + 1.2}]
-rect via1 20.6 [expr {[lindex $gate_bus 1] + 0.5}] 21.0 [expr {[lindex $gate_bus 1] + 1.1}]
-rect via2 20.6 [expr {[lindex $gate_bus 0] + 0.1}] 21.0 [expr {[lindex $gate_bus 1] - 0.1}]
+rect metal1 $link [lindex $gate_bus 0] [expr {$link + 0.6}] [expr {$divider_y + 0.6}]
+rect metal2 $link [lindex $gate_bus 0] [expr {$link + 0.6}] [expr {[lindex $gate_bus 1] + 1.2}]
+rect via1 [expr {$link + 0.1}] [expr {[lindex $gate_bus 1] + 0.5}] [expr {$link + 0.5}] [expr {[lindex $gate_bus 1] + 1.1}]
+rect via2 [expr {$link + 0.1}] [expr {[lindex $gate_bus 0] + 0.1}] [expr {$link + 0.5}] [expr {[lindex $gate_bus 1] - 0.1}]
 
 # vss: R2 straight down to the tail ring, and the MIM's bottom plate on a met3 bus
 set vss_bus {26.0 26.6}
 set r2_end [expr {[lindex $r2 1] + 0.35}]
+set mim_right [expr {$mim_x + 21.86}]
 rect metal1 [expr {$r2_end - 0.62}] [expr {[lindex $tail_ring 3] - 0.6}] $r2_end $divider_y
 rect metal2 [expr {$r2_end - 0.62}] [expr {[lindex $vss_bus 0] - 1.2}] $r2_end [lindex $vss_bus 1]
 rect via1 [expr {$r2_end - 0.52}] [expr {[lindex $vss_bus 0] - 1.1}] [expr {$r2_end - 0.1}] [expr {[lindex $vss_bus 0] - 0.5}]
 rect via2 [expr {$r2_end - 0.52}] [expr {[lindex $vss_bus 0] + 0.1}] [expr {$r2_end - 0.1}] [expr {[lindex $vss_bus 1] - 0.1}]
-rect metal3 [expr {$r2_end - 0.62}] [lindex $vss_bus 0] 55.86 [lindex $vss_bus 1]
-rect metal3 50.0 [lindex $vss_bus 0] 55.86 [expr {$divider_y + 0.2}]
+rect metal3 [expr {$r2_end - 0.62}] [lindex $vss_bus 0] $mim_right [lindex $vss_bus 1]
+rect metal3 [expr {$mim_right - 5.86}] [lindex $vss_bus 0] $mim_right [expr {$divider_y + 0.2}]
 
 # MIM top plate down to the cascode gate bus
-rect metal4 36.0 [lindex $gate_bus 0] 38.0 [expr {$divider_y + 1.0}]
-rect via3 36.1 [expr {[lindex $gate_bus 0] + 0.1}] 37.9 [expr {[lindex $gate_bus 1] - 0.1}]
+rect metal4 [expr {$mim_x + 2.0}] [lindex $gate_bus 0] [expr {$mim_x + 4.0}] [expr {$divider_y + 1.0}]
+rect via3 [expr {$mim_x + 2.1}] [expr {[lindex $gate_bus 0] + 0.1}] [expr {$mim_x + 3.9}] [expr {[lindex $gate_bus 1] - 0.1}]
 
 # PORTS
 pin cs_i metal2 -1.9 [lindex $drain_track 0] -1.3 [lindex $drain_track 1]
 pin cs_q metal2 [expr {$tail_width + 1.3}] [lindex $drain_track 0] [expr {$tail_width + 1.9}] [lindex $drain_track 1]
 pin bias_t metal1 $gate_left 5.29 [expr {$gate_left + 0.6}] 5.75
 pin vdd metal2 -2.2 [lindex $vdd_bar 0] -1.6 [lindex $vdd_bar 1]
-pin vss metal1 -1.6 -1.2 -1.0 -0.6
+pin vss metal3 [expr {$centre - 0.3}] -1.2 [expr {$centre + 0.3}] -0.6
 
 save lq_tails
 gds write lq_tails.gds

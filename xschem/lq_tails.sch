@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {TAIL SOURCES} -160 -260 0 0 0.4 0.4 {}
-T {20 fingers of 5/0.75 against the 2-finger 200 uA bias diode: 2 mA, so 4 mA per core with the coupling pair. L of 0.75 keeps I against Q within 0.3% sigma} -20 -120 0 0 0.2 0.2 {}
-T {both tails drawn as one ABBA row of 5 um fingers with a dummy at each end} -20 -95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.75 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+T {8 fingers of 5/0.75 against the 2-finger 200 uA bias diode: 0.8 mA, so 2.8 mA per core with the coupling pair. The tail sets the tank swing, which must stay below the range where the superharmonic coupling collapses. With a 2f0 coil on each cs node, the top band code at 1.6 V tune at ff_cold swings 1.06 V differential peak at 0.8 mA, against about 1.15 V where the pull-in time constant passes 15 ns (1.10 V at 1.0 mA, 1.20 V at 1.5 mA, where the cores no longer settle). At tt the pull-in time constant is 3.3 ns at band 4 and 0.9 V tune} -20 -120 0 0 0.2 0.2 {}
+T {L of 0.75 for I against Q matching. Both tails drawn as one common-centroid ABBA row of 5 um fingers with a dummy at each end} -20 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.75 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=lM1d lab=tail_i}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lM1g lab=bias_t}
 C {devices/lab_pin.sym} 20 30 0 0 {name=lM1s lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lM1b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.75 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.75 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -24,9 +24,9 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=lM2g lab=bias_t}
 C {devices/lab_pin.sym} 320 30 0 0 {name=lM2s lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=lM2b lab=vss}
 T {CASCODES} 560 -260 0 0 0.4 0.4 {}
-T {body on source in its own deep n-well: cs rises to 2.05 V at the tank peaks, more than a tail may see} 540 -120 0 0 0.2 0.2 {}
+T {20/0.15 in 4 fingers of 5 um, scaled with the tail so its current density stays as before. Body on source in its own deep n-well: cs rises to 2.05 V at the tank peaks, more than a tail may see} 540 -120 0 0 0.2 0.2 {}
 T {gate at five sixths of vdd, not vdd: before enable the tail drain floats up to the gate less a threshold, and the enable edge of bias_t kicks it 0.3 V higher through Cgd} 540 -95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=lM3d lab=cs_i}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lM3g lab=cascode_gate}
 C {devices/lab_pin.sym} 620 30 0 0 {name=lM3s lab=tail_i}
 C {devices/lab_pin.sym} 620 0 0 0 {name=lM3b lab=tail_i}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
