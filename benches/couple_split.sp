@@ -5,7 +5,7 @@
 
 .param vdd=1.8
 * mean of cs_i and cs_q over the settled qvco run at tt
-.param vcs=0.965
+.param vcs=1.21
 
 * SUPPLY, REFERENCE AND ENABLE
 vsup vdd 0 {vdd}

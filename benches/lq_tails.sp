@@ -1,7 +1,7 @@
 lq_tails I against Q tail current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/lq_tails.spice
-.param vdd=1.8 vcs=0.97
+.param vdd=1.8 vcs=1.21
 
 * DUT
 * bias_t comes from the bias block's two-finger diode at 200 uA, as in the macro. Both
