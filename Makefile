@@ -142,7 +142,7 @@ no_decap: deps all
 	! grep -q '^xdecap' $(NODECAP)/spice/luar_quad.spice
 	cp spice/lq_inductor.spice spice/lq_cs_inductor.spice $(NODECAP)/spice/
 	cp benches/qvco.sp $(NODECAP)/benches/
-	ln -s $(CURDIR)/build/stress $(NODECAP)/build/
+	ln -s $(CURDIR)/build/stress $(CURDIR)/build/xschem $(NODECAP)/build/
 	-signoff sim records/no_decap.toml qvco -j 2 --out $(NODECAP)/signoff
 
 # BANK CHARACTERISATION

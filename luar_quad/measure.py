@@ -412,6 +412,15 @@ def check_settled(time, tank_i, tank_q, signal_i, signal_q, start_ns, window_ns,
 
 # SUPPLY
 
+def mean_value(time, signal, start=None, stop=None):
+    """Time average of signal over the window, for uneven time steps."""
+    start, stop = _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
 def power_mw(time, v_vdd, i_vdd, i_ref, start=None, stop=None):
     """Time average of v_vdd * (i_vdd + i_ref) in mW. Currents are positive when drawn."""
     start, stop = _window(time, start, stop)
@@ -540,6 +549,7 @@ def measure_qvco(path, enable_ns, pullin_path, cycles=20, final_ns=20.0):
         ("swing_q_v", swing(time, tank_q, final_start)),
         ("buffer_swing_vpp", buffer_swing(time, outputs, final_start)[0]),
         ("power_mw", power_mw(time, waves["v_vdd"], waves["i_vdd"], waves["i_ref"], final_start)),
+        ("supply_v", mean_value(time, waves["v_vdd"], final_start)),
     ]
     problems = {"startup_ns": problem, "near_startup_ns": near_problem}
     if pullin is None:

@@ -217,6 +217,18 @@ def test_power_is_time_weighted(signals):
         measure.power_mw(time, volts, -current, -reference)
 
 
+def test_supply_mean_is_time_weighted():
+    # a droop sampled densely must not pull the mean down more than its share of the window
+    dense = np.linspace(0, 10e-9, 10001)
+    sparse = np.linspace(10e-9, 100e-9, 91)[1:]
+    time = np.concatenate((dense, sparse))
+    volts = np.where(time < 10e-9, 1.7, 1.8)
+    assert measure.mean_value(time, volts) == pytest.approx(1.79, abs=1e-3)
+    assert measure.mean_value(time, volts, 20e-9) == pytest.approx(1.8, abs=1e-9)
+    with pytest.raises(MeasureError, match="empty window"):
+        measure.mean_value(time, volts, 50e-9, 40e-9)
+
+
 # START-UP, SETTLING, PULL-IN AND WINDOW
 
 def _run(signals, **options):
@@ -481,7 +493,7 @@ def test_qvco_command(tmp_path, signals, capsys):
     assert status == 0 and err == ""
     figures = _figures(out)
     assert list(figures) == ["phase_error_deg", "sequence", "startup_ns", "frequency_ghz", "swing_i_v",
-                             "swing_q_v", "buffer_swing_vpp", "power_mw", "pullin_ns", "near_startup_ns"]
+                             "swing_q_v", "buffer_swing_vpp", "power_mw", "supply_v", "pullin_ns", "near_startup_ns"]
     assert figures["phase_error_deg"] == pytest.approx(0.3, abs=0.02)
     assert figures["sequence"] == -1
     assert figures["startup_ns"] == pytest.approx(30 + 4 * np.log(40 / 4.7) - 5, abs=0.5)
@@ -490,6 +502,7 @@ def test_qvco_command(tmp_path, signals, capsys):
     assert figures["swing_q_v"] == pytest.approx(1.9, rel=0.01)
     assert figures["buffer_swing_vpp"] == pytest.approx(1.52 * np.tanh(6), rel=0.005)
     assert figures["power_mw"] == pytest.approx(1.8 * 8.1, abs=0.02)
+    assert figures["supply_v"] == pytest.approx(1.8, abs=1e-6)
     assert figures["pullin_ns"] == pytest.approx(7.0, rel=0.05)
     assert figures["near_startup_ns"] == pytest.approx(SWING_HELD_NS + 7 * np.log(85 / 4.7) - 5, abs=0.5)
 
@@ -502,7 +515,7 @@ def test_qvco_command_static_error(tmp_path, signals, capsys, sequence):
     assert status == 0
     figures = _figures(out)
     assert list(figures) == ["phase_error_deg", "sequence", "frequency_ghz", "swing_i_v",
-                             "swing_q_v", "buffer_swing_vpp", "power_mw", "pullin_ns"]
+                             "swing_q_v", "buffer_swing_vpp", "power_mw", "supply_v", "pullin_ns"]
     assert figures["phase_error_deg"] == pytest.approx(6.5, abs=0.05)
     assert figures["sequence"] == sequence
     assert figures["swing_q_v"] == pytest.approx(1.9, rel=0.01)
