@@ -482,5 +482,85 @@ there, and a start that lands near in phase stays there for longer than these ru
 model, fitted to the same deck, settles in phase at band codes 0 and 1 at 1.6 V and 27 degrees
 from quadrature at band code 0 at 0.9 V.
 
-Open: no row measures e away from band code 4 at 0.9 V tune. The item stands on the open list
-with these figures. A smaller tank swing, or one held by an amplitude loop, is the fix to try.
+Fix: the swing is bounded and the coupling made stronger, as the next two entries describe.
+The band bench now reads a run only once it is in settled quadrature and holds its e to
+1.0 degree (quadrature_band), and ``make band_quadrature`` records every band code and tune
+at the four corners (doc/band_quadrature.rst).
+
+Coupling too weak for the band on the extracted core
+----------------------------------------------------
+
+With the five cells extracted, the pull-in time constant read 16.9 ns at tt and 26.9 ns at
+ff_cold at band code 4 and 0.9 V, one trim code moved e by 1.1 to 3.0 degrees across tune,
+and band code 1 at 1.0 V settled in phase.
+
+Cause: the common-source node is a poor place to inject. ``make cs_node`` (doc/cs_node.rst,
+the core before this fix) shows about 500 fF on cs_i at 4.88 GHz, 63% of it the pair's own
+devices, so the node is about 20 ohm at 2f0. The coupling current tracks the cs voltage at
+about 12 mS, and that voltage falls from 85 mV at 0.9 V of drive to 21 mV at 1.3 V as the pair
+devices enter triode at the tank peaks. More coupling current, a wider coupling pair, a larger
+gate MIM and a lower gate resistor did not move the time constant, because none of them raises
+the node's impedance.
+
+Fix: each cs node carries a 1.6 nH coil (Q of 10 at 4.88 GHz, lq_cs_inductor) to a 18 pF MIM
+bypass, so the node resonates with its own capacitance near 2f0, and the tails fall from 2 to
+0.8 mA so that the coupling pair's 2 mA is most of the core current. Scratch runs of the whole
+core on the extracted cells at 1.4, 1.6, 1.8 and 2.0 nH read 3.9, 3.3, 3.2 and 3.3 ns at tt,
+band code 4, 0.9 V, 6.5 to 9.2 ns at ff_cold, band code 0, 1.6 V (rising with L), and 10.4 to
+5.2 ns at ss_hot, band code 7, 0.2 V (falling with L), so 1.6 nH sits between the two ends of
+the band. The qvco bench now reads 3.4 ns at tt.
+
+Swing ceiling at the top of the band
+------------------------------------
+
+With the coils in place and the tails at 2 mA, band code 0 at 1.6 V tune at tt swung 1.27 V
+differential peak and stayed near in phase for 300 ns from a start near in phase, and at
+ff_cold the tails at 1.5 mA (1.20 V) had not settled after 300 ns.
+
+Cause: the coupling collapses once the pair devices go deep into triode, as above, and the
+swing grows with frequency because the coil's parallel resistance does.
+
+Fix: the tails run at 0.8 mA (eight 5/0.75 fingers against the 200 uA two-finger diode).
+``make swing_ceiling`` records the pull-in constant against tail current at band code 0 and
+1.6 V at every corner, from the start near in phase. At ff_cold, the corner with the largest
+swing, 0.8 mA gives 1.04 V and 4.9 ns, 1.2 mA gives 1.13 V and 10.5 ns, and at 1.6 mA (1.22 V)
+e still sat 22 degrees off quadrature 600 ns after enable, so the tail has about half its
+current in hand before the pull-in constant passes 10 ns.
+
+Pair transconductance at the lower core current
+-----------------------------------------------
+
+With 2.8 mA in each core the 80/0.15 pair devices carry 1.4 mA each at balance, and the pair's
+block row (at least 16 mS at ss_hot) read 14.6 mS on the schematic at 1.5 mA.
+
+Fix: each device is 120/0.15 in twenty 6 um fingers, 16.9 mS at ss_hot on the extracted cell.
+The larger devices add about 70 fF to each tank node, which lowers the band by about one code
+(the band pick now uses code 2 at tt, 1 at ss_hot and 4 at ff_cold, and both end codes stay
+spare).
+
+Pull-in read inside start-up
+----------------------------
+
+With the coils, the qvco post read pull-in time constants under 1 ns in some runs while e
+still relaxed with about 15 ns once the swing had settled, so the window check believed runs
+that had not settled.
+
+Cause: the fit took every cycle after the last one more than 30 degrees off, including the
+growth of the swing, during which e moves fast for reasons of its own.
+
+Fix: the fit now takes only cycles after both tank swings hold 90% of their final value, and
+the qvco bench makes a second run from a start 0.01 degree from in phase, which leaves the
+in-phase point only after the swing holds. Its decay gives pullin_ns, and its start-up is
+printed as near_startup_ns.
+
+Current density in the drawn core
+---------------------------------
+
+The 0.4 um met2 cs track of lq_pair carried 3.8 mA (9.5 mA/um against the kit's 2.8 mA/um on
+met2 at 90 C), single via2 cuts in lq_pair, lq_tails and lq_couple carried 0.95 to 1.9 mA
+against 0.48 mA, and the tails' 0.6 um tracks carried 3.2 mA/um. Neither DRC, LVS nor the
+capacitance-only extraction can see this.
+
+Fix: every DC path was sized against the limits of the kit's technology LEF at the ff_cold
+currents, with met3 straps and via arrays where met1 and met2 could not hold the current.
+doc/layout.rst tables each path.

@@ -1,8 +1,9 @@
 """Draws the datasheet curves doc/curve_*.png from the record summaries under build/records.
 
 Run from the project root after the records: make datasheet_plots. The runs behind each curve:
-  tune_curve, trim_curve, pushing, untrimmed_spread    make targets of the same names, transistors
-  band_quadrature                                       make band_quadrature, transistors at four corners
+  trim_curve, pushing, untrimmed_spread                make targets of the same names, transistors
+  band_quadrature                                       make band_quadrature, transistors at four corners, also
+                                                        the tune curve from its tt points
   model                                                 make model_records, the Verilog-A model
   noise                                                 make noise_record, .noise and Leeson's equation
 """
@@ -44,22 +45,25 @@ def settled(entries, key):
 # FREQUENCY AGAINST TUNE
 
 def tune_curve(model):
-    record = summary("tune_curve")
+    record = summary("band_quadrature")
+    typical = next((table for table in record["corners"] if table["corner"] == "tt"), None)
+    if typical is None:
+        raise SystemExit("the band_quadrature summary has no tt corner")
     figure, axes = plt.subplots(figsize=SIZE)
     colours = plt.cm.viridis([code / 7 for code in range(8)])
-    for entry, colour in zip(record["codes"], colours):
-        tunes = [tune for tune, _ in entry["points"]]
-        axes.plot(tunes, [value for _, value in entry["points"]], "o-", color=colour, markersize=3,
-                  label=f"{entry['band']}")
-        points = [(tune, run["frequency_ghz"]) for tune, run in model["tune_curve"][str(entry["band"])]
-                  if "failed" not in run]
+    for band, colour in enumerate(colours):
+        points = [(entry["tune"], entry["frequency_ghz"]) for entry in typical["points"]
+                  if entry["band"] == band and "failure" not in entry]
         if points:
-            axes.plot(*zip(*points), "x", color=colour, markersize=5)
+            axes.plot(*zip(*points), "o-", color=colour, markersize=3, label=f"{band}")
+        modelled = [(tune, run["frequency_ghz"]) for tune, run in model["tune_curve"][str(band)] if "failed" not in run]
+        if modelled:
+            axes.plot(*zip(*modelled), "x", color=colour, markersize=5)
     axes.axhspan(2.38, 2.50, color="0.9", zorder=0)
     axes.set_xlabel("tune (V)")
     axes.set_ylabel("frequency (GHz)")
     failed = [f"{band} at {tune} V" for band, runs in model["tune_curve"].items() for tune, run in runs if "failed" in run]
-    axes.set_title("band codes at tt, transistors (o) and model (x)"
+    axes.set_title("band codes at tt, transistors (o, make band_quadrature) and model (x)"
                    + (f"\nno model point: {', '.join(failed)}" if failed else ""), fontsize=8)
     axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="upper left")
     save(figure, "tune")

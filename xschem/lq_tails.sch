@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {TAIL SOURCES} -160 -260 0 0 0.4 0.4 {}
-T {8 fingers of 5/0.75 against the 2-finger 200 uA bias diode: 0.8 mA, so 2.8 mA per core with the coupling pair. The tail sets the tank swing, which must stay below the range where the superharmonic coupling collapses. With a 2f0 coil on each cs node, the top band code at 1.6 V tune at ff_cold swings 1.06 V differential peak at 0.8 mA, against about 1.15 V where the pull-in time constant passes 15 ns (1.10 V at 1.0 mA, 1.20 V at 1.5 mA, where the cores no longer settle). At tt the pull-in time constant is 3.3 ns at band 4 and 0.9 V tune} -20 -120 0 0 0.2 0.2 {}
+T {8 fingers of 5/0.75 against the 2-finger 200 uA bias diode: 0.8 mA, so 2.8 mA per core with the coupling pair. The tail sets the tank swing, which must stay below the range where the superharmonic coupling collapses. At the top of the band (code 0, 1.6 V tune) at ff_cold the cores swing 1.04 V differential peak with a pull-in time constant of 4.9 ns. At 1.2 mA they swing 1.13 V and take 10.5 ns, and at 1.6 mA (1.22 V) they had not settled 600 ns after enable (make swing_ceiling). At tt the pull-in time constant is 3.4 ns at band 4 and 0.9 V tune} -20 -120 0 0 0.2 0.2 {}
 T {L of 0.75 for I against Q matching. Both tails drawn as one common-centroid ABBA row of 5 um fingers with a dummy at each end} -20 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.75 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
