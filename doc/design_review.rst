@@ -116,9 +116,10 @@ Cases from the second reading
        about 132 ns of pull-in at a 15 ns time constant, and one noise seed per corner never
        shows it.
      - medium
-     - Still open. The coupling was strengthened until the pull-in time constant was near
-       11 ns at tt, but no bench yet starts the cores 0.01 degree from in phase at ss_hot.
-     - open list: the near-in-phase start-up run
+     - The qvco bench makes a second run at every corner that starts the cores 0.01 degree
+       from in phase, prints its start-up as near_startup_ns and takes the pull-in constant
+       from it.
+     - near_startup_ns of the qvco bench at four corners
    * - 2
      - Datasheet error spread and supply pushing would come from a model that lacks their
        causes (core devices, buffers, supply).
@@ -223,6 +224,87 @@ Runs are schematic runs at tt unless stated.
      - The noise is a seeded PWL that holds zero after 20 ns. A 335 ns qvco run takes about
        1.5 minutes, against 4.1 minutes for 250 ns.
      - qvco run log
+
+Findings on the drawn core
+--------------------------
+
+The landed macro with its five cells drawn and extracted was reviewed again, by a clean-clone
+CI run, by reading the netlists, layout scripts and waveforms, and by scratch runs at tt on the
+extracted core. The numbers are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 20
+     - The cores locked in phase at high swing. Band code 1 at 1.0 V tune (1.25 V amplitude)
+       stayed in phase for 400 ns, and the band bench's 1.6 V run at tt read e +76 degrees, so
+       band_high and buffer_swing at tt came from cores not in quadrature.
+     - high
+     - The tails fall to 0.8 mA, which bounds the swing, and each cs node is made resonant near
+       2f0 by a coil. The band bench reads frequency and swing only from a run in settled
+       quadrature and holds its e (quadrature_band).
+     - make band_quadrature at four corners (doc/band_quadrature.rst); quadrature_band row
+   * - 21
+     - The coupling was too weak on the extracted core, 16.9 ns at tt and 26.9 ns at ff_cold,
+       so one trim code moved e by 1.1 to 3.0 degrees across tune.
+     - high
+     - A 1.6 nH coil (Q of 10 at 4.88 GHz) from each cs node to an 18 pF MIM bypass, and 2 mA
+       of the core's 2.8 mA through the coupling pair. ``make cs_node`` measured the node
+       first: about 500 fF at 4.88 GHz, 63% of it the pair's own devices.
+     - pullin_ns of the qvco bench at four corners; pull-in per point of make
+       band_quadrature; make cs_node (doc/cs_node.rst)
+   * - 24
+     - DC paths of lq_pair, lq_tails and lq_couple exceeded the kit's current density (the cs
+       track at 9.5 mA/um on met2, single via2 cuts at up to 1.9 mA).
+     - high
+     - Every DC path redrawn against the technology LEF's limits at the ff_cold currents,
+       with met3 straps and via arrays.
+     - the current-density table of the drawn core note (doc/layout.rst); signoff run of each
+       cell
+   * - 25
+     - The benches fed vdd from an ideal source through 0.1 ohm, so the rail path that pulls
+       both cores' second harmonics towards in phase was never exercised.
+     - medium
+     - Every whole-circuit bench feeds the macro through a regulator model (1 ohm above its
+       10 MHz loop) and 0.5 nH with 0.2 ohm of routing on each rail, vss included.
+     - qvco and band at every corner in CI; make no_decap at tt and ff_cold
+   * - 27
+     - The band-search engine, the defined sequence and the logic's fault, bench, reset test
+       and flow were missing from the open list.
+     - medium
+     - Listed under keys with no colon until built.
+     - the open list that CI prints
+   * - 28
+     - CI's pip install failed where Debian's python3 leads PATH.
+     - low
+     - The Makefile installs its packages into a virtual environment under build/ and puts it
+       first on PATH for the benches.
+     - .ci/run on a clean clone with an empty HOME
+   * - 29
+     - One stored code could not hold three tunes while the pull-in constant varied with tune.
+     - high
+     - With the coils the pull-in constant at band code 4 stays within 30% of its mean over
+       0.2, 0.9 and 1.6 V at every corner. The codes of the trimmed rows are not stored yet
+       for this core, so the trimmed rows stay open.
+     - band code 4 rows of make band_quadrature; phase_error_trimmed (open)
+   * - 33
+     - A supply network moves the corners: each ohm lowers vdd by about 15 mV at ff_cold.
+     - medium
+     - The regulator model senses the pins and integrates the error, so the mean pin voltage
+       is the corner's.
+     - supply_v of the qvco bench at every corner
+   * - 34
+     - The swing ceiling taken from the sine-driven pair deck admitted the failure.
+     - high
+     - The ceiling comes from whole-core runs on the extracted core at each corner's
+       highest-swing point, band code 0 at 1.6 V.
+     - make swing_ceiling
 
 Coupling pair off
 -----------------
