@@ -12,6 +12,9 @@ self-biased buffers drive the mixer switch gates.
 
 The coupling pair is source-coupled, each device on a mirrored 2 mA tail of its own with the
 two sources joined by MIM, and each gate is driven from its own core's common-source node.
+Each common-source node carries a 1.6 nH coil to an 18 pF MIM bypass, which makes the node
+resonant near twice the oscillation frequency, so the coupling pair's second-harmonic current
+meets a high impedance there and pulls the cores into quadrature in a few nanoseconds.
 The cross-coupled forms that the specification names settled in phase or ran away at the
 corners in our runs (doc/failures.rst), so this departure is on the open list for review.
 
@@ -30,19 +33,21 @@ drawn cells and what extraction moved.
                         cs_i                                     cs_q
                          +------ lq_couple (split tails) ----------+
                          +-------- lq_tails (cascoded) ------------+
+                         +- lq_cs_inductor (1.6 nH) to 18 pF MIM --+   (one a node)
                                      | bias_t, bias_c
                                   lq_bias  <-  iref, en
    tank_ip, tank_in, tank_qp, tank_qn  ->  4 x lq_buffer  ->  out_ip, out_in, out_qp, out_qn
 ```
 
-Each core draws 2 mA from its tail and 2 mA from its half of the coupling pair. The tails,
-the coupling tails and the bias diodes share one 5/0.75 um unit, so the I and Q core currents
-match to 0.21% one sigma, and lq_bias doubles the 100 uA reference to charge the longer mirror
-gates quickly. Each bank tunes with three varactor groups whose C-V steps lie about 0.7 V
-apart in tune, and biases their gates from low-impedance levels of its own, so every gate
-settles in about 20 ns. The trim unit is a 0.5 x 0.44 um varactor, 0.93 degree per code at
-tt on the schematic; on the extracted cell its step is 16% smaller (0.346 fF). doc/mismatch.rst
-gives the matching, the trim and the stored codes.
+Each core draws 0.8 mA from its tail and 2 mA from its half of the coupling pair. The tail
+current bounds the tank swing below the range where the superharmonic coupling collapses, and
+the coupling pair carries most of the core current, because its share sets the strength of the
+pull (Design failures, "Swing ceiling at the top of the band"). The tails, the coupling tails
+and the bias diodes share one 5/0.75 um unit, and lq_bias doubles the 100 uA reference to
+charge the mirror gates quickly. Each bank tunes with three varactor groups whose C-V steps lie
+about 0.7 V apart in tune, and biases their gates from low-impedance levels of its own, so
+every gate settles in about 20 ns. The trim unit is a 0.5 x 0.44 um varactor. doc/mismatch.rst
+gives the matching and the trim.
 
 A Verilog-A model (model/luar_quad.va, compiled by OpenVAF in the build) describes each core by
 its tank voltage and coil current, with tank charge and loss, a limited negative conductance
@@ -142,8 +147,10 @@ lq_pair, lq_bank and lq_trim.
 The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, Magic, KLayout with its Python
 module (`$PYTHON_EXE`, for the layout plots), ngspice, OpenVAF (for the model), and the
 sign-off command `signoff`, which judges every row of the specification and runs DRC, LVS
-(Magic and Netgen) and extraction. The Makefile installs pytest, numpy and, for the datasheet
-plots, matplotlib. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF
+(Magic and Netgen) and extraction. The Makefile makes a Python virtual environment under
+build/venv, installs pytest, numpy and, for the datasheet plots, matplotlib into it, and puts
+it first on PATH for every bench that it starts; a bench started by hand with `signoff sim`
+needs that environment's bin first on PATH too. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 On a fresh machine, the main job (the whole circuit started by its enable edge at the typical
@@ -168,11 +175,14 @@ Longer records are make targets, run outside CI, whose results are in doc/:
 | `make coupling_off` | the whole circuit with the coupling pair off, its phase every 10 ns |
 | `make bank_cv` | large-signal capacitance and Q of the bank and trim cells at tt |
 | `make layout_png` | doc/layout_CELL.png of the five drawn cells, from build/layout |
-| `make tune_curve` | frequency and e against tune for every band code at tt, one run per point with the tune held, transistors |
+| `make tune_curve` | frequency and e against tune for every band code at tt, one run per point with the tune held and a noise start, transistors (the datasheet's tune curve is drawn from make band_quadrature) |
 | `make trim_curve` | e against trim code at tt, band code 4, 0.9 V tune, transistors |
 | `make pushing` | frequency at 1.7, 1.8 and 1.9 V at tt and the start-up waveform, transistors |
 | `make untrimmed_spread` | e at trim code 8 of mismatch seeds 1 to 30 at tt and 0.9 V tune, transistors |
 | `make band_quadrature` | settled e, sequence, pull-in, start-up, amplitude and frequency at every band code and tune level (0.2 to 1.6 V) at the four corners, one run per point from the near-in-phase start, into `doc/band_quadrature.rst` (generated, committed with its generator), transistors |
+| `make swing_ceiling` | pull-in constant, swing and e at band code 0 and 1.6 V tune with the tails at 0.4 to 1.6 mA, at the four corners, from the near-in-phase start, transistors |
+| `make no_decap` | qvco at tt and ff_cold with the macro's supply decoupling removed, behind the same supply network, transistors |
+| `make cs_node` | second-harmonic voltage and currents at cs_i and its capacitance by contributor, on the driven pairs at tt (doc/cs_node.rst) |
 | `make model_records` | the model at tt: frequency against tune and band code, e against trim code, e against tank mismatch before and after its own trim |
 | `make noise_record` | the noise bench at tt, the terms of the phase-noise curve |
 | `make datasheet_plots` | doc/curve_*.png from the records above, by doc/plots.py |
@@ -183,7 +193,7 @@ Longer records are make targets, run outside CI, whose results are in doc/:
 |---|---|
 | xschem/ | leaf cells, netlisted into build/xschem by the Makefile |
 | layout/ | Magic scripts of the five drawn cells, run into build/layout by the Makefile |
-| spice/ | hand-written levels: lq_inductor and the macro luar_quad |
+| spice/ | hand-written levels: the tank coil lq_inductor, the common-source coil lq_cs_inductor and the macro luar_quad |
 | benches/ | ngspice decks: qvco (whole circuit), buffer_loop, buffer_start, buffer_match, couple_split, bank_cv, and one block bench per drawn cell (lq_pair, lq_tails, lq_couple, lq_bank, lq_trim) |
 | model/ | the Verilog-A model, compiled into build/model by the Makefile |
 | luar_quad/ | measurement, band pick, trim search, command benches, the model bench and its fits, datasheet records, offset runs, the stress cards and the finger merge of the extracted cells |
