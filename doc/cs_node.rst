@@ -9,8 +9,8 @@ current through their cascodes. How strongly the coupling pulls a core's phase d
 ("Superharmonic injection-locked frequency dividers", Rategh and Lee). This note records both
 for the core as drawn.
 
-All figures below come from one ``make cs_node`` run at tt on the cs-node branch at commit
-56e5dfb. lq_pair, lq_couple and lq_tails are simulated from their extracted layout with
+All figures below come from one ``make cs_node`` run at tt at commit 56e5dfb, on the core as
+it was drawn before the common-source coils: 80/0.15 pair devices and 2 mA tails. lq_pair, lq_couple and lq_tails are simulated from their extracted layout with
 parallel fingers merged (build/merged), and lq_bias is the schematic. There is no coil, bank,
 trim or buffer in the runs, because both tanks are driven by sources.
 
@@ -251,3 +251,14 @@ Findings
 The capacitances hold at the DC operating point with the tanks at vdd. Under swing the pair
 switches and the devices' terms change, which this record does not cover. The AC analysis is
 at 4.88 GHz, 0.4% above twice the drive frequency.
+
+Action taken
+------------
+
+No term of the node's capacitance can be removed without losing the pair's own
+transconductance, so the node's impedance is raised instead. Each cs node now carries a
+1.6 nH coil to an 18 pF MIM bypass, which resonates with the node's capacitance near 2f0, and
+the tails fall to 0.8 mA, which holds the swing where the pair stays out of deep triode (Design
+failures, "Coupling too weak for the band on the extracted core"). The deck of this record has
+neither change and is kept as the record of the node as it was. ``make cs_node`` run today
+measures the current cells, still without the coils.
