@@ -159,7 +159,11 @@ the kit's technology LEF for the sky130_fd_sc_hd library (nominal, 90 C junction
 design for the ff_cold currents, which run about 15% above tt: 3.3 mA on each core's cs
 (1.65 mA a pair device), 0.95 mA in each tail and 2.3 mA in each half of the coupling pair
 (1.15 mA a unit), shared evenly between fingers, and 17 mA rms of circulating tank current
-(1.1 V differential peak across 1.4 pF). Cut counts are read from the GDS.
+(1.1 V differential peak across 1.4 pF). Cut counts are read from the GDS. The couple_split
+bench on the extracted cells (``signoff sim signoff/luar_quad.toml couple_split``, ten mismatch
+samples, cs held at its 1.21 V mean of the qvco run at tt) reads 2.65 to 2.80 mA a core at tt
+and 2.69 to 2.87 mA at ff_cold, with each tail at 0.77 to 0.83 mA, so the design currents hold
+about 15% over the simulated ones.
 
 .. list-table::
    :header-rows: 1
