@@ -4,11 +4,13 @@ LUAR-QUAD datasheet
 LUAR-QUAD is a 2.4 GHz quadrature LC VCO hard macro on SKY130 at 1.8 V, the local oscillator
 of a Bluetooth Low Energy receiver. Two NMOS cross-coupled LC cores (I and Q) are coupled at
 their common-source nodes by a coupling pair, which holds their second harmonics in
-anti-phase, so the fundamentals run 90 degrees apart. Each tank has a 3-bit MIM band bank and
+anti-phase, so the fundamentals run 90 degrees apart. Each common-source node carries a
+1.6 nH coil to an MIM bypass, which makes the node resonant near twice the oscillation
+frequency and the coupling strong. Each tank has a 3-bit MIM band bank and
 inversion-mode varactors on the tune line. A 4-bit switched-varactor trim in the Q tank, set
 once per part, nulls the quadrature error e. Four self-biased buffers drive the mixer switch
 gates. The cores, tails, coupling pair, banks and trim are drawn and extracted. The two 3 nH
-coils, the bias block and the buffers are schematic.
+tank coils, the two 1.6 nH common-source coils, the bias block and the buffers are schematic.
 
 Every figure below names the run that made it and whether it comes from the extracted core,
 the schematic or the Verilog-A model. The sign-off rows come from ``signoff run
@@ -64,6 +66,10 @@ Operating conditions
      - 150 fF
    * - Band and trim codes
      - static, chosen per part by the band pick and the trim search (make trim)
+   * - Supply at the pins
+     - from a regulator of at most 1 ohm output impedance above its loop bandwidth, with at most
+       0.5 nH and 0.2 ohm of routing on each of vdd and vss, with the macro's own 18 pF of
+       decoupling in place (see Supply)
 
 Performance
 -----------
@@ -281,6 +287,83 @@ brings it within 0.2 degree for mismatches up to 0.2% either way (0.08 and 0.15 
 +0.1% and +0.2%). Beyond that the trim runs out of range at code 0 or 15. By the factor
 above, the transistors' e per mismatch is larger still, so these figures are the model's and
 not a range of the built trim.
+
+Supply
+------
+
+Every whole-circuit bench feeds the macro from a model of an on-chip regulator that senses the
+macro's pins and integrates the error with a 10 MHz loop, so the DC drop of the network is made
+up and the mean pin voltage is the corner's (the qvco bench prints it as supply_v). Above the
+loop bandwidth the regulator looks like 1 ohm, and each rail adds 0.5 nH and 0.2 ohm of
+routing. At 4.88 GHz that network is about 32 ohm a rail, and the macro's ten 30 um MIM units
+(18 pF, about 1.8 ohm) carry the second-harmonic centre-tap currents of both cores.
+
+``make no_decap`` runs the qvco bench at tt and ff_cold with the decoupling removed, behind
+the same network, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Pin ripple, last 20 ns (mVpp)
+     - Pull-in (ns)
+     - e (deg)
+     - Peak device voltage (V)
+   * - tt, with decoupling
+     - 1.2
+     - 3.41
+     - 0.027
+     - 1.826
+   * - tt, without
+     - 38.5
+     - 3.60
+     - 0.025
+     - 1.834
+   * - ff_cold, with decoupling
+     - 2.4
+     - 2.70
+     - 0.027
+     - 1.941
+   * - ff_cold, without
+     - 76.6
+     - 2.99
+     - 0.024
+     - 1.961
+
+The rows with decoupling are ``signoff sim signoff/luar_quad.toml qvco`` at the same commit.
+Quadrature does not depend on the decoupling, because the coupling through the cs coils is
+much stronger than the pull of a shared rail, but without it the ripple lifts the peak device
+voltage at ff_cold over the 1.95 V that the kit's models hold. The macro therefore needs its
+own 18 pF, or a supply that is as stiff at 4.88 GHz (about 2 ohm between vdd and vss at the
+pins).
+
+Coils
+-----
+
+The coils are lumped models outside the drawn core, because Magic extracts no inductance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Model
+     - Estimated size
+   * - lq_inductor, one a tank
+     - 3.0 nH differential with a centre tap, 4.6 ohm of series loss (Q of 10 at 2.44 GHz)
+     - about 250 um a side
+   * - lq_cs_inductor, one a core
+     - 1.6 nH single-ended, 4.9 ohm of series loss (Q of 10 at 4.88 GHz), 10 fF across the
+       turns, 50 fF from each end to the substrate through 200 ohm
+     - about 150 um a side (three turns of 10 um met5 at 2 um spacing, by the modified Wheeler
+       formula), 0.045 mm2 for the two
+
+Each cs coil ends on ten 30 um MIM units (18 pF) to vss, which keep its far end at ground at
+2f0 and DC off it. The floorplan must keep each cs coil on the symmetry axis of its own tank
+coil, so that the tank's differential field induces nothing in it, and the two cs coils apart.
+A scratch run at tt with a coupling of 5% between the two cs coils in either sign gave pull-in
+constants of 3.3 and 4.5 ns against 3.4 ns, with e unchanged within 0.01 degree, so their
+mutual coupling is not critical. The coupling between the two tank coils is not recorded yet
+(open list).
 
 Model
 -----
