@@ -295,7 +295,7 @@ Every whole-circuit bench feeds the macro from a model of an on-chip regulator t
 macro's pins and integrates the error with a 10 MHz loop, so the DC drop of the network is made
 up and the mean pin voltage is the corner's (the qvco bench prints it as supply_v). Above the
 loop bandwidth the regulator looks like 1 ohm, and each rail adds 0.5 nH and 0.2 ohm of
-routing. At 4.88 GHz that network is about 32 ohm a rail, and the macro's ten 30 um MIM units
+routing. At 4.88 GHz that network is about 16 ohm a rail, and the macro's ten 30 um MIM units
 (18 pF, about 1.8 ohm) carry the second-harmonic centre-tap currents of both cores.
 
 ``make no_decap`` runs the qvco bench at tt and ff_cold with the decoupling removed, behind
