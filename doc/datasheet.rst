@@ -194,72 +194,67 @@ attempts.
 Curves
 ------
 
-All curves are at tt. doc/plots.py draws them from the summaries that the record targets
-leave in build/records (``make datasheet_plots``).
+doc/plots.py draws the curves from the summaries that the record targets leave in
+build/records (``make datasheet_plots``). Every transistor record below ran on the extracted
+core at commit a6b5b105d0c6, the circuit of this datasheet.
 
-**Frequency against tune.** ``make tune_curve``, one transistor run of the extracted core for
-every band code and tune (0.2 to 1.6 V in 0.2 V steps) at trim code 8, with the tune held from
-the start and each frequency taken over 95 to 115 ns after enable. The crosses are the model at
+**Quadrature over band and tune.** ``make band_quadrature``, one transistor run for every band
+code and tune level (0.2 to 1.6 V in 0.2 V steps) at the four corners, trim code 8, no
+mismatch, each from the enable edge with the tune held and the cores started 0.01 degree from
+in phase, read over the last 20 ns of 300 ns. doc/band_quadrature.rst holds the table.
+
+.. image:: curve_band_quadrature.png
+
+All 256 points settle in quadrature, every one within its first 300 ns, with |e| at most
+0.056 degree (ss_cold, band code 0, 1.6 V). The pull-in time constant lies between 2.7 and
+7.8 ns, longest at the bottom of the band at ss_hot (band code 7, 0.2 V), where 2f0 sits
+furthest below the cs resonance, and rising at the top of the band at ff_cold (4.9 ns at band
+code 0, 1.6 V), where the swing is largest (1.04 V differential peak). At band code 4 it stays
+within 17% of its mean over 0.2, 0.9 and 1.6 V at every corner, the 0.9 V figure being the qvco
+bench's. The start from near in phase reaches quadrature within 115 ns at every point (ss_hot,
+band code 7, 0.2 V).
+
+**Frequency against tune.** The tt points of the same record. The crosses are the model at
 0.2, 0.9 and 1.6 V from ``make model_records``. The grey band is the BLE range that band_low
 and band_high hold.
 
 .. image:: curve_tune.png
 
-Each code tunes over 174 MHz (code 7) to 243 MHz (code 0), and neighbouring codes overlap by
-more than half their range. At band code 4 the frequency runs from 2.3126 to 2.5193 GHz and the
-tune gain at 0.9 V is 158 MHz/V (129 to 206 MHz/V from code 7 to code 0). The tune input
-settles with a time constant of about 40 ns after a step (Design failures, "Band runs read the
-high frequency before the tune had settled"), which is why each point is a run of its own.
+Each code tunes over 174 MHz (code 7) to 252 MHz (code 0), and neighbouring codes overlap by
+more than half their range. At band code 4 the frequency runs from 2.2443 to 2.4463 GHz and the
+tune gain near 0.9 V is 125 MHz/V (99 to 177 MHz/V from code 7 to code 0). The model lies
+within 0.2% of these points at 0.2 and 1.6 V at every code.
 
-**Quadrature over band and tune.** The runs of the tune curve record, |e| at the buffer
-outputs over 95 to 115 ns after enable, with no settling check.
-
-.. image:: curve_band_quadrature.png
-
-Below about 2.3 Vpp of tank swing every run reaches quadrature within 3 degrees by 115 ns.
-Above it the coupling is too weak to pull the cores apart in time, and some runs stay near in
-phase. At band code 3, the code that the band pick uses at tt, e reads -39, +55 and +76
-degrees at 1.2, 1.4 and 1.6 V tune, and at band code 4 it reads +73 degrees at 1.6 V. Band
-codes 5 to 7 are in quadrature at every tune. No row of the specification measures e away
-from band code 4 at 0.9 V tune, so this stands on the open list (quadrature_high_swing), and
-the macro must not be used above 1.0 V tune at band code 3 or above 1.2 V at band code 4 at
-tt until it is mended.
-
-**Quadrature error against trim code.** ``make trim_curve``, one transistor run of the
-extracted core per trim code, band code 4, 0.9 V tune, no mismatch, e at the buffer outputs.
-The model's e of the tanks at the same point is drawn beside it (``make model_records``).
+**Quadrature error against trim code.** ``make trim_curve``, one transistor run per trim code,
+band code 4, 0.9 V tune, no mismatch, e at the buffer outputs. The model's e of the tanks at
+the same point is drawn beside it (``make model_records``).
 
 .. image:: curve_trim.png
 
-The transistors move e by 1.6 degrees per code about code 8 (1.86 at code 0), from -13.5
-degrees at code 0 to +11.6 at code 15, and every code settled within 360 ns with sequence +1.
-The model moves e by 1.04 degrees per code, so it understates the trim step, and with it the
-error that a given tank mismatch leaves, by a factor of about 1.5. Its coupling comes from
-driven block runs in which both tanks follow pure sines, and the weakening that the whole
-core shows on top of that is not in it (the pull-in item of the open list). The model's step
-grows with tune as the transistors' does (0.67, 1.04 and 1.65 degrees per code at 0.2, 0.9
-and 1.6 V, against 1.1, 2.1 and 3.0 in the code search of seed 3 on the extracted core).
+The transistors move e by 0.355 degree per code, from -2.81 degrees at code 0 to +2.51 at code
+15, monotonic, and every code settled within 360 ns. The model moves e by 0.359 degree per
+code. The step is about a fifth of what it was before the cs coils, because e is the tanks'
+frequency difference times the pull-in constant, and the constant fell by that much.
 
-**Untrimmed error spread.** ``make untrimmed_spread``, transistor runs of the extracted core
-for mismatch seeds 1 to 30 at band code 4, trim code 8 and 0.9 V tune.
+**Untrimmed error spread.** ``make untrimmed_spread``, transistor runs for mismatch seeds 1 to
+30 at band code 4, trim code 8 and 0.9 V tune.
 
 .. image:: curve_untrimmed.png
 
-Every seed settled within 360 ns. e has a mean of -0.60 degree and a sigma of 2.05 degrees,
-from -3.58 (seed 13) to +5.13 degrees (seed 15). The sequence is +1 in 15 seeds and -1 in 15.
-The trim spans -13.5 to +11.6 degrees about code 8 on the same core (trim curve above), about
-six sigma of this spread each way.
+Every seed settled within 360 ns. e has a mean of -0.06 degree and a sigma of 0.40 degree,
+from -1.09 (seed 2) to +0.73 degree (seed 30), so 29 of the 30 seeds are within 1.0 degree
+before any trim. The trim spans -2.8 to +2.5 degrees about code 8 (trim curve above), more than
+six sigma of this spread each way. The sequence is +1 in 19 seeds and -1 in 11.
 
-**Supply pushing.** ``make pushing``, transistor runs of the extracted core at 1.7, 1.8 and
-1.9 V, band code 4, trim code 8, 0.9 V tune, each frequency over the last 20 ns of a run of
-100 ns from enable.
+**Supply pushing.** ``make pushing``, transistor runs at 1.7, 1.8 and 1.9 V, band code 4, trim
+code 8, 0.9 V tune, each frequency over the last 20 ns of a run of 100 ns from enable, behind
+the supply network of the benches (see Supply).
 
 .. image:: curve_pushing.png
 
-The frequency falls from 2.4317 to 2.4251 GHz from 1.7 to 1.9 V, a pushing of -33.3 MHz/V
-(a straight line through the three runs). Referred to the tune input at a
-tune gain of 158 MHz/V, this is 0.21 V of tune per volt of supply, which the synthesiser's
-loop must hold below its bandwidth.
+The frequency falls from 2.3624 to 2.3596 GHz from 1.7 to 1.9 V, a pushing of -13.8 MHz/V.
+Referred to the tune input at 125 MHz/V, this is 0.11 V of tune per volt of supply, which the
+synthesiser's loop must hold below its bandwidth.
 
 **Start-up.** The 1.8 V run of ``make pushing``, differential tank voltages from the enable
 edge.
@@ -273,8 +268,10 @@ has no flicker term, so it is an estimate of the thermal region only.
 
 .. image:: curve_phase_noise.png
 
-At tt the bench reads a noise factor of 7.2, a loaded Q of 8.9 and 1.48 mW in each tank, which
-gives -121.2 dBc/Hz at 1 MHz (the phase_noise row, an estimate, -120.1 dBc/Hz at ss_hot).
+At tt the bench reads a noise factor of 6.2, a loaded Q of 9.1 and 0.77 mW in each tank, which
+gives -119.5 dBc/Hz at 1 MHz. The smaller swing of the 0.8 mA tails halves the tank power of
+the earlier core, so the estimate is about 1.7 dB worse, and still inside the stretch row's
+-110 dBc/Hz.
 
 **Quadrature error against tank mismatch, model.** ``make model_records``, the model with the
 Q tank's charge scaled by the mismatch, at trim code 8 and at the code that a successive
@@ -282,11 +279,9 @@ approximation on the model's own e picks.
 
 .. image:: curve_mismatch.png
 
-In the model, e moves by 4.2 degrees per 0.1% of Q tank charge at code 8, and the trim
-brings it within 0.2 degree for mismatches up to 0.2% either way (0.08 and 0.15 degree at
-+0.1% and +0.2%). Beyond that the trim runs out of range at code 0 or 15. By the factor
-above, the transistors' e per mismatch is larger still, so these figures are the model's and
-not a range of the built trim.
+In the model, e moves by 1.56 degrees per 0.1% of Q tank charge at code 8, and the trim
+brings it within 0.24 degree for mismatches up to 0.2% either way. Beyond that the trim runs
+out of range at code 0 or 15.
 
 Supply
 ------
