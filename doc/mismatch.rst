@@ -8,6 +8,14 @@ current, keeps the pull-in time constant short, and trims what is left with the 
 switched-varactor trim in the Q tank. Every figure below comes from schematic runs at tt
 (1.8 V, 27 C) with the kit's mismatch models and signoff's fixed seeds, unless stated.
 
+Most of this note was written before the common-source coils, the 0.8 mA tails and the
+120 um pair devices went in. Its tables are those of the earlier cores and say so. On the
+present extracted core the pull-in constant is about a fifth of the earlier one, so the
+tank-side share of e fell by about that much: one trim code moves e by 0.355 degree at band
+code 4 and 0.9 V (``make trim_curve``), and the untrimmed e of seeds 1 to 30 at code 8 has a
+sigma of 0.40 degree, from -1.09 to +0.73 degree (``make untrimmed_spread``). No code search
+has run on the present core yet, so the stored codes are the schematic's.
+
 Contributions by block
 ----------------------
 
