@@ -75,7 +75,8 @@ Performance
 -----------
 
 Each row is held at the four corners unless it names fewer, with the drawn cells simulated
-from their extraction (capacitance only). The buffers and the bias block are schematic in
+from their extraction (capacitance only), in ``signoff run signoff/luar_quad.toml`` by .ci/run
+in a clean clone at commit 5d9be75. The coils, the buffers and the bias block are schematic in
 every run.
 
 .. list-table::
@@ -88,47 +89,52 @@ every run.
      - Run, netlist
    * - quadrature_tt
      - at most 1.0 deg
-     - 0.035 deg
+     - 0.027 deg
      - tt
      - qvco, extracted core
    * - quadrature
      - at most 1.0 deg
-     - 0.051 deg
+     - 0.029 deg
      - ss_hot
      - qvco, extracted core
+   * - quadrature_band
+     - at most 1.0 deg
+     - 0.030 deg
+     - tt
+     - band, extracted core
    * - band_low
      - at most 2.38 GHz
-     - 2.356 GHz
-     - ff_cold
+     - 2.353 GHz
+     - ss_cold
      - band, extracted core
    * - band_high
      - at least 2.50 GHz
-     - 2.532 GHz
-     - ss_cold
+     - 2.527 GHz
+     - ss_hot
      - band, extracted core
    * - phase_error_trimmed
      - at most 1.0 deg
-     - not met: 1.70 deg worst of the searched seeds, seeds 5 and 9 not settled
-     - tt, seeds 1 and 10
-     - make trim, extracted core
+     - open: no trim codes stored for this core
+     - tt
+     - trimmed, extracted core
    * - amplitude_imbalance
      - at most 0.5 dB
-     - not measured by the bench (no stored codes): 0.036 dB in the search runs
-     - tt, seed 1
-     - make trim, extracted core
+     - open: no trim codes stored for this core
+     - tt
+     - trimmed, extracted core
    * - startup
      - at most 150 ns
-     - 75.5 ns
+     - 47.9 ns
      - ss_hot
      - qvco, extracted core
    * - buffer_swing
      - at least 1.4 Vpp
-     - 1.464 Vpp
+     - 1.428 Vpp
      - ss_cold
      - band, extracted core
    * - power
      - at most 30 mW
-     - 25.5 mW at tt, 29.3 mW at ff_cold
+     - 21.3 mW at tt, 24.9 mW at ff_cold
      - tt
      - qvco, extracted core
    * - buffer_stability
@@ -143,22 +149,22 @@ every run.
      - buffer_start, schematic buffer
    * - model_agreement
      - at most 1 %
-     - 0.25%
-     - ss_cold
+     - 0.24%
+     - ff_cold
      - model, extracted core and the model
    * - phase_noise (stretch)
      - at most -110 dBc/Hz
-     - -120.1 dBc/Hz, an estimate
+     - -117.9 dBc/Hz, an estimate
      - ss_hot
      - noise, extracted core
    * - sequence (record)
      - none
-     - +1 at tt, ss_cold and ff_cold, -1 at ss_hot
+     - +1 at ss_cold, -1 at tt, ss_hot and ff_cold
      -
      - qvco, extracted core
    * - device_stress
      - at most 1.95 V
-     - 1.940 V
+     - 1.941 V
      - ff_cold
      - qvco, extracted core
    * - device_stress_band
@@ -173,23 +179,22 @@ every run.
      - buffer_match, schematic buffer
    * - core_split
      - at most 0.3% sigma
-     - 0.12%
+     - 0.19%
      - tt, 10 seeds
      - couple_split, extracted core
    * - tail_split
      - at most 1.0%
-     - 0.38%
+     - 0.60%
      - tt, seed 9
      - couple_split, extracted core
 
-The last three rows are our own and hold the matching that the trimmed rows rest on. The band
-pick uses code 3 at tt, 2 at ss_cold and ss_hot and 5 at ff_cold. At tt the cores do not reach
-quadrature within the band bench's 1.6 V run at code 3 (e +76 degrees at 95 to 115 ns), so
-band_high and buffer_swing at tt are read in that state (see Quadrature over band and tune).
-The trimmed rows are open. On the extracted core the coupling is weaker than on the schematic,
-so one trim code moves e by more than a degree at the ends of the tune range and no code holds
-e within 1.0 degree across tune for every seed. signoff/pending gives the figures and the
-attempts.
+quadrature_band and the last three rows are our own. The last three hold the matching that the
+trimmed rows rest on. The band pick uses code 2 at tt, 0 at ss_cold, 1 at ss_hot and 4 at
+ff_cold, and at every corner a code beyond the picked one still covers the window or lies
+spare (code 1 covers it at ss_cold with 25 MHz to spare). The trimmed rows are open because no
+trim code has been searched on this core. Before any trim, 29 of 30 mismatch seeds already lie
+within 1.0 degree at 0.9 V tune (see the untrimmed spread below). buffer_swing holds 2% of
+margin at ss_cold, where the pick uses code 0 and the buffers run at 2.59 GHz.
 
 Curves
 ------
@@ -398,9 +403,9 @@ because their coupling falls steeply above 0.9 V.
 - lq_bank at code 0 at 0.2, 0.9 and 1.6 V tune, and at code 1 at 0.9 V, for the band step
 - lq_trim with every bit driver low and every bit driver high, for the trim unit
 - two lq_buffer cells with their 150 fF loads
-- both lq_pair cells with lq_tails, lq_couple and lq_bias, the two tanks driven in quadrature
-  and again with the Q drive 8 degrees later, for the limited conductance, the pair's charge
-  and the coupling
+- both lq_pair cells with lq_tails, lq_couple, lq_bias and the two cs coils with their
+  bypass, the two tanks driven in quadrature and again with the Q drive 8 degrees later, for
+  the limited conductance, the pair's charge and the coupling
 
 The model then runs at band code 4, trim code 8 and 0.9 V tune, and one 100 ns transistor run
 of the macro at the same point gives the frequency it is compared with.
@@ -414,41 +419,38 @@ of the macro at the same point gives the frequency it is compared with.
      - Error (%)
      - Tank swing, model / transistors (Vpp)
    * - tt
-     - 2.4268
-     - 2.4284
-     - 0.068
-     - 2.204 / 2.193
+     - 2.3583
+     - 2.3610
+     - 0.116
+     - 1.522 / 1.584
    * - ss_cold
-     - 2.3348
-     - 2.3406
-     - 0.250
-     - 2.045 / 2.047
+     - 2.2705
+     - 2.2710
+     - 0.026
+     - 1.382 / 1.438
    * - ss_hot
-     - 2.3423
-     - 2.3478
-     - 0.235
-     - 1.958 / 1.958
+     - 2.2786
+     - 2.2778
+     - 0.034
+     - 1.308 / 1.360
    * - ff_cold
-     - 2.5159
-     - 2.5132
-     - 0.109
-     - 2.414 / 2.376
+     - 2.4460
+     - 2.4520
+     - 0.241
+     - 1.740 / 1.787
 
 These are the model bench's runs at each corner in ``signoff run signoff/luar_quad.toml``
-(.ci/run), with the drawn cells extracted. The model lies within 0.25% of the transistors at
-every corner and its tank swing within 1.6%. Over band and tune at tt (``make model_records``),
-it lies within 0.4% of the fixed-tune transistor runs of the tune curve record at band codes 2
-to 7 (-0.40% worst, at band code 7 and 0.2 V). At band codes 0 and 1 at 1.6 V tune, where the
-swing passes 1.3 V amplitude, the model's coupling changes sign and it settles in phase, and at
-band code 0 at 0.9 V it holds 27 degrees from quadrature. The transistors lose quadrature at
-high swing too, at lower swings than the model (see Quadrature over band and tune), so the
-model's coupling is too strong there as it is at band code 4.
+(.ci/run at commit 5d9be75), with the drawn cells extracted and the cs coils in both the
+driven-pair block runs and the transistor run. The model lies within 0.25% of the transistors
+at every corner and its tank swing within 4%. Over band and tune at tt (``make
+model_records``) it lies within 0.2% of the band record's transistor runs at 0.2 and 1.6 V at
+every band code, and it moves e by 0.359 degree per trim code against the transistors' 0.355.
 
 The planted fault of the model row exchanges band[2] and band[1] where luar_quad.spice wires
 both banks. The transistors at code 4 then switch in the two-unit bit, and the model, whose
 bank comes from lq_bank alone, does not follow. In the fault run of ``signoff run`` the
-model ran 4.23% below the transistors at tt (2.4268 against 2.5339 GHz), and 4.48%, 4.51% and
-3.46% below them at ss_cold, ss_hot and ff_cold, so the row fails at every corner and the
+model ran 4.11% below the transistors at tt (2.3583 against 2.4595 GHz), and 4.32%, 4.31% and
+3.87% below them at ss_cold, ss_hot and ff_cold, so the row fails at every corner and the
 fault is caught.
 
 Layout

@@ -59,69 +59,79 @@ targets below and the model's equations.
 ## Results
 
 Every row of the specification, as the sign-off configuration holds it, with the worst value
-over its corners, from one `signoff run signoff/luar_quad.toml` by `.ci/run` in a clean clone.
-The five drawn cells (both pairs, banks and trims, the tails and the coupling pair) are
-simulated from their extracted layout, capacitance only, with parallel fingers merged
-(doc/layout.rst); the inductors, the bias block and the buffers are schematic, so the buffer
-benches are marked "schematic buffer". The trimmed rows are open on the extracted core. Their
-figures come from the runs of the code search that `make trim` ran on the extracted core,
-inside the trimmed bench, at the codes it found, because no code table was stored for it.
-`signoff/pending` lists every part that is not met or not built, with its reason.
+over its corners, from one `signoff run signoff/luar_quad.toml` by `.ci/run` in a clean clone
+at commit 5d9be75. The five drawn cells (both pairs, banks and trims, the tails and the
+coupling pair) are simulated from their extracted layout, capacitance only, with parallel
+fingers merged (doc/layout.rst); the coils, the bias block and the buffers are schematic, so
+the buffer benches are marked "schematic buffer". Every whole-circuit bench feeds the macro
+through the supply network of the datasheet's Supply section. The trimmed rows are open,
+because no trim code has been searched on this core yet, so the trimmed bench stops at its
+stored-code check. `signoff/pending` lists every part that is not met or not built, with its
+reason.
 
 | Row | Limit | Value | Corner | Run |
 |---|---|---|---|---|
-| quadrature_tt | at most 1.0 deg | 0.035 deg | tt | qvco, extracted |
-| quadrature | at most 1.0 deg | 0.051 deg worst of four corners | ss_hot | qvco, extracted |
-| band_low | at most 2.38 GHz | 2.356 GHz worst | ff_cold | band, extracted |
-| band_high | at least 2.50 GHz | 2.532 GHz worst | ss_cold | band, extracted |
-| phase_error_trimmed | at most 1.0 deg | open: 1.70 deg worst of seeds 1 to 4 and 6 to 10 at their searched codes, seeds 5 and 9 not settled in 720 ns at 1.6 V (0.877 deg on the schematic) | tt, seeds 1 and 10 | make trim, extracted |
-| amplitude_imbalance | at most 0.5 dB | open: 0.036 dB worst of the eight seeds with a searched code, no code table stored (0.067 dB on the schematic) | tt, seed 1 | make trim, extracted |
-| startup | at most 150 ns | 75.5 ns worst (tt 33.7 ns) | ss_hot | qvco, extracted |
-| buffer_swing | at least 1.4 V | 1.46 Vpp worst | ss_cold | band, extracted |
-| power | at most 30 mW | 25.5 mW (29.3 mW at ff_cold) | tt | qvco, extracted |
+| quadrature_tt | at most 1.0 deg | 0.027 deg | tt | qvco, extracted |
+| quadrature | at most 1.0 deg | 0.029 deg worst of four corners | ss_hot | qvco, extracted |
+| quadrature_band | at most 1.0 deg | 0.030 deg worst of the picked code's 0.2 and 1.6 V runs | tt | band, extracted |
+| band_low | at most 2.38 GHz | 2.353 GHz worst | ss_cold | band, extracted |
+| band_high | at least 2.50 GHz | 2.527 GHz worst | ss_hot | band, extracted |
+| phase_error_trimmed | at most 1.0 deg | open: no codes stored for this core (untrimmed: sigma 0.40 deg, worst 1.09 deg of seeds 1 to 30, make untrimmed_spread) | tt | trimmed, extracted |
+| amplitude_imbalance | at most 0.5 dB | open: no codes stored for this core | tt | trimmed, extracted |
+| startup | at most 150 ns | 47.9 ns worst (tt 21.4 ns) | ss_hot | qvco, extracted |
+| buffer_swing | at least 1.4 V | 1.428 Vpp worst | ss_cold | band, extracted |
+| power | at most 30 mW | 21.3 mW (24.9 mW at ff_cold) | tt | qvco, extracted |
 | buffer_stability | at least 60 deg | 115.3 deg worst | ff_cold | buffer_loop, schematic buffer |
 | buffer_startup | at most 150 ns | 11.9 ns worst | ss_cold | buffer_start, schematic buffer |
-| model_agreement | at most 1 % | 0.25% worst (tt 0.07%) | ss_cold | model, extracted and the model |
-| sequence | record | +1 at tt, ss_cold and ff_cold, -1 at ss_hot | | qvco, extracted |
-| sequence_mismatch | record | +1 in 4 and -1 in 4 of the eight seeds with a searched code, at 0.9 V tune | | make trim, extracted |
-| phase_noise (stretch) | at most -110 dBc/Hz | -120.1 dBc/Hz worst, an estimate from .noise and Leeson's equation | ss_hot | noise, extracted |
-| device_stress | at most 1.95 V | 1.940 V worst | ff_cold | qvco, extracted |
+| model_agreement | at most 1 % | 0.24% worst (tt 0.03%) | ff_cold | model, extracted and the model |
+| sequence | record | +1 at ss_cold, -1 at tt, ss_hot and ff_cold | | qvco, extracted |
+| sequence_mismatch | record | not measured: the trimmed bench stops at its stored-code check | | trimmed |
+| phase_noise (stretch) | at most -110 dBc/Hz | -117.9 dBc/Hz worst, an estimate from .noise and Leeson's equation | ss_hot | noise, extracted |
+| device_stress | at most 1.95 V | 1.941 V worst | ff_cold | qvco, extracted |
 | device_stress_band | at most 1.95 V | 1.940 V worst | ff_cold | band, extracted |
 | buffer_delay_spread | at most 0.40 ps sigma | 0.281 ps | tt, 10 seeds | buffer_match, schematic buffer |
-| core_split | at most 0.3% sigma | 0.12% | tt, 10 seeds | couple_split, extracted |
-| tail_split | at most 1.0% | 0.38% worst | tt, seed 9 | couple_split, extracted |
+| core_split | at most 0.3% sigma | 0.19% | tt, 10 seeds | couple_split, extracted |
+| tail_split | at most 1.0% | 0.60% worst | tt, seed 9 | couple_split, extracted |
 
-The last three rows are the project's own, and hold the matching that the trimmed rows rest
-on. The band procedure picks code 3 at tt, 2 at ss_cold and ss_hot and 5 at ff_cold, so every
-corner keeps at least one spare code at each end. On the extracted core the pull-in time
-constant is 16.9 ns at tt, 11.8 ns at ss_cold, 19.1 ns at ss_hot and 26.9 ns at ff_cold
-(qvco, the same runs), against 7.7, 7.4, 14.9 and 7.7 ns on the schematic. Capacitance on
-the common-source nodes and the tank swing weaken the coupling (doc/failures.rst), and this
-is the first item on the open list. The quadrature error of a mismatched part grows with it. One trim code moves e by 1.1,
-2.1 and 3.0 degrees at 0.2, 0.9 and 1.6 V tune, against 0.93 degree on the schematic, so e
-changes by up to 3.3 degrees across tune at one code and the trimmed error is not met.
+quadrature_band and the last five rows are the project's own. The band procedure picks code 2
+at tt, 0 at ss_cold (code 1 also covers the window there, with 25 MHz to spare), 1 at ss_hot
+and 4 at ff_cold. Both planted circuit faults are caught: the reversed trim copy leaves 2.51
+degrees at tt (quadrature_tt), and the exchanged band bits put the model 3.9 to 4.3% off the
+transistors at every corner (model_agreement).
 
-The coupling weakens further as the tank swing grows. Started from enable with the tune held,
-the cores reach quadrature wherever the swing stays below about 2.3 Vpp, but at band code 3,
-the code picked at tt, e reads -39 to +76 degrees at 1.2 to 1.6 V tune after
-115 ns, and at band codes 0 to 2 most tunes above 0.6 V stay near in phase (`make
-tune_curve`, doc/datasheet.rst). No row measures e there, and the item stands on the open
-list. The band bench's 1.6 V run at tt is in that state, so band_high and buffer_swing at tt
-are read from it.
+The pull-in time constant, from the qvco bench's run that starts the cores 0.01 degree from in
+phase, and from the band record at the ends of the tune range:
 
-Run times: one 335 ns qvco run at tt takes 2 min 16 s on one core on the extracted core (105 s
-on the schematic; the architecture allows 4 minutes for 250 ns). The whole of `.ci/run` took
-12 min 0 s of wall time and 67 core-minutes (user time) on 8 cores in a clean clone at commit
-e271ffc, with the trimmed bench stopping at its code lookup. The model bench takes about 3
-core-minutes a corner at tt, half of it in the passive block runs.
+| Point | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| band 4, 0.2 V (make band_quadrature) | 3.92 ns | 4.45 ns | 5.74 ns | 2.88 ns |
+| band 4, 0.9 V (qvco in CI) | 3.41 ns | 3.74 ns | 4.76 ns | 2.70 ns |
+| band 4, 1.6 V (make band_quadrature) | 3.24 ns | 3.29 ns | 4.24 ns | 2.84 ns |
+| largest deviation from the mean of the three | 11% | 16% | 17% | 4% |
+| worst point of the band record | 4.92 ns (band 7, 0.2 V) | 6.31 ns (band 7, 0.2 V) | 7.83 ns (band 7, 0.2 V) | 4.85 ns (band 0, 1.6 V) |
+
+So each target is met: at most 10 ns at tt, band 4, 0.9 V (3.41 ns), at most 15 ns at every
+point of the band record (7.83 ns worst), and within 30% of the mean across tune at band 4 at
+every corner (17% worst). All 256 points of the band record settle in quadrature with |e| at
+most 0.056 degree (doc/band_quadrature.rst). The start from near in phase reaches quadrature
+in 52.0, 54.0, 80.1 and 40.4 ns at tt, ss_cold, ss_hot and ff_cold (near_startup_ns of qvco),
+inside the 150 ns of the start-up row.
+
+Run times: a qvco bench at tt (a 250 ns run from a noise start and a 300 ns run from near in
+phase) takes about 7 minutes on one core on the extracted core. The whole of `.ci/run` took
+24 min 3 s of wall time and 108 core-minutes (user time) on 8 cores in a clean clone at
+commit 5d9be75, with a four-process record sharing the machine for its first 15 minutes. Of
+that, the macro's rows took 14.8 minutes, its two planted faults 7.1 minutes and the five drawn
+cells' sign-offs 1.3 minutes (signoff's own check times), and the packages, the build and the
+Python tests about a minute. The trimmed bench stops at its code lookup.
 
 ## Drawn cells
 
 | Cell | Size (um) | Area (um2) | Block row, worst corner on the extracted cell |
 |---|---|---|---|
-| lq_pair | 54.3 x 12.6 | 681 | pair_gm 18.4 mS at ss_hot (at least 16 mS) |
-| lq_tails | 78.2 x 49.7 | 3,890 | tail_matching 0.34% in the worst of 10 samples (at most 1.0%) |
-| lq_couple | 85.6 x 214.6 | 18,368 | coupling_symmetry 0.053 deg at ff_cold (at most 0.2 deg) |
+| lq_pair | 54.3 x 14.6 | 790 | pair_gm 16.9 mS at ss_hot (at least 16 mS) |
+| lq_tails | 39.5 x 49.7 | 1,962 | tail_matching 0.87% in the worst of 10 samples (at most 1.0%) |
+| lq_couple | 85.6 x 214.6 | 18,368 | coupling_symmetry 0.056 deg at ff_cold (at most 0.2 deg) |
 | lq_bank | 244.2 x 204.6 | 49,943 | bank_steps 0.84% at ff_cold (at most 10%) |
 | lq_trim | 235.7 x 76.1 | 17,933 | trim_steps 1.84% at ff_cold (at most 20%) |
 
