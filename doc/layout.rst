@@ -604,7 +604,11 @@ What extraction moved
   19.6 ns) and the pair's well and cs track tightened (to 16.9 ns). More coupling current, a
   wider coupling pair, a larger gate MIM, a low-value gate bias resistor and a gate lead
   network did not help. With the dummies of the coupling cascodes and the bank drawn, the
-  time constant reads 16.9, 11.8, 19.1 and 26.9 ns at tt, ss_cold, ss_hot and ff_cold (qvco
-  in the clean-clone CI run, with the 80 um pair and 2 mA tails). The quadrature error of a mismatched part scales with it, and
-  phase_error_trimmed is not met on the extracted core (Mismatch and trim, "Stored codes and
-  trimmed error").
+  time constant read 16.9, 11.8, 19.1 and 26.9 ns at tt, ss_cold, ss_hot and ff_cold (qvco
+  in the clean-clone CI run, with the 80 um pair and 2 mA tails). The common-source coils
+  outside the drawn core, with the 120 um pair and 0.8 mA tails, bring it to 3.4, 3.7, 4.8
+  and 2.7 ns (Design failures, "Coupling too weak for the band on the extracted core").
+* **Band.** The 120 um pair and its wiring add about 70 fF to each tank node, so the macro
+  runs at 2.361 GHz at band code 4 and 0.9 V at tt, against 2.429 GHz before, and the band
+  pick moves down by about one code. Every corner still has a covering code with a spare one
+  beyond it, so the bank was left as drawn.
