@@ -297,14 +297,19 @@ def _devices(lines, node):
     return found
 
 
+def _reroute(lines, node, moved, joint):
+    """Every MOSFET terminal on node moved to the node moved, with the element joint added
+    before the cell's last line."""
+    lines = list(lines)
+    for index in _devices(lines, node):
+        name, nodes, model, params = parse(lines[index])
+        lines[index] = _card(name, [moved if terminal == node else terminal for terminal in nodes], model, params)
+    return lines[:-1] + [joint, lines[-1]]
+
+
 def add_probe(lines, port):
     """The cell with a 0 V source, vprobe_PORT, in series with every MOSFET terminal on port."""
-    node = f"probe_{port}"
-    lines = list(lines)
-    for index in _devices(lines, port):
-        name, nodes, model, params = parse(lines[index])
-        lines[index] = _card(name, [node if terminal == port else terminal for terminal in nodes], model, params)
-    return lines[:-1] + [f"vprobe_{port} {port} {node} 0", lines[-1]]
+    return _reroute(lines, port, f"probe_{port}", f"vprobe_{port} {port} probe_{port} 0")
 
 
 def remove_wiring(lines, cell, group):
@@ -337,12 +342,7 @@ def zero_junctions(lines, node, near):
 
 def decouple(lines, node):
     """Every MOSFET terminal on node moved to a node joined to it by DECOUPLING."""
-    free = f"free_{node}"
-    lines = list(lines)
-    for index in _devices(lines, node):
-        name, nodes, model, params = parse(lines[index])
-        lines[index] = _card(name, [free if terminal == node else terminal for terminal in nodes], model, params)
-    return lines[:-1] + [f"lfree_{node} {node} {free} {DECOUPLING}", lines[-1]]
+    return _reroute(lines, node, f"free_{node}", f"lfree_{node} {node} free_{node} {DECOUPLING}")
 
 
 def remove_mim(lines, port):
