@@ -160,7 +160,8 @@ sign-off command `signoff`, which judges every row of the specification and runs
 (Magic and Netgen) and extraction. The Makefile makes a Python virtual environment under
 build/venv, installs pytest, numpy and, for the datasheet plots, matplotlib into it, and puts
 it first on PATH for every bench that it starts; a bench started by hand with `signoff sim`
-needs that environment's bin first on PATH too. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF
+needs that environment's bin first on PATH too. On Debian the venv module comes with the
+python3-venv package, which .ci/run installs with make. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 On a fresh machine, the main job (the whole circuit started by its enable edge at the typical
