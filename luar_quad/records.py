@@ -180,20 +180,28 @@ def quadrature_work(trim_code):
 
 # BAND QUADRATURE BENCH
 
+def first_settled(where, name, make_deck):
+    """(stop in ns, band reading, []) of the first of BAND_STOPS_NS whose run from the enable
+    edge ends in settled quadrature, or (None, None, why each was not)."""
+    late = []
+    for stop in BAND_STOPS_NS:
+        run_folder = where / f"run_{stop:g}"
+        simulate(make_deck(f"{stop:g}n"), run_folder, name)
+        try:
+            return stop, run.band_reading(run_folder / "qvco.dat"), late
+        except run.NOT_SETTLED as problem:
+            late.append(f"{stop:g} ns: {problem}")
+    return None, None, late
+
+
 def band_quadrature_work(band, tune):
     def work(where):
         stimulus = {"band_code": band, "trim_code": CURVE_TRIM, "tune_a": tune, "tune_b": tune, "tune_c": tune,
                     **NEAR_IN_PHASE}
-        late = []
-        for stop in BAND_STOPS_NS:
-            run_folder = where / f"run_{stop:g}"
-            simulate(deck({**stimulus, "t_stop": f"{stop:g}n"}), run_folder, "band_quadrature")
-            try:
-                reading = run.band_reading(run_folder / "qvco.dat")
-            except run.NOT_SETTLED as problem:
-                late.append(f"{stop:g} ns: {problem}")
-                print(f"band code {band} at {tune:g} V not settled in {stop:g} ns: {problem}", file=sys.stderr)
-                continue
+        stop, reading, late = first_settled(where, "band_quadrature", lambda stop: deck({**stimulus, "t_stop": stop}))
+        for problem in late:
+            print(f"band code {band} at {tune:g} V not settled in {problem}", file=sys.stderr)
+        if reading is not None:
             point = {"error_deg": reading.error_deg, "sequence": reading.sequence, "pullin_ns": reading.pullin_ns,
                      "startup_ns": reading.startup_ns, "settled_ns": reading.settled_ns,
                      "amplitude_v": reading.amplitude_i_v, "amplitude_q_v": reading.amplitude_q_v,
@@ -235,15 +243,9 @@ def swing_ceiling_work(scale):
         netlist = scaled_tails(environment_file("SIGNOFF_NETLIST").read_text(), scale)
         stimulus = {"band_code": CEILING_BAND, "trim_code": CURVE_TRIM, "tune_a": CEILING_TUNE,
                     "tune_b": CEILING_TUNE, "tune_c": CEILING_TUNE, **NEAR_IN_PHASE}
-        late = []
-        for stop in BAND_STOPS_NS:
-            run_folder = where / f"run_{stop:g}"
-            simulate(deck({**stimulus, "t_stop": f"{stop:g}n"}, netlist=netlist), run_folder, "swing_ceiling")
-            try:
-                reading = run.band_reading(run_folder / "qvco.dat")
-            except run.NOT_SETTLED as problem:
-                late.append(f"{stop:g} ns: {problem}")
-                continue
+        stop, reading, late = first_settled(where, "swing_ceiling",
+                                            lambda stop: deck({**stimulus, "t_stop": stop}, netlist=netlist))
+        if reading is not None:
             point = {"tail_ma": TAIL_MA * scale, "error_deg": float(reading.error_deg), "sequence": reading.sequence,
                      "pullin_ns": None if reading.pullin_ns is None else float(reading.pullin_ns),
                      "startup_ns": None if reading.startup_ns is None else float(reading.startup_ns),
