@@ -103,6 +103,13 @@ def code_from(variable, what, allowed=None):
     return int(number)
 
 
+def corner_from(variable):
+    corner = os.environ.get(variable)
+    if not corner:
+        raise BenchError(f"{variable} is not set, so this run has no corner")
+    return corner
+
+
 def tune_from(variable, allowed=TUNE_LEVELS):
     value = os.environ.get(variable)
     if not value:
@@ -688,17 +695,13 @@ def main(argv=None):
             Path(args.out).write_text(band_quadrature_document(written))
             return 0
         if args.command == "band_quadrature":
-            corner = os.environ.get("SIGNOFF_CORNER")
-            if not corner:
-                raise BenchError("SIGNOFF_CORNER is not set, so this run has no corner")
+            corner = corner_from("SIGNOFF_CORNER")
             band = code_from("SIGNOFF_BAND_CODE", "band code", BANDS)
             tune = tune_from("SIGNOFF_TUNE")
             fields = {"corner": corner, "band": band, "tune": tune, "trim": CURVE_TRIM, "commit": commit()}
             return recorded("band_quadrature", fields, band_quadrature_work(band, tune))
         if args.command == "swing_ceiling":
-            corner = os.environ.get("SIGNOFF_CORNER")
-            if not corner:
-                raise BenchError("SIGNOFF_CORNER is not set, so this run has no corner")
+            corner = corner_from("SIGNOFF_CORNER")
             value = os.environ.get("SIGNOFF_TAIL_SCALE")
             scale = float(value) if value else None
             if scale not in TAIL_SCALES:
